@@ -1,0 +1,36 @@
+PDK_ROOT ?= /opt/pdk
+STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+SEQUENCER_PORTS = clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 busy dbit rst_cyc track sel soft vdd vss
+
+.PHONY: all sequencer rtl-test gate-test clean
+
+all: sequencer rtl-test
+
+# SEQUENCER
+# abc hangs when TMPDIR is long, so it is set here.
+sequencer: build/sequencer/gcdac_sequencer.spice
+
+build/sequencer/gcdac_sequencer.v: rtl/gcdac_sequencer.sv digital/synth.tcl
+	mkdir -p build/sequencer
+	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) yosys -q -l build/sequencer/yosys.log -c digital/synth.tcl
+
+build/sequencer/gcdac_sequencer.spice: build/sequencer/gcdac_sequencer.v digital/netlist_to_spice.py
+	python3 digital/netlist_to_spice.py $< --kit-spice $(STDCELL)/spice/sg13g2_stdcell.spice \
+	  --liberty $(LIBERTY) --ports "$(SEQUENCER_PORTS)" \
+	  --out $@ --cells build/sequencer/cells.txt
+
+# LOGIC BENCHES
+rtl-test:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/gcdac_sequencer_tb.vvp rtl/gcdac_sequencer_tb.sv rtl/gcdac_sequencer.sv
+	vvp -n build/rtl/gcdac_sequencer_tb.vvp
+
+gate-test: build/sequencer/gcdac_sequencer.v
+	iverilog -g2012 -o build/sequencer/gate_tb.vvp rtl/gcdac_sequencer_tb.sv $< \
+	  $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+	vvp -n build/sequencer/gate_tb.vvp
+
+clean:
+	rm -rf build/sequencer build/rtl

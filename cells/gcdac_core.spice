@@ -1,0 +1,6 @@
+.subckt gcdac_core dac_out vrefh vrefl vcm ibias p1e one one_b zero zero_b p2e p2 p2_b rste
++ trim0 trim1 trim2 trim3 vdd vss
+xamp vcm sum dac_out ibias vdd vss gcdac_opamp
+xarray sum dac_out vrefh vrefl vcm p1e one one_b zero zero_b p2e p2 p2_b rste
++ trim0 trim1 trim2 trim3 vdd vss gcdac_array
+.ends gcdac_core

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, each working concrete
+cases through it by hand. Every finding below was checked against the plan and
+the kit's figures before the fix went in. The last column names the bench or
+run of this repository that covers the case, or the part of the work that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 2.1 fF trim step on a 500 fF plate is 0.53 LSB, so a sign-only search
+       can leave a whole step of midscale DNL, and code 8 gave a ratio of 1.035.
+     - serious
+     - Cs = Cf = 1 pF, eight fixed units on Cs, binary trim of 15 units on Cf.
+       A step is 0.26 LSB and code 8 balances the plates.
+     - ``ratio`` (midscale DNL at trim 0 and 15, ``trim_ok``), ``codes``
+       (``dnl_mid`` after the four-step search)
+   * - R2
+     - Trim units parked on the Cs top plate add about 15 fF there, and the
+       offset ratio 1 + Cp/Cs exceeds 1.005.
+     - serious
+     - Trim moved to Cf with NMOS switches on the summing-node side, off units
+       parked on vcm. The Cs top plate carries only its two NMOS switches.
+     - ``offset`` (``offset_attenuation``, vcm at 0.3 V and 0.31 V in one run).
+       Extracted stray of the top plate: not yet covered (layout).
+   * - R3
+     - The bit changed on falling clk while the phase 1 switches were still
+       closing, so a bit switch could flip inside phase 1.
+     - serious
+     - Controls change only while the phase they gate is low. The clock
+       generator re-times each in a latch transparent in the opposite phase.
+     - ``clockgen`` (``violations`` at tt, in CI). The run at ff, 1.32 V,
+       -40 C is a crossing run outside CI, recorded in doc/notes/crossings.md
+       once made.
+   * - R4
+     - No output error budget, so offsets and switch charge alone could exceed
+       the 1.17 mV of ``final_01``.
+     - serious
+     - An error table per row and a named read point for every figure.
+     - ``macro`` (``final_01``, ``climb_ff``, ``first_cycle_01``), ``codes``
+       (``code_error``)
+   * - R5
+     - At the hold swap the incoming capacitor drives the hold op-amp input to
+       about -0.3 V on a 0x00 to 0xFF step, so off NMOS switches conduct.
+     - serious
+     - The incoming top plate joins the summing node first, the bottom plate
+       reaches out through 20 kohm of rppd, and the full switch closes one
+       cycle later.
+     - ``macro`` case 0x00, 0xFF, 0x00 (``hold_excursion_mv`` printed at every
+       corner)
+   * - R6
+     - Reading the ratio from the first-cycle step folds in the pedestal c,
+       and finite gain scales b and not a, an error of about 0.12 LSB.
+     - serious
+     - Reset and bits 1, 0, 0 give a, b and c at each trim code.
+     - ``ratio`` (a, b and c printed at trim 0 and 15). Agreement with
+       ``codes`` within 0.05 LSB is recorded in doc/notes/ratio_vs_codes.md.
+   * - R7
+     - The reset switch across Cf holds up to 0.6 V for a conversion at
+       ff_hot, and its leakage moves dac_out.
+     - moderate
+     - NMOS reset switch with its gate at 0 V, leakage budget 0.05 LSB per
+       conversion at ff_hot.
+     - ``codes`` at ff_hot (``code_error`` at 0xFF)
+   * - R8
+     - A minimum-length transmission gate passing 0.6 V at ss_cold has both
+       halves near threshold, so 2 kohm is out of reach.
+     - serious
+     - Output-side switches budgeted at 4 kohm at ss_cold, with a channel
+       length chosen from the kit's threshold against length.
+     - ``tgate`` at ss_cold (``ron_max_kohm``), ``dac_loop`` and ``th_loop``
+       at 0.3, 0.6 and 0.9 V
+   * - R9
+     - The CPU budget was about half the real one, and sixteen codes in one
+       deck exceed the 30-minute run limit.
+     - serious
+     - ``codes`` is a command bench with parallel jobs, both offset cases
+       share one run, and time steps come from an accuracy check.
+     - CPU times in doc/notes/cpu.md
+   * - R10
+     - One op-amp serves both loops and the hold load of about 2.3 pF sets its
+       size, so 180 uA gave too little phase margin at ff_hot.
+     - moderate
+     - 200 uA per op-amp, 500 uA for the macro against the 700 uA limit.
+     - ``dac_loop``, ``th_loop``, ``macro`` (``supply_current``)
+   * - R11
+     - Reset synchroniser, validity of out after power-up, load during busy
+       and the start-up ramps were left open.
+     - moderate
+     - Two-flop synchroniser, out valid 250 ns after the first busy fall, load
+       during busy ignored, rst_n held 2 us after vdd reaches 1.08 V, start-up
+       at 1 us and 1 ms ramps.
+     - rtl/gcdac_sequencer_tb.sv (``make rtl-test``), ``startup``
+   * - R12
+     - After a single load nothing refreshes the hold capacitor. 10 pA of
+       leakage on 1 pF moves out by 1 LSB in 0.23 ms, and a saturated hold
+       op-amp then spoils the next swap.
+     - serious
+     - The sequencer reconverts the latched code with busy low whenever no
+       load is pending, so out is refreshed every 1.125 us. A load aborts a
+       refresh and starts cycle 0.
+     - rtl/gcdac_sequencer_tb.sv (single load then refresh). A long-idle
+       transistor case is not yet covered (corners).
+   * - R13
+     - The drawn core is never extracted whole, so a missing or swapped wire
+       between the op-amp and the array passes both leaf LVS runs, and
+       coupling between the summing node and dac_out adds directly to Cf
+       (2.1 fF is 0.26 LSB).
+     - serious
+     - gcdac_core becomes a drawn cell with its own DRC, LVS and extraction,
+       and ``codes`` runs on that extracted netlist.
+     - not yet covered (layout), listed in signoff/pending

@@ -1,0 +1,67 @@
+"""Trim search and sixteen codes on gcdac_analog, printed as codes.* figures."""
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from measure import trim as trim_search
+from measure.conversion import BenchError, Schedule, error_lsb, midscale_dnl
+from measure.deck import Corner, analog_deck, read_run, run_deck
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+SIXTEEN = (0x00, 0x01, 0x02, 0x04, 0x08, 0x10, 0x20, 0x3F,
+           0x40, 0x55, 0x7F, 0x80, 0xAA, 0xC0, 0xFE, 0xFF)
+JOBS = 4
+CODES_PER_JOB = 4
+
+# Largest time step, from the accuracy check in doc/notes/time_step.md
+MAX_STEP = float(os.environ.get("GCDAC_MAX_STEP", "0.5e-9"))
+
+
+def convert(corner, codes, trim, stem):
+    schedule = Schedule(corner.period)
+    firsts = [schedule.convert(code) for code in codes]
+    schedule.idle(3)
+    reads = [(f"out{i}", "out", schedule.out_read_time(first)) for i, first in enumerate(firsts)]
+    deck = analog_deck(corner, schedule, trim, reads, MAX_STEP, ROOT)
+    values = read_run(run_deck(deck, corner.folder, stem), reads)
+    return [values[f"out{i}"] for i in range(len(codes))]
+
+
+def midscale(corner, trim):
+    v_7f, v_80 = convert(corner, [0x7F, 0x80], trim, f"search_trim{trim}")
+    dnl = midscale_dnl(v_7f, v_80, corner.vrefh, corner.vrefl)
+    print(f"trim {trim}: 0x7F {v_7f:.6f} V, 0x80 {v_80:.6f} V, dnl {dnl:+.3f} LSB", file=sys.stderr)
+    return dnl
+
+
+def main():
+    corner = Corner(os.environ)
+    code, tried = trim_search.search(lambda trial: midscale(corner, trial))
+
+    groups = [SIXTEEN[i:i + CODES_PER_JOB] for i in range(0, len(SIXTEEN), CODES_PER_JOB)]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = [pool.submit(convert, corner, list(group), code, f"codes{i}")
+                for i, group in enumerate(groups)]
+        outputs = [v for job in jobs for v in job.result()]
+    measured = dict(zip(SIXTEEN, outputs))
+
+    print(f"trim_code = {code}")
+    for _, dnl in tried:
+        print(f"search_dnl_lsb = {dnl:.4f}")
+    print(f"dnl_mid_lsb = {midscale_dnl(measured[0x7F], measured[0x80], corner.vrefh, corner.vrefl):.4f}")
+    for c in SIXTEEN:
+        print(f"error_lsb = {error_lsb(measured[c], c, corner.vrefh, corner.vrefl):.4f}")
+    with open(os.path.join(corner.folder, "codes.csv"), "w") as table:
+        table.write("code,out_v,error_lsb\n")
+        for c in SIXTEEN:
+            table.write(f"{c},{measured[c]:.6f},{error_lsb(measured[c], c, corner.vrefh, corner.vrefl):.4f}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as failure:
+        print(f"codes bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

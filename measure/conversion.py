@@ -1,0 +1,143 @@
+"""Stimulus, ngspice log reading and code arithmetic for the conversion benches."""
+import re
+
+# TIMING
+SKEW = 0.3e-9        # flop clock-to-output of the sequencer it stands in for
+EDGE = 0.2e-9
+DAC_READ_EARLY = 3e-9  # before the rising edge that ends phase 2
+OUT_READ_EARLY = 5e-9  # before the edge two cycles after busy falls
+
+BITS = 8
+
+
+class BenchError(Exception):
+    pass
+
+
+def lsb(vrefh, vrefl):
+    return (vrefh - vrefl) / 2 ** BITS
+
+
+def ideal_output(code, vrefh, vrefl):
+    if not 0 <= code < 2 ** BITS:
+        raise BenchError(f"code {code} out of range")
+    return vrefl + (vrefh - vrefl) * code / 2 ** BITS
+
+
+def error_lsb(measured, code, vrefh, vrefl):
+    return (measured - ideal_output(code, vrefh, vrefl)) / lsb(vrefh, vrefl)
+
+
+def midscale_dnl(v_7f, v_80, vrefh, vrefl):
+    """Step from 0x7F to 0x80 in ideal LSB, less one."""
+    return (v_80 - v_7f) / lsb(vrefh, vrefl) - 1.0
+
+
+def worst(values):
+    """The value farthest from zero, sign kept."""
+    if not values:
+        raise BenchError("no values to judge")
+    return max(values, key=abs)
+
+
+# SEQUENCE
+class Schedule:
+    """Cycle-by-cycle levels of the sequencer outputs for back-to-back conversions.
+
+    Cycle k starts at the rising clk edge at start + k*period. A conversion
+    occupies cycles k0 (reset) to k0+8 and the hold swap happens at the edge
+    that starts cycle k0+9, which may also start the next conversion.
+    """
+
+    def __init__(self, period, start_cycles=8):
+        self.period = period
+        self.cycles = []      # dicts of levels, one per cycle
+        self.conversions = []  # (code, first cycle)
+        for _ in range(start_cycles):
+            self.cycles.append(dict(dbit=0, rst_cyc=1, track=0))
+
+    def convert(self, code):
+        if not 0 <= code < 2 ** BITS:
+            raise BenchError(f"code {code} out of range")
+        first = len(self.cycles)
+        self.cycles.append(dict(dbit=0, rst_cyc=1, track=0))
+        for i in range(BITS):
+            self.cycles.append(dict(dbit=(code >> i) & 1, rst_cyc=0,
+                                    track=1 if i == BITS - 1 else 0))
+        self.conversions.append((code, first))
+        return first
+
+    def idle(self, count):
+        for _ in range(count):
+            self.cycles.append(dict(dbit=0, rst_cyc=0, track=0))
+
+    def sel_level(self, k):
+        """sel toggles at the edge that ends cycle 8 of every conversion."""
+        return sum(1 for _, first in self.conversions if first + BITS + 1 <= k) % 2
+
+    def soft_level(self, k):
+        return 1 if any(first + BITS + 1 == k for _, first in self.conversions) else 0
+
+    def edge(self, k):
+        return k * self.period
+
+    def dac_read_time(self, first, cycle):
+        """End of phase 2 of conversion cycle `cycle` (0 is the reset cycle)."""
+        return self.edge(first + cycle + 1) - DAC_READ_EARLY
+
+    def out_read_time(self, first):
+        """Two cycles after busy falls at the edge that starts cycle first+9."""
+        return self.edge(first + BITS + 1 + 2) - OUT_READ_EARLY
+
+    def total_cycles(self):
+        return len(self.cycles)
+
+    def levels(self, name):
+        out = []
+        for k in range(len(self.cycles) + 3):
+            if name == "sel":
+                out.append(self.sel_level(k))
+            elif name == "soft":
+                out.append(self.soft_level(k))
+            elif k < len(self.cycles):
+                out.append(self.cycles[k][name])
+            else:
+                out.append(0)
+        return out
+
+    def pwl(self, name, vdd):
+        """PWL points for one control. dbit moves on falling clk, the rest on rising clk."""
+        half = self.period / 2
+        levels = self.levels(name)
+        points = [(0.0, levels[0] * vdd)]
+        for k in range(1, len(levels)):
+            if levels[k] == levels[k - 1]:
+                continue
+            # dbit for cycle k is launched on the falling edge inside cycle k-1
+            t = self.edge(k) - half + SKEW if name == "dbit" else self.edge(k) + SKEW
+            points.append((t, levels[k - 1] * vdd))
+            points.append((t + EDGE, levels[k] * vdd))
+        return points
+
+
+def pwl_text(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+# LOG READING
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def read_figures(text, names):
+    """Values printed as 'name = number'; every name must appear exactly once."""
+    found = {}
+    for line in text.splitlines():
+        m = _FIGURE.match(line)
+        if m and m.group(1) in names:
+            if m.group(1) in found:
+                raise BenchError(f"{m.group(1)} printed twice")
+            found[m.group(1)] = float(m.group(2))
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BenchError("missing from the log: " + ", ".join(missing))
+    return found
