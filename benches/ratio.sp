@@ -1,11 +1,12 @@
-ratio bench: reset then bits 1, 0, 0 at trim codes 0 and 15
+ratio bench: reset then bits 1, 0, 0 at trim codes 0 and 15 in one run
 .include cells/gcdac_core.spice
 .include cells/gcdac_analog.spice
 
 .param period={1/fclk}
 .param skew=0.3n
-.param trimv=0
+.param maxstep=0.5n
 .csparam period_cs={1/fclk}
+.csparam maxstep_cs={maxstep}
 
 * SUPPLY AND REFERENCES
 * The supply ramps from 0 V, because the latches and the hold interlock have no unique operating point.
@@ -18,18 +19,22 @@ vcm_src vcm_s 0 {vcm}
 rcm vcm_s vcm 200
 
 * CLOCK AND CONTROLS THROUGH KIT DRIVERS
-* Cycles 0 to 7 settle the loop in reset, cycle 8 is the reset of record, cycles 9 to 11 carry bits 1, 0, 0.
+* Cycles 0 to 3 settle in reset and cycle 4 is the reset of record for trim 0, followed by bits 1, 0, 0
+* in cycles 5 to 7. The trim moves to 15 at the start of cycle 8, inside a reset that lasts to cycle 10,
+* the reset of record for trim 15, and bits 1, 0, 0 follow in cycles 11 to 13.
 vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
 xclk_drv clk clk_s vdd 0 sg13g2_buf_4
-vrst rst_s 0 pwl(0 {vdd} {9*period+skew} {vdd} {9*period+skew+0.2n} 0)
+vrst rst_s 0 pwl(0 {vdd} {5*period+skew} {vdd} {5*period+skew+0.2n} 0
++ {8*period+skew} 0 {8*period+skew+0.2n} {vdd} {11*period+skew} {vdd} {11*period+skew+0.2n} 0)
 xrst_drv rst_cyc rst_s vdd 0 sg13g2_buf_1
-vbit bit_s 0 pwl(0 0 {8.5*period+skew} 0 {8.5*period+skew+0.2n} {vdd} {9.5*period+skew} {vdd} {9.5*period+skew+0.2n} 0)
+vbit bit_s 0 pwl(0 0 {4.5*period+skew} 0 {4.5*period+skew+0.2n} {vdd} {5.5*period+skew} {vdd} {5.5*period+skew+0.2n} 0
++ {10.5*period+skew} 0 {10.5*period+skew+0.2n} {vdd} {11.5*period+skew} {vdd} {11.5*period+skew+0.2n} 0)
 xbit_drv dbit bit_s vdd 0 sg13g2_buf_1
 vlow low_s 0 0
 xtrack_drv track low_s vdd 0 sg13g2_buf_1
 xsel_drv sel low_s vdd 0 sg13g2_buf_1
 xsoft_drv soft low_s vdd 0 sg13g2_buf_1
-vtrim trim_s 0 {trimv*vdd}
+vtrim trim_s 0 pwl(0 0 {8*period+skew} 0 {8*period+skew+0.2n} {vdd})
 xtrim0_drv trim0 trim_s vdd 0 sg13g2_buf_1
 xtrim1_drv trim1 trim_s vdd 0 sg13g2_buf_1
 xtrim2_drv trim2 trim_s vdd 0 sg13g2_buf_1
@@ -44,34 +49,27 @@ rload out mid 100k
 .control
 save v(xdut.dac_out)
 let period = period_cs
-let t0 = 9*period - 3n
-let t1 = 10*period - 3n
-let t2 = 11*period - 3n
-let t3 = 12*period - 3n
-let tstop = 12*period
+let tstop = 14*period
+tran $&maxstep_cs $&tstop 0 $&maxstep_cs
 
-* TRIM CODE 0
-tran 0.5n $&tstop 0 0.5n
-meas tran y0_t0 find v(xdut.dac_out) at=$&t0
-meas tran y1_t0 find v(xdut.dac_out) at=$&t1
-meas tran y2_t0 find v(xdut.dac_out) at=$&t2
-meas tran y3_t0 find v(xdut.dac_out) at=$&t3
-echo "y0_t0 = $&y0_t0"
-echo "y1_t0 = $&y1_t0"
-echo "y2_t0 = $&y2_t0"
-echo "y3_t0 = $&y3_t0"
+* END OF PHASE 2, TRIM 0
+let t = 5*period - 3n
+meas tran y0_t0 find v(xdut.dac_out) at=$&t
+let t = 6*period - 3n
+meas tran y1_t0 find v(xdut.dac_out) at=$&t
+let t = 7*period - 3n
+meas tran y2_t0 find v(xdut.dac_out) at=$&t
+let t = 8*period - 3n
+meas tran y3_t0 find v(xdut.dac_out) at=$&t
 
-* TRIM CODE 15
-alterparam trimv=1
-reset
-tran 0.5n $&tstop 0 0.5n
-meas tran y0_t15 find v(xdut.dac_out) at=$&t0
-meas tran y1_t15 find v(xdut.dac_out) at=$&t1
-meas tran y2_t15 find v(xdut.dac_out) at=$&t2
-meas tran y3_t15 find v(xdut.dac_out) at=$&t3
-echo "y0_t15 = $&y0_t15"
-echo "y1_t15 = $&y1_t15"
-echo "y2_t15 = $&y2_t15"
-echo "y3_t15 = $&y3_t15"
+* END OF PHASE 2, TRIM 15
+let t = 11*period - 3n
+meas tran y0_t15 find v(xdut.dac_out) at=$&t
+let t = 12*period - 3n
+meas tran y1_t15 find v(xdut.dac_out) at=$&t
+let t = 13*period - 3n
+meas tran y2_t15 find v(xdut.dac_out) at=$&t
+let t = 14*period - 3n
+meas tran y3_t15 find v(xdut.dac_out) at=$&t
 .endc
 .end

@@ -18,17 +18,17 @@ vcm_src vcm_s 0 {vcm}
 rcm vcm_s vcm 200
 
 * CLOCK AND CONTROLS THROUGH KIT DRIVERS
-* Cycles 0 to 7 settle in reset, cycle 8 is the reset cycle of the conversion, 9 to 16 carry zeros,
-* track is high in cycle 16 and the hold swaps at the edge that starts cycle 17.
+* Cycles 0 to 2 settle in reset, cycle 3 is the reset cycle of the conversion, 4 to 11 carry zeros,
+* track is high in cycle 11 and the hold swaps at the edge that starts cycle 12.
 vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
 xclk_drv clk clk_s vdd 0 sg13g2_buf_4
-vrst rst_s 0 pwl(0 {vdd} {9*period+skew} {vdd} {9*period+skew+0.2n} 0)
+vrst rst_s 0 pwl(0 {vdd} {4*period+skew} {vdd} {4*period+skew+0.2n} 0)
 xrst_drv rst_cyc rst_s vdd 0 sg13g2_buf_1
-vtrack track_s 0 pwl(0 0 {16*period+skew} 0 {16*period+skew+0.2n} {vdd} {17*period+skew} {vdd} {17*period+skew+0.2n} 0)
+vtrack track_s 0 pwl(0 0 {11*period+skew} 0 {11*period+skew+0.2n} {vdd} {12*period+skew} {vdd} {12*period+skew+0.2n} 0)
 xtrack_drv track track_s vdd 0 sg13g2_buf_1
-vsel sel_s 0 pwl(0 0 {17*period+skew} 0 {17*period+skew+0.2n} {vdd})
+vsel sel_s 0 pwl(0 0 {12*period+skew} 0 {12*period+skew+0.2n} {vdd})
 xsel_drv sel sel_s vdd 0 sg13g2_buf_1
-vsoft soft_s 0 pwl(0 0 {17*period+skew} 0 {17*period+skew+0.2n} {vdd} {18*period+skew} {vdd} {18*period+skew+0.2n} 0)
+vsoft soft_s 0 pwl(0 0 {12*period+skew} 0 {12*period+skew+0.2n} {vdd} {13*period+skew} {vdd} {13*period+skew+0.2n} 0)
 xsoft_drv soft soft_s vdd 0 sg13g2_buf_1
 vlow low_s 0 0
 xbit_drv dbit low_s vdd 0 sg13g2_buf_1
@@ -47,8 +47,8 @@ rload out mid 100k
 .control
 save v(out)
 let period = period_cs
-let tstop = 19*period
-let tread = 19*period - 5n
+let tstop = 14*period
+let tread = 14*period - 5n
 tran 0.5n $&tstop 0 0.5n
 meas tran out_zero find v(out) at=$&tread
 let error = (out_zero - vrefl_cs)*1000

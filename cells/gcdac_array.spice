@@ -25,7 +25,8 @@ xcf3 sum dac_out cap_cmim w=12.855u l=12.855u
 xcf4 sum dac_out cap_cmim w=12.855u l=12.855u
 
 * CS TOP PLATE SWITCHES
-* Equal sizes on purpose: the charge p1e leaves on ctop as it opens is taken back by p2e as it closes.
+* p2e returns on opening the charge it took on closing. The charge p1e leaves on ctop stays, a fixed
+* +0.5 mV a cycle at tt, so p1e is only as wide as its phase 1 settling (38 ns at ss_cold) needs.
 xp1e ctop p1e vrefl vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 2.5 kohm at ss_cold, l=0.2u is the lowest resistance at 0.3 V there
 xp2e ctop p2e sum vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 2.5 kohm, about 1 fF on ctop when off
 
@@ -39,6 +40,7 @@ xp2 cbot dac_out p2 p2_b vdd vss gcdac_tgate wn=6u wp=12u l=0.3u    ; output sid
 xrst sum rste dac_out vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 2 pF discharge in 5 ns at ss_cold
 
 * TRIM COMPLEMENTS
+* static pins, so minimum inverters
 xinvn0 trim0_n trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xinvp0 trim0_n trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xinvn1 trim1_n trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -10,7 +10,7 @@ xcha2 ta ba cap_cmim w=12.855u l=12.855u
 xcha3 ta ba cap_cmim w=12.855u l=12.855u
 xcha4 ta ba cap_cmim w=12.855u l=12.855u
 
-* Equal NMOS on the top plate: what trke leaves on ta as it opens, top takes back as it closes.
+* Equal NMOS on the top plate, so top takes back as it closes what trke left on ta as it opened.
 * l=0.13u because top stays on through the hold, and its gate leaks a third of what it would at l=0.2u.
 xtrke_a ta trke_a vcm vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 2 kohm at ss_cold
 xtop_a ta top_a hsum vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u

@@ -1,0 +1,22 @@
+.subckt gcdac_bias ib_dac ib_hold vdd vss
+
+* BETA MULTIPLIER
+* The pmos pair sets gm = const/R, the same type and density as the op-amp input pairs, so their gm
+* follows the rppd and the op-amp bandwidth tracks its own rppd and MIM parts.
+xmp1 pgate pgate vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u  ; 10 uA, same density as the op-amp input pair
+xmp2 ngate pgate degen degen sg13_lv_pmos w=128u l=1u ng=32 ad=24.32p as=25.52p pd=140.16u ps=148.76u  ; K = 4; bulk on its source, away from the body effect
+xr vdd degen vss rppd w=1u l=30u  ; 7.9 kohm, sets 10 uA at tt
+xmn1 pgate ngate vss vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; long, for supply rejection
+xmn2 ngate ngate vss vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+
+* OUTPUT SINKS
+xmod ib_dac ngate vss vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; 10 uA, copy of xmn2 finger for finger
+xmoh ib_hold ngate vss vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+
+* START-UP
+* With no current ngate sits at 0 V, kick rises with vdd and xmst pulls pgate down until the loop runs.
+* Running, ngate turns kick off and the start-up draws only the 0.6 uA of its weak pull-up.
+xmsu kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; weak pull-up
+xmsd kick ngate vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; strong enough to hold kick below 10 mV at ff_hot
+xmst pgate kick vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; start-up pull-down
+.ends gcdac_bias

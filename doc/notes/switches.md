@@ -8,10 +8,11 @@ length (reverse short-channel effect), and we chose the length from that.
 
 ## Threshold against length
 
-Run: plain ngspice, `mos_ss` at -40 C, W = 1 um, source at 0.6 V, NMOS body at 0 V, PMOS body at
-1.08 V, drain 50 mV away from the source. The first pair of columns is the PSP operating-point `vth`
-at |vgs| = 0.4 V. The second pair is the |vgs| that gives 100 nA x W/L. The last pair is the
-on-resistance of a 1 um wide device with its gate at the rail, passing 0.6 V.
+We ran plain ngspice with `mos_ss` at -40 C on 1 um wide devices, source at 0.6 V, NMOS body at
+0 V and PMOS body at 1.08 V. For the threshold the drain sat 50 mV from the source. The first pair of
+columns is the PSP operating-point `vth` at |vgs| = 0.4 V, and the second pair is the |vgs| that gives
+100 nA x W/L. The last pair is the on-resistance with the gate at the rail (0 V or 1.08 V) and 10 mV
+across the device.
 
 | l (um) | NMOS vth (V) | PMOS vth (V) | NMOS vgs at 100 nA W/L (V) | PMOS vgs at 100 nA W/L (V) | NMOS ron (kohm um) | PMOS ron (kohm um) |
 |---|---|---|---|---|---|---|
@@ -59,9 +60,12 @@ The budget is 4 kohm at ss_cold, so the margin is about 40%.
 | trke_X, top_X | NMOS 1.5u/0.13u | 2.1 kohm at 0.3 V | see the leakage note below |
 | trim on and off | NMOS 0.15u/0.13u | 15 kohm | static, see doc/notes/array.md |
 
-Each pair of top-plate switches has equal sizes on purpose. The charge that p1e leaves on the Cs top
-plate as it opens is taken back by p2e as it closes, and likewise for trke_X and top_X on a hold
-capacitor, so their first-order injection cancels.
+On a hold capacitor, trke_X and top_X have equal sizes on purpose. The charge trke_X leaves on the
+top plate as it opens is taken back by top_X as it closes, and the outgoing top switch's charge
+reaches hsum and joins the incoming island too. In a swap run with the hold op-amp (tracking 0.6 V,
+20 kohm soft cycle, then full) the held output was off by +0.05 mV at tt, -0.03 mV at ss_cold and
++0.15 mV at ff_hot, op-amp offset included. On Cs the same reasoning does not hold, see
+doc/notes/array.md.
 
 ## Gate leakage of switches that stay on
 

@@ -1,0 +1,41 @@
+# Op-amp design notes
+
+The op-amp is a PMOS-input folded cascode into a PMOS common-source second stage, Miller-compensated
+with a MIM capacitor and an rppd nulling resistor. These are the problems we met on the way and what
+we changed.
+
+## Mirror-loaded first stage ran out of headroom
+
+A first stage with an NMOS mirror load and an NMOS second stage reached only 63 dB at 0.3 V out at tt.
+Its output sits at the vgs of the NMOS second stage, about 0.37 V at tt and 0.30 V at ff_hot, and a
+low-voltage cascode in the mirror needs more than that. At ff_hot the cascode fell into triode and the
+gain dropped to 56 dB. We moved to the folded cascode, whose output sits one PMOS vsg below vdd, and
+to a PMOS second stage at l=0.18u, which keeps its gate capacitance near 60 fF.
+
+## Output-side cascode at ff_hot
+
+The first-stage output rests at vdd minus the vsg of xm8, only 0.37 V at ff_hot, and the top mirror
+and its cascode must share it. The triode device that sets vcp drops more at ff_hot than at ss_cold,
+so the cascode fell to 0.07 V there. We put the top mirror and both cascodes in weak inversion and
+sized the triode device for 0.11 V at ss_cold and 0.22 V at ff_hot.
+
+## Bandwidth spread with the constant-gm bias
+
+The reference current runs at 0.63 times its typical value at ss_cold and 1.41 times at ff_hot.
+With the MIM spread on top, the crossover moves by a factor of 1.9 between those corners, while the
+hold loop needs its phase margin at ff_hot and the DAC phase 2 needs 55 MHz at ss_cold. With 200 uA
+the tightest case reached 54 MHz (phase 2, ss_cold, 0.9 V). We raised the sinks and the second stage
+so that the op-amp draws 228 uA at tt. The input pair and the output device run in weak inversion, so
+their gm follows the rppd of the reference. This leaves 66 MHz and 63 degrees in the tightest cases.
+
+## Slew
+
+Slewing the Miller capacitor is limited by the 26 uA of the fold sinks, and the falling output by the
+157 uA of xm9. Into 2.3 pF plus the 1 pF feedback capacitor, the output slews 37 V/us at tt and 24 V/us
+at ss_cold. Reaching 50 V/us at tt would take about 30 uA more.
+
+## Loop benches
+
+The DC servo that holds the summing node had too little authority at ff_hot. Leakage into the node
+held dac_out at 0.1 V when 0.3 V was asked for. It now has a gain of 1000 into 100 Mohm, and 1 Gohm
+shunts with a nodeset make the operating point converge without the transient fallback.
