@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import argparse
+import os
 import re
 import sys
 
@@ -356,7 +357,10 @@ def main():
         print(f"netlist_to_spice: {error}", file=sys.stderr)
         return 1
 
+    # The sign-off tool includes this netlist as it is and does not look inside it for kit
+    # cells, so the kit's cell library is included here.
     with open(args.out, "w") as handle:
+        handle.write(f".include {os.path.abspath(args.kit_spice)}\n")
         handle.write("\n".join(lines) + "\n")
     with open(args.cells, "w") as handle:
         handle.write("\n".join(used) + "\n")

@@ -21,7 +21,7 @@ MAX_STEP = float(os.environ.get("GCDAC_MAX_STEP", "0.5e-9"))
 def convert(corner, codes, trim, stem):
     schedule = Schedule(corner.period)
     firsts = [schedule.convert(code) for code in codes]
-    schedule.idle(3)
+    schedule.idle(2)
     reads = [(f"out{i}", "out", schedule.out_read_time(first)) for i, first in enumerate(firsts)]
     deck = analog_deck(corner, schedule, trim, reads, MAX_STEP, ROOT)
     values = read_run(run_deck(deck, corner.folder, stem), reads)

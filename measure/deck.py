@@ -29,7 +29,7 @@ class Corner:
 
 
 def analog_deck(corner, schedule, trim, reads, max_step, root):
-    """reads: (name, node, time) triples, each printed as 'name = volts'."""
+    """reads: (name, node, time) triples. ngspice prints each measure as 'name = volts'."""
     lines = [f"gcdac_analog conversions at {corner.name}, trim {trim}",
              f".include {corner.header}",
              f".include {corner.netlist}",
@@ -66,11 +66,9 @@ def analog_deck(corner, schedule, trim, reads, max_step, root):
               "",
               ".control",
               "save v(out) v(xdut.dac_out)",
-              f"tran {max_step:.4g} {schedule.edge(schedule.total_cycles() + 3):.6g} 0 {max_step:.4g}"]
+              f"tran {max_step:.4g} {schedule.edge(schedule.total_cycles()):.6g} 0 {max_step:.4g}"]
     for name, node, time in reads:
         lines.append(f"meas tran {name} find v({node}) at={time:.9g}")
-    for name, _, _ in reads:
-        lines.append(f'echo "{name} = $&{name}"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
