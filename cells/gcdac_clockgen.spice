@@ -224,11 +224,14 @@ xn_trk_b_b trk_b_b trk_b_h vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.
 xp_trk_b_b trk_b_b trk_b_h vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * HOLD SWITCHES
-* Cap a holds while sel is low. At a swap the outgoing top and full switches open on
-* sel or soft directly. The incoming top plate waits until both have opened plus two
-* slow stages, its soft switch a further two slow stages, and its full switch until
-* soft falls a cycle later. soft reaches the soft switches two slow stages late, so the
-* outgoing cap's soft switch, blocked by sel at once, never pulses.
+* Cap a holds while sel is low. At a swap the outgoing top switch opens on sel directly
+* and the outgoing full switch two slow stages later, so hsum is cut off while the loop
+* is still closed. Opening full first would let its tgate kick reach hsum through the
+* cap, and hsum would keep the kick as charge for the incoming cap. The incoming top
+* plate waits until both have opened plus two slow stages, its soft switch a further
+* two slow stages, and its full switch until soft falls a cycle later. soft reaches the
+* soft and full switches two slow stages late, so the outgoing cap's soft switch,
+* blocked by sel at once, never pulses.
 * Sensing NOR2 0.3u/1u, slow stages 0.3u/0.3u at l=1u
 xn_afr1 a_free top_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xn_afr2 a_free full_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -258,6 +261,8 @@ xn_sod1 sod1 sofl vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1
 xp_sod1 sod1 sofl vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xn_sod2 sofd sod1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xp_sod2 sofd sod1 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xn_sod3 sofdn sofd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xp_sod3 sofdn sofd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * Gates and drivers as in phase 1
 xn_top_a_g1 top_a_g seln top_a_g_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -296,24 +301,20 @@ xn_soft_b_h soft_b_h soft_b_g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p 
 xp_soft_b_h soft_b_h soft_b_g vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xn_soft_b_b soft_b_b soft_b_h vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xp_soft_b_b soft_b_b soft_b_h vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xn_full_a_g1 full_a_g seln full_a_g_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xn_full_a_g2 full_a_g_1 top_a_d full_a_g_2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xn_full_a_g3 full_a_g_2 sofn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xp_full_a_g1 full_a_g seln vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xp_full_a_g2 full_a_g top_a_d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xp_full_a_g3 full_a_g sofn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xn_full_a_g1 full_a_g top_a_d full_a_g_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xn_full_a_g2 full_a_g_1 sofdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xp_full_a_g1 full_a_g top_a_d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xp_full_a_g2 full_a_g sofdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xn_full_a full_a full_a_g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xp_full_a full_a full_a_g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xn_full_a_h full_a_h full_a_g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xp_full_a_h full_a_h full_a_g vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xn_full_a_b full_a_b full_a_h vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xp_full_a_b full_a_b full_a_h vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xn_full_b_g1 full_b_g sell full_b_g_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xn_full_b_g2 full_b_g_1 top_b_d full_b_g_2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xn_full_b_g3 full_b_g_2 sofn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xp_full_b_g1 full_b_g sell vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xp_full_b_g2 full_b_g top_b_d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xp_full_b_g3 full_b_g sofn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xn_full_b_g1 full_b_g top_b_d full_b_g_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xn_full_b_g2 full_b_g_1 sofdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xp_full_b_g1 full_b_g top_b_d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xp_full_b_g2 full_b_g sofdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xn_full_b full_b full_b_g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xp_full_b full_b full_b_g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xn_full_b_h full_b_h full_b_g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -1,6 +1,6 @@
 # Clock generator design notes
 
-The clock generator is 278 transistors. Two NAND gates form the non-overlap core. Phase 1 starts when clk is high and the PMOS gates of every phase 2 output-side tgate (p2_b, trk_a_b, trk_b_b) have risen, and phase 2 starts when clk is low and one_b and zero_b have risen. Each core output runs through four slow inverters (0.3 um wide, 1 um long) to the early tap and two more (1.25 um long) to the normal tap. NAND gates combine the taps with the latched controls and drive the switch gates through 1u/2u inverters, or 0.74u/1.5u ones for the NMOS-only switches.
+The clock generator is 276 transistors. Two NAND gates form the non-overlap core. Phase 1 starts when clk is high and the PMOS gates of every phase 2 output-side tgate (p2_b, trk_a_b, trk_b_b) have risen, and phase 2 starts when clk is low and one_b and zero_b have risen. Each core output runs through four slow inverters (0.3 um wide, 1 um long) to the early tap and two more (1.25 um long) to the normal tap. NAND gates combine the taps with the latched controls and drive the switch gates through 1u/2u inverters, or 0.74u/1.5u ones for the NMOS-only switches.
 
 Five latches re-time the controls. We clock them from the core NAND outputs rather than from clk, so a latch opens only after every switch it gates has opened. The hold switches follow sel and soft with a sensed break-before-make.
 
