@@ -54,8 +54,10 @@ run of this repository that covers the case, or the part of the work that will.
      - The incoming top plate joins the summing node first, the bottom plate
        reaches out through 20 kohm of rppd, and the full switch closes one
        cycle later.
-     - ``macro`` case 0x00, 0xFF, 0x00 (``hold_excursion_mv`` printed at every
-       corner)
+     - ``macro`` case 0x00, 0xFF, 0x00 (own row ``hold_excursion``). The
+       excursion is 0.23 to 0.35 V on the schematic, over the 0.15 V budget, and
+       stands in signoff/pending. A second fault at the swap (the outgoing full
+       switch opened before the top switch) is fixed, see doc/notes/hold_swap.md.
    * - R6
      - Reading the ratio from the first-cycle step folds in the pedestal c,
        and finite gain scales b and not a, an error of about 0.12 LSB.

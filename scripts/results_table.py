@@ -38,7 +38,7 @@ def main(values_csv, table_md, *configs):
     table = {}
     with open(values_csv) as handle:
         for row in csv.DictReader(handle):
-            corner = row["where"].split("/")[0]
+            corner = row["where"].split("/")[0].split("_sample")[0]
             table.setdefault(row["row"], {}).setdefault(corner, []).append(float(row["value"]))
             table[row["row"]]["netlist"] = row["netlist"]
     print("| Row | Limit | " + " | ".join(CORNERS) + " | Status |")

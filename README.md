@@ -26,7 +26,79 @@ principle of a cyclic DAC).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistors with estimated junction areas and wire
+loads); no block is drawn yet, and the model is not built yet. The table is written by
+scripts/results_table.py from the spec/values.csv and spec/table.md of the whole sign-off run that
+CI makes (`make test` in a clean clone of the change that added this table, 70 minutes on 8 cores, 533 CPU minutes). Each cell is the worst value at that corner; rows
+over mismatch give their statistic. A row that is not met stands in signoff/pending with its reason.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| dnl_mid | -0.5 to 0.5 LSB | 0.0642 | 0.2578 | 0.0593 | met on the schematic |
+| trim_yield | at least 0.95 | | mean 1.00 of 100 samples | | met on the schematic |
+| code_error | -1.0 to 1.0 LSB | -0.1138 | -0.1644 | -0.1915 | met on the schematic |
+| inl_model | -0.75 to 0.75 LSB |  |  |  | not measured |
+| inl_model_stretch | -0.5 to 0.5 LSB |  |  |  | not measured (stretch) |
+| model_agreement | -0.5 to 0.5 LSB |  |  |  | not measured |
+| ugb_phase1 | at least 55 MHz | 113.7 | 83.63 | 124.5 | met on the schematic |
+| ugb_phase2 | at least 55 MHz | 79.7 | 66.38 | 88.66 | met on the schematic |
+| ugb_reset | at least 55 MHz | 109.8 | 80.65 | 121.1 | met on the schematic |
+| pm_phase1 | at least 60 deg | 95.61 | 103.7 | 91.99 | met on the schematic |
+| pm_phase2 | at least 60 deg | 84.53 | 96.19 | 77.75 | met on the schematic |
+| pm_reset | at least 60 deg | 78.18 | 91.77 | 74.45 | met on the schematic |
+| th_pm_hold | at least 60 deg | 66.44 | 68.41 | 63.28 | met on the schematic |
+| bias_startup | at most 2.0 us | 0.003437 | 0.008104 | 0.001032 | met on the schematic |
+| supply_current | at most 700 uA | 472.7 |  |  | met on the schematic |
+| function_typical | -2.0 to 2.0 LSB | -0.1025 |  |  | met on the schematic |
+| function_corners | -2.0 to 2.0 LSB | -0.1025 | | | not judged: the sequencer cell lacked a schematic key at ss_cold and ff_hot, mended after this run |
+| climb_ff | -1.0 to 1.0 LSB | -0.02246 |  |  | met on the schematic |
+| first_cycle_01 | -2.0 to 2.0 LSB | 0.249 |  |  | met on the schematic |
+| final_01 | -0.5 to 0.5 LSB | -0.003349 |  |  | met on the schematic |
+| offset_attenuation | 0.9 to 1.005  | 1 |  |  | met on the schematic |
+| zero_error | -8 to 8 mV | 3 sigma -4.07 to +3.94 over 100 samples | | | met on the schematic (stretch) |
+| logic_bench | at most 0  |  |  |  | not measured |
+| logic_unknown | at most 0  |  |  |  | not measured |
+| flow_setup | at least 0 ns |  |  |  | not measured |
+| flow_hold | at least 0 ns |  |  |  | not measured |
+| flow_drc | at most 0  |  |  |  | not measured |
+| switch_resistance | at most 4 kohm | 0.8052 | 2.355 | 0.5079 | met on the schematic |
+| control_order | at most 0  | 0 | 0 | 0 | met on the schematic |
+| nonoverlap_gap | 1 to 4 ns | 2.217 | 2.561 | 2.049 | met on the schematic |
+| early_lead | at least 0.5 ns | 1.017 | 1.07 | 0.9999 | met on the schematic |
+| gate_edge | at most 0.5 ns | 0.1445 | 0.2204 | 0.1103 | met on the schematic |
+| hold_excursion | at most 150 mV | 332.7 | | | missed at tt (from the macro log); not judged at ss_cold and ff_hot in this run |
+
+The technique's three checks hold on the whole macro at tt: 0xFF climbs to 255/256 of full scale
+(climb_ff), 0x01 gives half of full scale after its first cycle (first_cycle_01) and one LSB at the
+end (final_01), and an offset injected by moving vcm by 10 mV reappears once at the output
+(offset_attenuation, ratio 0.99995).
+
+That run ended SIGNOFF FAIL, because the sequencer's [[cell]] gave its netlist under a key that
+the tool accepts only at tt, so function_corners and hold_excursion could not be run at ss_cold and
+ff_hot. The cell now gives it as its schematic. The plot below is dac_out, out and busy from the
+macro bench of that run (tt, schematic).
+
+![conversion at tt](doc/img/conversion_tt.png)
+
+The sign-off command is `signoff`, a tool that this project needs and does not contain. Its last
+line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that
+failed is listed in signoff/pending, which CI prints.
+
+## Blocks
+
+| Block | Cell | Content | Current at tt |
+|---|---|---|---|
+| Bias | gcdac_bias | Beta multiplier in weak inversion with start-up, rppd resistor, two 10 uA sinks | 41 uA (opamp bench, schematic) |
+| Op-amp | gcdac_opamp | PMOS-input folded cascode, PMOS second stage, MIM Miller capacitor, rppd nulling resistor | 228 uA each (opamp bench, schematic) |
+| Switch | gcdac_tgate | Transmission gate, l = 0.3 um from the kit's threshold against length | |
+| Array | gcdac_array | Cs and Cf of four 250 fF MIM units each, 8 fixed and 15 switched trim units on Cf, phase and reset switches | |
+| Clock generator | gcdac_clockgen | Non-overlap core sensing the switch gates, early phases, five control latches, 31 switch drivers, 276 transistors | 5 uA (clockgen bench, schematic) |
+| Track-and-hold | gcdac_trackhold | Second gcdac_opamp, Ch_a and Ch_b, their switches and the 20 kohm rppd path | |
+| Sequencer | gcdac_sequencer | SystemVerilog, 50 sg13g2_stdcell cells after Yosys | 4 uA (plain ngspice run of the cells) |
+| Macro | gcdac_top | All of the above | 473 uA (macro bench, schematic) |
+
+The design notes in doc/notes give the sizing of each block and every failure met on the way,
+with its cause and fix.
 
 ## Using it
 
@@ -37,11 +109,11 @@ Two commands do the whole set-up on a fresh machine with the tools listed below:
 | `make conversion` | Synthesises the sequencer, runs the macro bench at tt (gcdac_top with its sequencer as transistors, codes 0xFF, 0x01, 0x00, 0xFF, 0x00), prints its figures and writes build/conversion_tt.png with dac_out, out and busy. |
 | `make test` | Builds everything from source, runs the unit tests of the measurement code and the sequencer's Icarus bench, then `signoff run` on every configuration in signoff/, and prints signoff/pending. |
 
-`make test` is what CI runs (.ci/run installs its packages first).
+`make test` is what CI runs (.ci/run installs its packages first). A whole run takes about
+9.5 CPU hours, a little over an hour on 8 cores (doc/notes/cpu.md).
 
-The project needs these tools on PATH: `signoff` (the sign-off command, which is judged by its last
-line: only SIGNOFF PASS is signed off, SIGNOFF OPEN means every failure is on the pending list),
-ngspice 45, Yosys with read_slang, Icarus Verilog 13 and python3. The IHP SG13G2 kit must be under
+The project needs these tools on PATH: `signoff`, ngspice 45, Yosys with read_slang, Icarus
+Verilog 13 and python3. The IHP SG13G2 kit must be under
 $PDK_ROOT (default /opt/pdk). `make conversion` also installs matplotlib into build/venv for its plot.
 
 ## Layout of the repository

@@ -1,0 +1,24 @@
+# Ratio bench against codes bench
+
+The ratio bench predicts the midscale DNL after trim from a, b and c solved at trim codes 0 and 15.
+The codes bench measures it on the held output after the same four-step search. Both are run on
+the schematic without mismatch.
+
+| Corner | ratio: trim code, DNL after trim | codes: trim code, dnl_mid | Difference |
+|---|---|---|---|
+| tt | 8, +0.146 LSB | 8, +0.057 LSB | 0.09 LSB |
+| ss_cold | 7, +0.057 LSB | 7, +0.245 LSB | 0.19 LSB |
+| ff_hot | 8, +0.219 LSB | 8, +0.048 LSB | 0.17 LSB |
+
+The ratio figures come from `signoff sim signoff/gelcycledac.toml ratio --corner C --samples 0`,
+the codes figures from the trim search printed in codes' command.log in the CI run of the same
+change. Both benches choose the same trim code at every corner, but the predicted DNL differs by up
+to 0.19 LSB, against the 0.05 LSB we want. The slope per trim step agrees (0.255 against 0.26 LSB
+at tt), so the difference is an offset.
+
+Two causes are likely and neither is shown yet. The ratio bench solves the cycle equation from
+outputs between 0.3 and 0.6 V, while midscale codes end near 0.6 V after eight cycles, so an
+op-amp gain that changes with the output level moves b differently. The codes figure also includes
+the pedestal of the sampling switch p1e, which is the same for 0x7F and 0x80 only to first order.
+Until the two agree, trim_yield rests on a prediction that is off by up to 0.19 LSB, so the
+difference is listed in signoff/pending.
