@@ -75,7 +75,7 @@ end (final_01), and an offset injected by moving vcm by 10 mV reappears once at 
 
 That run ended SIGNOFF FAIL, because the sequencer's [[cell]] gave its netlist under a key that
 the tool accepts only at tt, so function_corners and hold_excursion could not be run at ss_cold and
-ff_hot. The cell now gives it as its schematic. The plot below is dac_out, out and busy from the
+ff_hot. The cell now gives it as its schematic. With that change the macro bench was run again (`signoff sim signoff/gelcycledac.toml macro --samples 0`): out_error_lsb was -0.103 and -0.023 LSB at tt and -0.165 and -0.024 LSB at ff_hot, and hold_excursion_mv 333 at tt and 316 at ff_hot. The ss_cold run had not finished when this table was written, and the whole CI has not been rerun since. The plot below is dac_out, out and busy from the
 macro bench of that run (tt, schematic).
 
 ![conversion at tt](doc/img/conversion_tt.png)
