@@ -9,8 +9,8 @@ GelCycleDAC clock generator timing and current
 .csparam tstop={tper*11.5+10n}
 
 * SUPPLIES
-* Both ramp up from 0 V, so the operating point is all zero and the latches settle
-* in the warm-up cycles. The clock generator has its own source, so idd_ua leaves out
+* Both ramp up from 0 V and the transient starts with every node at 0 V (uic), so the
+* latches settle in the warm-up cycles. The clock generator has its own source, so idd_ua leaves out
 * the bench buffers.
 vdd vdd 0 pwl(0 0 5n {vdd})
 vcg vdd_cg 0 pwl(0 0 5n {vdd})
@@ -98,7 +98,7 @@ save v(clk_buf) i(vcg) v(p1e) v(one) v(one_b) v(zero) v(zero_b) v(p2e) v(p2) v(p
 + v(soft_a) v(soft_a_b) v(soft_b) v(soft_b_b) v(full_a) v(full_a_b) v(full_b) v(full_b_b)
 + v(xcg.n1) v(xcg.e2) v(xcg.n2) v(xcg.dbl) v(xcg.rcl) v(xcg.trl) v(xcg.sell)
 * A 0.2 ns step limit gives the figures of a 0.1 ns one within 0.5 %.
-tran 10p $&tstop 0 200p
+tran 10p $&tstop 0 200p uic
 
 * PHASE ENVELOPES
 * A switch counts by its gate voltage, or for a PMOS by vdd less its gate voltage.

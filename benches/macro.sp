@@ -13,6 +13,7 @@ macro bench: gcdac_top with its sequencer, 0xFF, 0x01, then 0x00, 0xFF, 0x00 thr
 
 * SUPPLY AND REFERENCES
 * The supply ramps from 0 V, because the latches and the hold interlock have no unique operating point.
+* The transient starts with every node at 0 V (uic), as the unpowered macro does, and solves none.
 vdd vdd 0 pwl(0 0 100n {vdd})
 vrefh_src vrefh_s 0 {vrefh}
 rrefh vrefh_s vrefh 200
@@ -23,16 +24,17 @@ rcm vcm_s vcm 200
 
 * CLOCK, RESET AND LOADS THROUGH KIT DRIVERS
 * rst_n is released a quarter cycle after edge 4. Each load pulse spans one rising edge
-* (edges 8, 20, 32, 44 and 56), and code changes half a cycle before it.
+* (edges 8, 18, 28, 38 and 48), and code changes half a cycle before it. Each load comes one
+* cycle after busy falls, so a refresh starts and is aborted between conversions.
 vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
 xclk_drv clk clk_s vdd 0 sg13g2_buf_4
 vrst rst_s 0 pwl(0 0 {4.25*period} 0 {4.25*period+0.2n} {vdd})
 xrst_drv rst_n rst_s vdd 0 sg13g2_buf_1
-vload load_s 0 pulse(0 {vdd} {7.5*period+skew} 0.2n 0.2n {period-0.2n} {12*period} 5)
+vload load_s 0 pulse(0 {vdd} {7.5*period+skew} 0.2n 0.2n {period-0.2n} {10*period} 5)
 xload_drv load load_s vdd 0 sg13g2_buf_1
 * codes per load: 0xFF, 0x01, 0x00, 0xFF, 0x00
-vcode0 c0_s 0 pwl(0 0 {7.5*period} 0 {7.5*period+0.2n} {vdd} {31.5*period} {vdd} {31.5*period+0.2n} 0 {43.5*period} 0 {43.5*period+0.2n} {vdd} {55.5*period} {vdd} {55.5*period+0.2n} 0)
-vcode_hi chi_s 0 pwl(0 0 {7.5*period} 0 {7.5*period+0.2n} {vdd} {19.5*period} {vdd} {19.5*period+0.2n} 0 {43.5*period} 0 {43.5*period+0.2n} {vdd} {55.5*period} {vdd} {55.5*period+0.2n} 0)
+vcode0 c0_s 0 pwl(0 0 {7.5*period} 0 {7.5*period+0.2n} {vdd} {27.5*period} {vdd} {27.5*period+0.2n} 0 {37.5*period} 0 {37.5*period+0.2n} {vdd} {47.5*period} {vdd} {47.5*period+0.2n} 0)
+vcode_hi chi_s 0 pwl(0 0 {7.5*period} 0 {7.5*period+0.2n} {vdd} {17.5*period} {vdd} {17.5*period+0.2n} 0 {37.5*period} 0 {37.5*period+0.2n} {vdd} {47.5*period} {vdd} {47.5*period+0.2n} 0)
 xcode0_drv code0 c0_s vdd 0 sg13g2_buf_1
 xcode1_drv code1 chi_s vdd 0 sg13g2_buf_1
 xcode2_drv code2 chi_s vdd 0 sg13g2_buf_1
@@ -60,8 +62,8 @@ rload out mid 100k
 save v(out) v(busy) v(xdut.xanalog.dac_out) v(xdut.xanalog.xhold.hsum) i(vdd)
 let period = period_cs
 let lsb = (vrefh_cs - vrefl_cs)/256
-let tstop = 68*period
-tran 0.5n $&tstop 0 0.5n
+let tstop = 59*period
+tran 1n $&tstop 0 1n uic
 wrdata macro_wave.txt v(xdut.xanalog.dac_out) v(out) v(busy)
 
 * HANDSHAKE
@@ -122,7 +124,7 @@ echo "hold_excursion_mv = $&excursion_down"
 
 * SUPPLY CURRENT OVER WHOLE CONVERSIONS
 let i_from = 8*period
-let i_to = 68*period
+let i_to = 58*period
 meas tran iavg avg i(vdd) from=$&i_from to=$&i_to
 let idd = -iavg*1e6
 echo "idd_ua = $&idd"

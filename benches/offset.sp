@@ -11,14 +11,15 @@ offset bench: gcdac_top at code 0x00 with vcm at 0.3 V and then 10 mV higher, vr
 .csparam step_cs={step}
 
 * SUPPLY AND REFERENCES
-* vcm moves by step at edge 20, between the two conversions, and vrefl stays put.
+* vcm moves by step at edge 19, after the first held output is read, and vrefl stays put.
 * The supply ramps from 0 V, because the latches and the hold interlock have no unique operating point.
+* The transient starts with every node at 0 V (uic), as the unpowered macro does, and solves none.
 vdd vdd 0 pwl(0 0 100n {vdd})
 vrefh_src vrefh_s 0 {vrefh}
 rrefh vrefh_s vrefh 200
 vrefl_src vrefl_s 0 {vrefl}
 rrefl vrefl_s vrefl 200
-vcm_src vcm_s 0 pwl(0 {vcm} {20*period} {vcm} {20*period+10n} {vcm+step})
+vcm_src vcm_s 0 pwl(0 {vcm} {19*period} {vcm} {19*period+10n} {vcm+step})
 rcm vcm_s vcm 200
 
 * CLOCK, RESET AND LOADS THROUGH KIT DRIVERS
@@ -26,7 +27,7 @@ vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
 xclk_drv clk clk_s vdd 0 sg13g2_buf_4
 vrst rst_s 0 pwl(0 0 {4.25*period} 0 {4.25*period+0.2n} {vdd})
 xrst_drv rst_n rst_s vdd 0 sg13g2_buf_1
-vload load_s 0 pulse(0 {vdd} {7.5*period+skew} 0.2n 0.2n {period-0.2n} {14*period} 2)
+vload load_s 0 pulse(0 {vdd} {7.5*period+skew} 0.2n 0.2n {period-0.2n} {12*period} 2)
 xload_drv load load_s vdd 0 sg13g2_buf_1
 vlow low_s 0 0
 vhigh high_s 0 {vdd}
@@ -53,8 +54,8 @@ rload out mid 100k
 .control
 save v(out) v(busy)
 let period = period_cs
-let tstop = 34*period
-tran 0.5n $&tstop 0 0.5n
+let tstop = 31*period
+tran 1n $&tstop 0 1n uic
 meas tran fall1 when v(busy)=$&vdd_cs/2 fall=1
 meas tran fall2 when v(busy)=$&vdd_cs/2 fall=2
 let t1 = fall1 + 2*period - 5n

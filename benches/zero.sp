@@ -9,6 +9,7 @@ zero bench: code 0x00 before trim, out against vrefl
 
 * SUPPLY AND REFERENCES
 * The supply ramps from 0 V, because the latches and the hold interlock have no unique operating point.
+* The transient starts with every node at 0 V (uic), as the unpowered macro does, and solves none.
 vdd vdd 0 pwl(0 0 100n {vdd})
 vrefh_src vrefh_s 0 {vrefh}
 rrefh vrefh_s vrefh 200
@@ -49,7 +50,7 @@ save v(out)
 let period = period_cs
 let tstop = 14*period
 let tread = 14*period - 5n
-tran 0.5n $&tstop 0 0.5n
+tran 1n $&tstop 0 1n uic
 meas tran out_zero find v(out) at=$&tread
 let error = (out_zero - vrefl_cs)*1000
 echo "error_mv = $&error"

@@ -15,7 +15,7 @@ JOBS = 4
 CODES_PER_JOB = 4
 
 # Largest time step, from the accuracy check in doc/notes/time_step.md
-MAX_STEP = float(os.environ.get("GCDAC_MAX_STEP", "0.5e-9"))
+MAX_STEP = float(os.environ.get("GCDAC_MAX_STEP", "1e-9"))
 
 
 def convert(corner, codes, trim, stem):

@@ -49,7 +49,7 @@ class Schedule:
     that starts cycle k0+9, which may also start the next conversion.
     """
 
-    def __init__(self, period, start_cycles=3):
+    def __init__(self, period, start_cycles=4):
         self.period = period
         self.cycles = []      # dicts of levels, one per cycle
         self.conversions = []  # (code, first cycle)

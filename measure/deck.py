@@ -6,7 +6,6 @@ from measure.conversion import BenchError, pwl_text, read_figures
 
 CONTROLS = ("dbit", "rst_cyc", "track", "sel", "soft")
 SOURCE_OHMS = 200
-OPTIONS = "reltol=1e-4 method=gear"
 
 
 class Corner:
@@ -35,10 +34,10 @@ def analog_deck(corner, schedule, trim, reads, max_step, root):
              f".include {corner.netlist}",
              f".include {os.path.join(root, 'cells', 'gcdac_core.spice')}",
              f".include {os.path.join(root, 'cells', 'gcdac_analog.spice')}",
-             f".option {OPTIONS}",
              "",
              "* SUPPLY AND REFERENCES",
              "* The supply ramps from 0 V, because the latches and the hold interlock have no unique operating point.",
+             "* The transient starts with every node at 0 V (uic), as the unpowered macro does, and solves none.",
              f"vdd vdd 0 pwl(0 0 100n {corner.vdd})",
              f"vrefh_src vrefh_s 0 {corner.vrefh}",
              f"rrefh vrefh_s vrefh {SOURCE_OHMS}",
@@ -66,7 +65,7 @@ def analog_deck(corner, schedule, trim, reads, max_step, root):
               "",
               ".control",
               "save v(out) v(xdut.dac_out)",
-              f"tran {max_step:.4g} {schedule.edge(schedule.total_cycles()):.6g} 0 {max_step:.4g}"]
+              f"tran {max_step:.4g} {schedule.edge(schedule.total_cycles()):.6g} 0 {max_step:.4g} uic"]
     for name, node, time in reads:
         lines.append(f"meas tran {name} find v({node}) at={time:.9g}")
     lines += [".endc", ".end", ""]

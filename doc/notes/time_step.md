@@ -1,16 +1,70 @@
-# Time step of the conversion benches
+# Time step and solver of the conversion benches
 
-The benches that run conversions (ratio, codes, zero, macro, offset) cap the transient step at
-0.5 ns. We chose it from the midscale DNL after trim that the ratio bench gives at tt without
-mismatch (schematic, `signoff sim signoff/gelcycledac.toml ratio --corner tt --samples 0` with the
-step changed in the deck):
+Every simulation runs with `reltol=1e-4 method=gear klu` ([spice] in signoff/gelcycledac.toml). The
+conversion benches (ratio, codes, zero, macro, offset) cap the transient step at 1 ns and start the
+transient with every node at 0 V (uic), as the unpowered macro does. We chose the step from the
+midscale DNL after trim that the ratio bench gives at tt without mismatch. Each line below is one
+plain ngspice run of the deck that `signoff sim signoff/gelcycledac.toml ratio --corner tt --samples 0`
+writes, with the options or step changed, on the schematic. CPU is user time on this machine.
 
-| Maximum step | dnl_after_trim_lsb | CPU |
-|---|---|---|
-| 0.5 ns | 0.1462 | 111 s |
-| 0.125 ns | 0.1524 | 169 s |
+| Options | Maximum step | Cycles | dnl_after_trim_lsb | CPU |
+|---|---|---|---|---|
+| reltol=1e-4, sparse | 0.125 ns | 14 | 0.1524 | 169 s |
+| reltol=1e-4, sparse | 0.5 ns | 14 | 0.1491 | 106 s |
+| reltol=1e-3, sparse | 0.5 ns | 14 | 0.1449 | 52 s |
+| reltol=1e-3, sparse | 1 ns | 14 | 0.1505 | 42 s |
+| reltol=1e-3, sparse | 2 ns | 14 | 0.1561 | 42 s |
+| reltol=1e-3, klu | 1 ns | 14 | 0.1508 | 37 s |
+| reltol=1e-3, klu | 0.25 ns | 13 | 0.1430 | 50 s |
+| reltol=1e-3, klu | 1 ns | 13 | 0.1490 | 38 s |
+| reltol=1e-3, klu | 2 ns | 13 | 0.1546 | 33 s |
+| reltol=1e-4, klu | 0.25 ns | 13 | 0.1423 | 123 s |
+| reltol=1e-4, klu | 1 ns | 13 | 0.1487 | 80 s |
 
-An earlier run at 2 ns (0.1595 LSB, 80 s) used a previous op-amp netlist and is not comparable,
-so it is left out. The 0.5 ns step is within 0.006 LSB of the one at a quarter of it, against 0.02 LSB allowed. Note
-that CPU time hardly follows the step. Most time points fall on clock and switch edges, where the
+The last line is the setting in use. Its 1 ns step is within 0.007 LSB of the one at a quarter of it,
+against 0.02 LSB allowed, as it is at reltol=1e-3. Note that the figure is not smooth
+in the tolerances. Runs at reltol=5e-4 (0.1087), with trap integration at 1e-4 (0.0919) and with
+trtol=20 at 1e-4 (0.1310) moved it by up to 0.06 LSB, so we read about ±0.05 LSB as the numerical
+floor of a figure that is amplified from dac_out by a factor near 100.
+
+CPU time hardly follows the step, because most time points fall on clock and switch edges, where the
 step is set by the truncation error and not by the cap.
+
+## Solver at ss_cold
+
+At reltol=1e-4 the first sixteen of the macro bench's then 68 cycles took 909 s of CPU at ss_cold with
+the sparse solver, so the whole run needed over an hour, beyond its 60-minute limit. Sixteen cycles at
+reltol=1e-3 (plain ngspice runs with `rusage all`) show why.
+
+| Corner | Solver | Iterations | Factor time | CPU |
+|---|---|---|---|---|
+| tt | sparse | 24,803 | 10 s | 202 s |
+| ss_cold | sparse | 23,328 | 269 s | 492 s |
+| ss_cold | klu | 23,212 | 6 s | 176 s |
+
+The iteration counts are alike, but at -40 C the sparse solver's pivot order, chosen once from the
+transient operating point, fills in badly and the factorisation takes over half the time. KLU orders
+the matrix for fill and removes it. The ratio bench gave the same dac_out samples with both solvers
+to 1 uV.
+
+## Failure: reltol=1e-3
+
+We first took reltol=1e-3 with klu as well, which halves the CPU time of every conversion bench.
+It failed in three ways, each seen in `signoff sim` runs and repeated in plain ngspice runs of the
+failing deck.
+
+- The codes bench at tt stopped in its last deck (0xAA, 0xC0, 0xFE, 0xFF) with "Timestep too small;
+  time = 3.816e-06 ... trouble with node vrefh", at the falling clock edge that ends 0xFE, with both
+  solvers. vntol=1e-7 or rshunt=1e12 let it finish, and so did reltol=5e-4, 2e-4 and 1e-4.
+- The ratio bench over 100 mismatch samples at ss_cold lost 12 samples at the operating point at
+  t = 0, where the supply is still 0 V and every node floats. The conversion benches and the clockgen
+  bench now start from all nodes at 0 V (uic) and solve no operating point.
+- The next 100 samples, with vntol=1e-7, lost two (64 and 87), and 100 more with rshunt=1e12 added
+  lost two again (36 and 74), each with "trouble with node vrefh" partway through. Each of the four
+  finished at reltol=1e-4, and 36 and 74 also finished with 25 fF on each reference net, which did
+  not help the next 100 samples (three lost).
+
+A whole sign-off run makes about 200 mismatch runs, so a loss of two in a hundred would fail most CI
+runs. We went back to reltol=1e-4, at which the previous whole run lost none of its 200 mismatch
+samples, and kept klu, uic and the 1 ns step. The clockgen bench also needs 1e-4, because at 1e-3 it
+read its slowest gate edge at ss_cold as 0.29 ns against 0.22 ns.
