@@ -86,7 +86,9 @@ run of this repository that covers the case, or the part of the work that will.
      - serious
      - ``codes`` is a command bench with parallel jobs, both offset cases
        share one run, and time steps come from an accuracy check.
-     - CPU times in doc/notes/cpu.md
+     - CPU times in doc/notes/cpu.md. The whole CI still takes 446 CPU
+       minutes against about 190, so this stays open (``ci_cpu`` in
+       signoff/pending).
    * - R10
      - One op-amp serves both loops and the hold load of about 2.3 pF sets its
        size, so 180 uA gave too little phase margin at ff_hot.

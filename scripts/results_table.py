@@ -38,7 +38,7 @@ def main(values_csv, table_md, *configs):
     table = {}
     with open(values_csv) as handle:
         for row in csv.DictReader(handle):
-            corner = row["where"].split("/")[0].split("_sample")[0]
+            corner = row["where"].split(",")[0].split("/")[0].split("_sample")[0]
             table.setdefault(row["row"], {}).setdefault(corner, []).append(float(row["value"]))
             table[row["row"]]["netlist"] = row["netlist"]
     print("| Row | Limit | " + " | ".join(CORNERS) + " | Status |")
@@ -50,12 +50,13 @@ def main(values_csv, table_md, *configs):
             limit = f"at least {low}"
         if high is not None and low is None:
             limit = f"at most {high}"
-        worst_value, verdict = status.get(spec.get("about", ""), ("", "not run"))
+        _, verdict = status.get(spec.get("about", ""), ("", "not run"))
         cells = []
         for corner in CORNERS:
             got = table.get(name, {}).get(corner)
             if got and "statistic" in spec:
-                cells.append(f"{spec['statistic']} {worst_value}")
+                spread = " to ".join(f"{v:.4g}" for v in sorted(set(got)))
+                cells.append(f"{spread} ({spec['statistic']} of {spec.get('samples', '')} samples)")
             else:
                 cells.append(f"{worst(got, low, high):.4g}" if got else "")
         print(f"| {name} | {limit} {spec.get('unit', '')} | " + " | ".join(cells) + f" | {verdict} |")

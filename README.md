@@ -29,14 +29,15 @@ principle of a cyclic DAC).
 Every figure below comes from the schematic (transistors with estimated junction areas and wire
 loads); no block is drawn yet, and the model is not built yet. The table is written by
 scripts/results_table.py from the spec/values.csv and spec/table.md of the whole sign-off run that
-CI makes (`make test` in a clean clone of the change that added this table, 70 minutes on 8 cores, 533 CPU minutes). Each cell is the worst value at that corner; rows
-over mismatch give their statistic. A row that is not met stands in signoff/pending with its reason.
+CI makes (`.ci/run` in a clean clone with an empty HOME at commit f67cb84, whose circuits, benches
+and configuration this version keeps, 56 minutes on 8 cores, 446 CPU minutes, SIGNOFF OPEN). Each cell is the worst value at that corner, and rows over mismatch
+give the range of their statistic. A row that is not met stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| dnl_mid | -0.5 to 0.5 LSB | 0.0642 | 0.2578 | 0.0593 | met on the schematic |
-| trim_yield | at least 0.95 | | mean 1.00 of 100 samples | | met on the schematic |
-| code_error | -1.0 to 1.0 LSB | -0.1138 | -0.1644 | -0.1915 | met on the schematic |
+| dnl_mid | -0.5 to 0.5 LSB | 0.0641 | 0.2619 | 0.0583 | met on the schematic |
+| trim_yield | at least 0.95  |  | 1 (mean of 100 samples) |  | met on the schematic |
+| code_error | -1.0 to 1.0 LSB | -0.1142 | -0.1647 | -0.1917 | met on the schematic |
 | inl_model | -0.75 to 0.75 LSB |  |  |  | not measured |
 | inl_model_stretch | -0.5 to 0.5 LSB |  |  |  | not measured (stretch) |
 | model_agreement | -0.5 to 0.5 LSB |  |  |  | not measured |
@@ -45,17 +46,17 @@ over mismatch give their statistic. A row that is not met stands in signoff/pend
 | ugb_reset | at least 55 MHz | 109.8 | 80.65 | 121.1 | met on the schematic |
 | pm_phase1 | at least 60 deg | 95.61 | 103.7 | 91.99 | met on the schematic |
 | pm_phase2 | at least 60 deg | 84.53 | 96.19 | 77.75 | met on the schematic |
-| pm_reset | at least 60 deg | 78.18 | 91.77 | 74.45 | met on the schematic |
+| pm_reset | at least 60 deg | 78.17 | 91.77 | 74.44 | met on the schematic |
 | th_pm_hold | at least 60 deg | 66.44 | 68.41 | 63.28 | met on the schematic |
 | bias_startup | at most 2.0 us | 0.003437 | 0.008104 | 0.001032 | met on the schematic |
-| supply_current | at most 700 uA | 472.7 |  |  | met on the schematic |
-| function_typical | -2.0 to 2.0 LSB | -0.1025 |  |  | met on the schematic |
-| function_corners | -2.0 to 2.0 LSB | -0.1025 | | | not judged: the sequencer cell lacked a schematic key at ss_cold and ff_hot, mended after this run |
-| climb_ff | -1.0 to 1.0 LSB | -0.02246 |  |  | met on the schematic |
-| first_cycle_01 | -2.0 to 2.0 LSB | 0.249 |  |  | met on the schematic |
-| final_01 | -0.5 to 0.5 LSB | -0.003349 |  |  | met on the schematic |
+| supply_current | at most 700 uA | 472.2 |  |  | met on the schematic |
+| function_typical | -2.0 to 2.0 LSB | -0.1037 |  |  | met on the schematic |
+| function_corners | -2.0 to 2.0 LSB | -0.1037 | -0.05651 | -0.165 | met on the schematic |
+| climb_ff | -1.0 to 1.0 LSB | -0.02263 |  |  | met on the schematic |
+| first_cycle_01 | -2.0 to 2.0 LSB | 0.2449 |  |  | met on the schematic |
+| final_01 | -0.5 to 0.5 LSB | -0.003776 |  |  | met on the schematic |
 | offset_attenuation | 0.9 to 1.005  | 1 |  |  | met on the schematic |
-| zero_error | -8 to 8 mV | 3 sigma -4.07 to +3.94 over 100 samples | | | met on the schematic (stretch) |
+| zero_error | -8 to 8 mV | -4.067 to 3.943 (3sigma of 100 samples) |  |  | met on the schematic (stretch) |
 | logic_bench | at most 0  |  |  |  | not measured |
 | logic_unknown | at most 0  |  |  |  | not measured |
 | flow_setup | at least 0 ns |  |  |  | not measured |
@@ -64,19 +65,21 @@ over mismatch give their statistic. A row that is not met stands in signoff/pend
 | switch_resistance | at most 4 kohm | 0.8052 | 2.355 | 0.5079 | met on the schematic |
 | control_order | at most 0  | 0 | 0 | 0 | met on the schematic |
 | nonoverlap_gap | 1 to 4 ns | 2.217 | 2.561 | 2.049 | met on the schematic |
-| early_lead | at least 0.5 ns | 1.017 | 1.07 | 0.9999 | met on the schematic |
-| gate_edge | at most 0.5 ns | 0.1445 | 0.2204 | 0.1103 | met on the schematic |
-| hold_excursion | at most 150 mV | 332.7 | | | missed at tt (from the macro log); not judged at ss_cold and ff_hot in this run |
+| early_lead | at least 0.5 ns | 1.017 | 1.07 | 1.001 | met on the schematic |
+| gate_edge | at most 0.5 ns | 0.1444 | 0.2199 | 0.1102 | met on the schematic |
+| hold_excursion | at most 150 mV | 333.1 | 346.7 | 316.4 | missed on the schematic |
 
 The technique's three checks hold on the whole macro at tt: 0xFF climbs to 255/256 of full scale
 (climb_ff), 0x01 gives half of full scale after its first cycle (first_cycle_01) and one LSB at the
 end (final_01), and an offset injected by moving vcm by 10 mV reappears once at the output
-(offset_attenuation, ratio 0.99995).
+(offset_attenuation, ratio 1.0002). The held output is within 0.17 LSB of ideal at every corner
+(function_corners). The hold op-amp's input leaves vcm by up to 347 mV through the hold swaps
+against 150 mV (hold_excursion), which is open in signoff/pending. trim_yield rests on the ratio
+bench, whose prediction is 0.085 LSB from the codes bench at tt (doc/notes/ratio_vs_codes.md).
 
-That run ended SIGNOFF FAIL, because the sequencer's [[cell]] gave its netlist under a key that
-the tool accepts only at tt, so function_corners and hold_excursion could not be run at ss_cold and
-ff_hot. The cell now gives it as its schematic. With that change the macro bench was run again (`signoff sim signoff/gelcycledac.toml macro --samples 0`): out_error_lsb was -0.103 and -0.023 LSB at tt and -0.165 and -0.024 LSB at ff_hot, and hold_excursion_mv 333 at tt and 316 at ff_hot. The ss_cold run had not finished when this table was written, and the whole CI has not been rerun since. The plot below is dac_out, out and busy from the
-macro bench of that run (tt, schematic).
+The plot below is dac_out, out and busy from `signoff sim signoff/gelcycledac.toml macro --corner tt
+--samples 0` on the schematic, the same deck and settings as the CI run. busy drops for one cycle
+between the conversions, where a refresh starts and the next load aborts it.
 
 ![conversion at tt](doc/img/conversion_tt.png)
 
@@ -95,7 +98,7 @@ failed is listed in signoff/pending, which CI prints.
 | Clock generator | gcdac_clockgen | Non-overlap core sensing the switch gates, early phases, five control latches, 31 switch drivers, 276 transistors | 5 uA (clockgen bench, schematic) |
 | Track-and-hold | gcdac_trackhold | Second gcdac_opamp, Ch_a and Ch_b, their switches and the 20 kohm rppd path | |
 | Sequencer | gcdac_sequencer | SystemVerilog, 50 sg13g2_stdcell cells after Yosys | 4 uA (plain ngspice run of the cells) |
-| Macro | gcdac_top | All of the above | 473 uA (macro bench, schematic) |
+| Macro | gcdac_top | All of the above | 472 uA (macro bench, schematic) |
 
 The design notes in doc/notes give the sizing of each block and every failure met on the way,
 with its cause and fix.
@@ -110,7 +113,7 @@ Two commands do the whole set-up on a fresh machine with the tools listed below:
 | `make test` | Builds everything from source, runs the unit tests of the measurement code and the sequencer's Icarus bench, then `signoff run` on every configuration in signoff/, and prints signoff/pending. |
 
 `make test` is what CI runs (.ci/run installs its packages first). A whole run takes about
-9.5 CPU hours, a little over an hour on 8 cores (doc/notes/cpu.md).
+7.5 CPU hours, just under an hour on 8 cores (doc/notes/cpu.md).
 
 The project needs these tools on PATH: `signoff`, ngspice 45, Yosys with read_slang, Icarus
 Verilog 13 and python3. The IHP SG13G2 kit must be under
@@ -137,7 +140,7 @@ $PDK_ROOT (default /opt/pdk). `make conversion` also installs matplotlib into bu
 | vrefh, vrefl | in | 0.9 V and 0.3 V references switched onto Cs |
 | vcm | in | 0.3 V quiet reference for both op-amp inputs, the tracking top plate and the parked trim units |
 | clk | in | 8 MHz, 50% duty |
-| rst_n | in | asynchronous assert, released through a two-flop synchroniser; hold low 2 us after vdd reaches 1.08 V |
+| rst_n | in | asynchronous assert, released through a two-flop synchroniser; hold low 2 us after vdd reaches 1.08 V with clk running (doc/notes/startup_recovery.md) |
 | load | in | sampled on rising clk while busy is low or at the edge that ends cycle 8; held high, conversions repeat |
 | code[7:0] | in | latched when load is sampled |
 | trim[3:0] | in | static ratio trim, code 8 gives Cs = Cf, one step is about 0.26 LSB of midscale DNL |

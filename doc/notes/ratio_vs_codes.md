@@ -6,13 +6,14 @@ the schematic without mismatch.
 
 | Corner | ratio: trim code, DNL after trim | codes: trim code, dnl_mid | Difference |
 |---|---|---|---|
-| tt | 8, +0.146 LSB | 8, +0.057 LSB | 0.09 LSB |
+| tt | 8, +0.149 LSB | 8, +0.064 LSB | 0.085 LSB |
 | ss_cold | 7, +0.057 LSB | 7, +0.245 LSB | 0.19 LSB |
 | ff_hot | 8, +0.219 LSB | 8, +0.048 LSB | 0.17 LSB |
 
 The ratio figures come from `signoff sim signoff/gelcycledac.toml ratio --corner C --samples 0`,
 the codes figures from the trim search printed in codes' command.log in the CI run of the same
-change. Both benches choose the same trim code at every corner, but the predicted DNL differs by up
+change. The tt row is from the settings of time_step.md (reltol=1e-4, klu, 1 ns, uic), the other two
+from the earlier ones (sparse, 0.5 ns), which were not run again. Both benches choose the same trim code at every corner, but the predicted DNL differs by up
 to 0.19 LSB, against the 0.05 LSB we want. The slope per trim step agrees (0.255 against 0.26 LSB
 at tt), so the difference is an offset.
 
@@ -22,3 +23,8 @@ op-amp gain that changes with the output level moves b differently. The codes fi
 the pedestal of the sampling switch p1e, which is the same for 0x7F and 0x80 only to first order.
 Until the two agree, trim_yield rests on a prediction that is off by up to 0.19 LSB, so the
 difference is listed in signoff/pending.
+
+The search itself also leaves DNL on the table. It keeps the code below the sign change, so at
+ss_cold in the CI run it tried trim 8 at -0.008 LSB and still ended at trim 7, where the sixteen
+codes gave 0.262 LSB. Both codes that bracket the sign change are always among the four tried, so
+a search that keeps the closer of the two costs no extra run.
