@@ -1,8 +1,11 @@
 # CPU time of the benches
 
-The one-run figures below are the CPU time of one run on the schematic with one ngspice thread,
-from `signoff sim signoff/gelcycledac.toml BENCH --corner C --samples 0` under `/usr/bin/time` on
-this machine, with the settings of doc/notes/time_step.md (reltol=1e-4, klu, 1 ns step, uic).
+The one-run figures below are for one run on the schematic with one ngspice thread, with the
+settings of doc/notes/time_step.md (reltol=1e-4, klu, 1 ns step, uic). Those of clockgen, ratio,
+zero, codes and macro are CPU time from `signoff sim signoff/gelcycledac.toml BENCH --corner C
+--samples 0` under `/usr/bin/time` on this machine. Those of tgate, th_loop, dac_loop, startup and
+offset are the wall time of their runs in the whole CI run below, from the time stamps of each run's
+files. The CI totals are one run times the number of runs.
 
 | Bench | Corner of the run | One run | Runs in CI | CI total |
 |---|---|---|---|---|
@@ -17,8 +20,7 @@ this machine, with the settings of doc/notes/time_step.md (reltol=1e-4, klu, 1 n
 | macro (59 cycles with the sequencer) | tt | 24 min | 3 | about 72 min |
 | offset (31 cycles with the sequencer) | tt | 12 min | 1 | 12 min |
 
-The startup and offset figures are the wall time of their runs in the CI run below, and the offset run
-shared the cores with more runs than there were cores, so it reads high.
+The offset run shared the cores with more runs than there were cores, so it reads high.
 
 The whole `.ci/run` in a clean clone with an empty HOME took 3,387 s (56 minutes) on 8 cores and
 26,769 s (446 minutes) of user CPU, and ended SIGNOFF OPEN. That is well over the plan's 190 minutes,

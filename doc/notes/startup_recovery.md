@@ -1,8 +1,8 @@
 # DAC loop after power-up
 
 While the supply ramps, the DAC op-amp's output follows vdd before its bias is up, and the summing
-node follows it through Cf. At the end of a 100 ns ramp at tt, dac_out sits at the rail and sum near
-0.89 V. The reset switch is an NMOS (chosen for its small injection at 0.3 V), so with its source
+node follows it through Cf. At the end of a 100 ns ramp at tt, dac_out sits at the rail and sum at
+0.83 V, rising to 0.89 V in the next 25 ns. The reset switch is an NMOS (chosen for its small injection at 0.3 V), so with its source
 and drain that high it cannot close the loop. The loop comes back only as each phase 2 shares the
 charge of Cs, precharged to vrefl in phase 1, onto sum. At tt this takes until about 450 ns, the middle
 of cycle 3 (plain ngspice run of the ratio bench at tt with the stimulus cut at cycle 5, schematic).

@@ -4,8 +4,11 @@ Every simulation runs with `reltol=1e-4 method=gear klu` ([spice] in signoff/gel
 conversion benches (ratio, codes, zero, macro, offset) cap the transient step at 1 ns and start the
 transient with every node at 0 V (uic), as the unpowered macro does. We chose the step from the
 midscale DNL after trim that the ratio bench gives at tt without mismatch. Each line below is one
-plain ngspice run of the deck that `signoff sim signoff/gelcycledac.toml ratio --corner tt --samples 0`
-writes, with the options or step changed, on the schematic. CPU is user time on this machine.
+run of the deck that `signoff sim signoff/gelcycledac.toml ratio --corner tt --samples 0` writes, with
+the options or step changed, on the schematic, either in plain ngspice or through `signoff sim`. The
+first line is the one run of the previous version of this note (signoff sim, 0.125 ns in the deck),
+with the same cells. CPU is user time on this machine. The check was made on the ratio bench only,
+and the other conversion benches take the same step.
 
 | Options | Maximum step | Cycles | dnl_after_trim_lsb | CPU |
 |---|---|---|---|---|
@@ -45,7 +48,7 @@ reltol=1e-3 (plain ngspice runs with `rusage all`) show why.
 The iteration counts are alike, but at -40 C the sparse solver's pivot order, chosen once from the
 transient operating point, fills in badly and the factorisation takes over half the time. KLU orders
 the matrix for fill and removes it. The ratio bench gave the same dac_out samples with both solvers
-to 1 uV.
+within 2.2 uV (reltol=1e-3, 1 ns).
 
 ## Failure: reltol=1e-3
 
@@ -60,11 +63,12 @@ failing deck.
   t = 0, where the supply is still 0 V and every node floats. The conversion benches and the clockgen
   bench now start from all nodes at 0 V (uic) and solve no operating point.
 - The next 100 samples, with vntol=1e-7, lost two (64 and 87), and 100 more with rshunt=1e12 added
-  lost two again (36 and 74), each with "trouble with node vrefh" partway through. Each of the four
-  finished at reltol=1e-4, and 36 and 74 also finished with 25 fF on each reference net, which did
-  not help the next 100 samples (three lost).
+  lost two again (36 and 74), each with "trouble with node vrefh" partway through. 64 and 87
+  finished at reltol=1e-4 and at 2e-4 and 5e-4 (36 and 74 were not run at these), and 36 and 74
+  finished with 25 fF on each reference net, which did not help the next 100 samples (three lost).
 
 A whole sign-off run makes about 200 mismatch runs, so a loss of two in a hundred would fail most CI
 runs. We went back to reltol=1e-4, at which the previous whole run lost none of its 200 mismatch
-samples, and kept klu, uic and the 1 ns step. The clockgen bench also needs 1e-4, because at 1e-3 it
+samples, and kept klu, uic and the 1 ns step. The whole run with these settings (cpu.md) lost none
+of its 200 either. The clockgen bench also needs 1e-4, because at 1e-3 it
 read its slowest gate edge at ss_cold as 0.29 ns against 0.22 ns.
