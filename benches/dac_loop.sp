@@ -1,4 +1,5 @@
 DAC loop gain in phase 1, phase 2 and reset
+.include cells/gcdac_trackhold.spice
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 macro bench: gcdac_top with its sequencer, 0xFF, 0x01, then 0x00, 0xFF, 0x00 through the hold swap
 .include cells/gcdac_core.spice
+.include cells/gcdac_trackhold.spice
 .include cells/gcdac_analog.spice
 .include cells/gcdac_top.spice
 

@@ -1,5 +1,6 @@
 offset bench: gcdac_top at code 0x00 with vcm at 0.3 V and then 10 mV higher, vrefl fixed
 .include cells/gcdac_core.spice
+.include cells/gcdac_trackhold.spice
 .include cells/gcdac_analog.spice
 .include cells/gcdac_top.spice
 

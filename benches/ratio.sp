@@ -1,5 +1,6 @@
 ratio bench: reset then bits 1, 0, 0 at trim codes 0 and 15 in one run
 .include cells/gcdac_core.spice
+.include cells/gcdac_trackhold.spice
 .include cells/gcdac_analog.spice
 
 .param period={1/fclk}

@@ -1,5 +1,6 @@
 zero bench: code 0x00 before trim, out against vrefl
 .include cells/gcdac_core.spice
+.include cells/gcdac_trackhold.spice
 .include cells/gcdac_analog.spice
 
 .param period={1/fclk}

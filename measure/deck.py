@@ -33,6 +33,7 @@ def analog_deck(corner, schedule, trim, reads, max_step, root):
              f".include {corner.header}",
              f".include {corner.netlist}",
              f".include {os.path.join(root, 'cells', 'gcdac_core.spice')}",
+             f".include {os.path.join(root, 'cells', 'gcdac_trackhold.spice')}",
              f".include {os.path.join(root, 'cells', 'gcdac_analog.spice')}",
              "",
              "* SUPPLY AND REFERENCES",
