@@ -1,11 +1,15 @@
-Bias start-up after a supply ramp from zero
+Bias start-up from the zero-current state after a supply ramp
 
 * SUPPLY RAMP
-* settle_us is the time from the end of the ramp until both op-amp bias currents stay within 1% of their
-* final values. The run starts from zero on every node (uic), so only the start-up circuit can start
-* the reference.
-.param tr=1u
-vdd vdd 0 pwl(0 0 {tr} {vdd})
+* The bias starts in its zero-current state (pgate and degen at vdd, ngate at 0). The operating point
+* at t = 0 holds those three nets there (.ic) and solves the rest of the circuit around them. A
+* supply of 0 V would leave that state equal to every node at 0 V, which leaves pgate at 0 V while
+* vdd rises and turns the mirror fully on, so the ramp starts at 0.3 V and rises at the slope of a
+* ramp from 0 V to vdd in tr.
+.param tr=1u vstart=0.3
+.csparam vsup={vdd}
+.csparam vstart_cs={vstart}
+vdd vdd 0 pwl(0 {vstart} {tr*(1-vstart/vdd)} {vdd})
 vcm vcm 0 {vcm}
 
 * BIAS AND BOTH OP-AMPS AS FOLLOWERS
@@ -17,31 +21,55 @@ xhold vcm oh oh ibh vdd 0 gcdac_opamp
 
 * STEP CONTROL
 * Edges every 5 ns after the ramp force fine steps there, while the ramp itself runs on a coarse step.
-vstep st 0 pulse(0 1 {tr} 1n 1n 4n 10n)
+vstep st 0 pulse(0 1 {tr*(1-vstart/vdd)} 1n 1n 4n 10n)
 rstep st 0 1meg
 
+.ic v(xbias.pgate)={vstart} v(xbias.degen)={vstart} v(xbias.ngate)=0
+
 .control
-save vmd#branch vmh#branch
-foreach t 1e-6 1e-3
-  alterparam tr = $t
+save vmd#branch vmh#branch v(xbias.pgate) v(xbias.degen) v(xbias.ngate) v(vdd)
+foreach rise 1e-6 1e-3
+  alterparam tr = $rise
   reset
-  let tstop = $t + 6e-6
-  let tmax = $t/200
-  tran 1n $&tstop 0 $&tmax uic
+  let ramp_end = $rise*(1-vstart_cs/vsup)
+  let tstop = ramp_end + 6e-6
+  let tmax = $rise/200
+  tran 1n $&tstop 0 $&tmax
+
+  * STARTING STATE
+  * pgate and degen below vdd and ngate above 0 in volts at t = 0
+  let n0 = 0
+  let pgate_below_vdd = v(vdd)[n0] - v(xbias.pgate)[n0]
+  let degen_below_vdd = v(vdd)[n0] - v(xbias.degen)[n0]
+  let ngate_start = v(xbias.ngate)[n0]
+  echo "pgate_below_vdd_start = $&pgate_below_vdd"
+  echo "ngate_start = $&ngate_start"
+
+  * SETTLING
+  * settle_us is the time from the supply reaching its final value until both op-amp bias currents
+  * stay within 1% of their values at the end of the run. It is negative when they settle during the
+  * ramp. A reference that did not start, or started to a current outside 5 to 20 uA, fails the row.
   meas tran idf find vmd#branch at=$&tstop
   meas tran ihf find vmh#branch at=$&tstop
   let ed = abs(vmd#branch/idf-1)
   let eh = abs(vmh#branch/ihf-1)
+  let tdl = -1
+  let thl = -1
   meas tran tdl when ed=0.01 cross=last
   meas tran thl when eh=0.01 cross=last
   let tset = tdl
   if thl > tdl
     let tset = thl
   end
-  let settle = (tset - $t)*1e6
-  if settle < 0
-    let settle = 0
+  let settle = (tset - ramp_end)*1e6
+  let started = (idf gt 5e-6) and (idf lt 20e-6) and (ihf gt 5e-6) and (ihf lt 20e-6)
+  if tdl < 0 or thl < 0 or started = 0
+    let settle = 99
   end
+  let ib_dac_ua = idf*1e6
+  let ib_hold_ua = ihf*1e6
+  echo "ib_dac_ua = $&ib_dac_ua"
+  echo "ib_hold_ua = $&ib_hold_ua"
   echo "settle_us = $&settle"
 end
 .endc
