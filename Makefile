@@ -1,10 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-SEQUENCER_PORTS = clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 busy dbit rst_cyc track sel soft vdd vss
-
-.PHONY: all sequencer rtl-test gate-test unit-test signoff test conversion clean
+.PHONY: all sequencer rtl-test gate-test unit-test signoff test conversion opamp array crossings startup-without-kick probe-check clean
 
 all: sequencer rtl-test
 
@@ -18,10 +15,14 @@ build/sequencer/gcdac_sequencer.v: rtl/gcdac_sequencer.sv digital/synth.tcl
 	mkdir -p build/sequencer
 	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) yosys -q -l build/sequencer/yosys.log -c digital/synth.tcl
 
-build/sequencer/gcdac_sequencer.spice: build/sequencer/gcdac_sequencer.v digital/netlist_to_spice.py
-	python3 digital/netlist_to_spice.py $< --kit-spice $(STDCELL)/spice/sg13g2_stdcell.spice \
-	  --liberty $(LIBERTY) --ports "$(SEQUENCER_PORTS)" \
-	  --out $@ --cells build/sequencer/cells.txt
+# Yosys writes the cells' pins in the order of the blackboxes, which follow the kit's SPICE. It knows
+# no supply pins, so sed adds vdd and vss to the subcircuit and to every instance.
+build/sequencer/gcdac_sequencer.spice: build/sequencer/gcdac_sequencer.v digital/kit_stubs.awk
+	awk -f digital/kit_stubs.awk $(STDCELL)/spice/sg13g2_stdcell.spice > build/sequencer/kit_stubs.v
+	TMPDIR=/tmp yosys -q -p 'read_verilog build/sequencer/kit_stubs.v $<; write_spice -neg vss -pos vdd build/sequencer/yosys.spice'
+	{ echo ".include $(STDCELL)/spice/sg13g2_stdcell.spice"; \
+	  sed -E -e 's/code\.([0-7])/code\1/g' -e '/^\.SUBCKT/s/$$/ vdd vss/' -e '/^X/s/ ([^ ]+)$$/ vdd vss \1/' \
+	    build/sequencer/yosys.spice; } > $@
 
 # LOGIC BENCHES
 rtl-test:
@@ -48,15 +49,50 @@ signoff: sequencer
 test: unit-test rtl-test gate-test signoff
 
 # ONE CONVERSION AT TYPICAL
+# signoff sim exits 1 when a printed row is missed, which is a figure to read here, not a failed
+# simulation. A crash leaves no waveform, and that stops the target.
+MACRO_RUN = build/signoff/gelcycledac.sim.macro/spec/macro/tt
+
 build/venv/bin/python:
 	python3 -m venv build/venv
 	build/venv/bin/pip install -q matplotlib
 
 conversion: sequencer build/venv/bin/python
-	signoff sim signoff/gelcycledac.toml macro --corner tt --samples 0
-	build/venv/bin/python scripts/plot_conversion.py \
-	  build/signoff/gelcycledac.sim.macro/spec/macro/tt/macro_wave.txt build/conversion_tt.png tt
+	rm -f $(MACRO_RUN)/macro_wave.txt
+	-signoff sim signoff/gelcycledac.toml macro --corner tt --samples 0
+	test -s $(MACRO_RUN)/macro_wave.txt
+	build/venv/bin/python scripts/plot_conversion.py $(MACRO_RUN)/macro_wave.txt build/conversion_tt.png tt
 	@echo "plot: build/conversion_tt.png"
+
+# DESIGN BENCHES OUTSIDE CI
+# Benches that feed no row, and the crossings of the specification's ranges, from benches/design.toml.
+CORNER ?= tt
+CROSSINGS = ss_hot ff_low_hot ff_cold ss_cold_bcs tt_wcs tt_bcs
+CROSSING_BENCHES = tgate clockgen startup dac_loop th_loop
+
+opamp array:
+	signoff sim benches/design.toml $@ --corner $(CORNER) --samples 0
+
+crossings:
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/design.toml $$bench --corner $$corner --samples 0 | grep -v '^row '; \
+	done; done
+
+# The bias with its start-up pull-down held off: the decks of the startup bench, rerun with the gate
+# of xmst on vss.
+startup-without-kick:
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/gelcycledac.toml startup --corner $$corner --samples 0 > /dev/null; \
+	  run=build/signoff/gelcycledac.sim.startup/spec/startup/$$corner; \
+	  sed -i 's/^xmst pgate kick /xmst pgate vss /' $$run/cells.spice; \
+	  grep -q '^xmst pgate vss ' $$run/cells.spice || exit 1; \
+	  cp build/signoff/gelcycledac.sim.startup/spice/.spiceinit $$run/; \
+	  echo "== $$corner"; (cd $$run && ngspice -b run.sp | grep -E '^(ib_|settle)'); \
+	done
+
+probe-check:
+	mkdir -p build/probe_check
+	cd build/probe_check && ngspice -b ../../benches/probe_check.sp
 
 clean:
 	rm -rf build/sequencer build/rtl

@@ -49,22 +49,27 @@ foreach rise 1e-6 1e-3
   * settle_us is the time from the supply reaching its final value until both op-amp bias currents
   * stay within 1% of their values at the end of the run. It is negative when they settle during the
   * ramp. A reference that did not start, or started to a current outside 5 to 20 uA, fails the row.
-  meas tran idf find vmd#branch at=$&tstop
-  meas tran ihf find vmh#branch at=$&tstop
-  let ed = abs(vmd#branch/idf-1)
-  let eh = abs(vmh#branch/ihf-1)
+  let idf = 0
+  let ihf = 0
   let tdl = -1
   let thl = -1
-  meas tran tdl when ed=0.01 cross=last
-  meas tran thl when eh=0.01 cross=last
-  let tset = tdl
-  if thl > tdl
-    let tset = thl
-  end
-  let settle = (tset - ramp_end)*1e6
+  let t_final = tstop - 1n
+  meas tran idf find vmd#branch at=$&t_final
+  meas tran ihf find vmh#branch at=$&t_final
   let started = (idf gt 5e-6) and (idf lt 20e-6) and (ihf gt 5e-6) and (ihf lt 20e-6)
-  if tdl < 0 or thl < 0 or started = 0
-    let settle = 99
+  let settle = 99
+  if started
+    let ed = abs(vmd#branch/idf-1)
+    let eh = abs(vmh#branch/ihf-1)
+    meas tran tdl when ed=0.01 cross=last
+    meas tran thl when eh=0.01 cross=last
+    if tdl > 0 and thl > 0
+      let tset = tdl
+      if thl > tdl
+        let tset = thl
+      end
+      let settle = (tset - ramp_end)*1e6
+    end
   end
   let ib_dac_ua = idf*1e6
   let ib_hold_ua = ihf*1e6
