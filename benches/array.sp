@@ -1,4 +1,4 @@
-array charge sharing, reset then bits 1, 0, 0 around the DAC op-amp
+Array charge sharing around the DAC op-amp, reset then bits 1, 0, 0
 
 .param period={1/fclk}
 .csparam period={1/fclk}

@@ -1,4 +1,4 @@
-Macro with its sequencer, conversions of 0x00, 0xFF and 0x01 through the hold swaps
+Macro with its sequencer, conversions of 0xFF and 0x01 through the hold swaps
 .include cells/gcdac_core.spice
 .include cells/gcdac_trackhold.spice
 .include cells/gcdac_analog.spice
@@ -26,19 +26,19 @@ vcm_src vcm_s 0 {vcm}
 rcm vcm_s vcm 200
 
 * CLOCK, RESET AND LOADS THROUGH KIT DRIVERS
-* rst_n is released a quarter cycle after edge 1. load is high across edges 5, 14 and 23, so the
-* conversions of 0x00, 0xFF and 0x01 run back to back and each swap moves out by most of full scale.
-* The first conversion starts at edge 5 because the DAC op-amp needs about four cycles of running
-* clock after the supply ramp. code changes half a cycle before each load edge.
+* rst_n is released a quarter cycle after edge 1. load is high across edges 5 and 14, so the
+* conversions of 0xFF and 0x01 run back to back. The first conversion starts at edge 5 because the
+* DAC op-amp needs about four cycles of running clock after the supply ramp. code changes half a
+* cycle before the second load edge.
 vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
 xclk_drv clk clk_s vdd_drv 0 sg13g2_buf_4
 vrst rst_s 0 pwl(0 0 {1.25*period} 0 {1.25*period+0.2n} {vdd})
 xrst_drv rst_n rst_s vdd_drv 0 sg13g2_buf_1
-vload load_s 0 pwl(0 0 {4.5*period+skew} 0 {4.5*period+skew+0.2n} {vdd} {23.5*period+skew} {vdd} {23.5*period+skew+0.2n} 0)
+vload load_s 0 pwl(0 0 {4.5*period+skew} 0 {4.5*period+skew+0.2n} {vdd} {14.5*period+skew} {vdd} {14.5*period+skew+0.2n} 0)
 xload_drv load load_s vdd_drv 0 sg13g2_buf_1
-* codes per load: 0x00, 0xFF, 0x01
-vcode0 c0_s 0 pwl(0 0 {13.5*period} 0 {13.5*period+0.2n} {vdd})
-vcode_hi chi_s 0 pwl(0 0 {13.5*period} 0 {13.5*period+0.2n} {vdd} {22.5*period} {vdd} {22.5*period+0.2n} 0)
+* codes per load: 0xFF, 0x01
+vcode0 c0_s 0 {vdd}
+vcode_hi chi_s 0 pwl(0 {vdd} {13.5*period} {vdd} {13.5*period+0.2n} 0)
 xcode0_drv code0 c0_s vdd_drv 0 sg13g2_buf_1
 xcode1_drv code1 chi_s vdd_drv 0 sg13g2_buf_1
 xcode2_drv code2 chi_s vdd_drv 0 sg13g2_buf_1
@@ -55,6 +55,11 @@ xtrim1_drv trim1 low_s vdd_drv 0 sg13g2_buf_1
 xtrim2_drv trim2 low_s vdd_drv 0 sg13g2_buf_1
 xtrim3_drv trim3 high_s vdd_drv 0 sg13g2_buf_1
 
+* TOLERANCE
+* reltol=1e-3 halves the CPU time of this bench. Against 1e-4 it moved every figure by 0.011 LSB or
+* less at tt (doc/notes/time_step.md).
+.options reltol=1e-3
+
 * MACRO AND OUTPUT LOAD
 xdut clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3
 + vrefh vrefl vcm out busy vdd 0 gcdac_top
@@ -66,68 +71,61 @@ rload out mid 100k
 save v(out) v(busy) v(xdut.xanalog.dac_out) v(xdut.xanalog.xhold.hsum) i(vdd)
 let period = period_cs
 let lsb = (vrefh_cs - vrefl_cs)/256
-let tstop = 34*period
+let tstop = 25*period
 tran 1n $&tstop 0 1n uic
 wrdata macro_wave.txt v(xdut.xanalog.dac_out) v(out) v(busy)
 
 * HANDSHAKE
 * busy rises at the first load edge and stays high across the back-to-back loads until the edge that
-* ends cycle 8 of 0x01, so it spans 27 cycles. Every read time below counts from the load edge found
+* ends cycle 8 of 0x01, so it spans 18 cycles. Every read time below counts from the load edge found
 * here, and a busy of any other length fails every figure.
 meas tran rise1 when v(busy)=$&vdd_cs/2 rise=1
 meas tran fall1 when v(busy)=$&vdd_cs/2 fall=1
 let start1 = floor(rise1/period)*period
 let start2 = start1 + 9*period
-let start3 = start1 + 18*period
-let fall2 = start3
-let fall3 = start1 + 27*period
+let fall2 = start1 + 18*period
 let busy_cycles = (fall1 - rise1)/period
 echo "busy_cycles = $&busy_cycles"
-let handshake_ok = abs(fall1 - fall3) lt 2n
+let handshake_ok = abs(fall1 - fall2) lt 2n
 
 * TECHNIQUE CHECKS ON DAC_OUT
-* 0xFF runs in cycles 14 to 22 and 0x01 in cycles 23 to 31. Each figure is dac_out 3.5 ns before the
-* edge that ends the phase 2 named, less its ideal value, in LSB.
-let t_ff = fall2 - 3.5n
+* dac_out 3.5 ns before the edge that ends the phase 2 named, less its ideal value, in LSB.
+let t_ff = start2 - 3.5n
 meas tran dac_ff find v(xdut.xanalog.dac_out) at=$&t_ff
 let ff_final = (dac_ff - vrefl_cs - 255*lsb)/lsb
-if handshake_ok = 0
-  let ff_final = 99
-end
-echo "ff_final_lsb = $&ff_final"
-let t_first = start3 + 2*period - 3.5n
+let t_first = start2 + 2*period - 3.5n
 meas tran dac_first find v(xdut.xanalog.dac_out) at=$&t_first
 let x01_first = (dac_first - vrefl_cs - 128*lsb)/lsb
-if handshake_ok = 0
-  let x01_first = 99
-end
-echo "x01_first_lsb = $&x01_first"
-let t_01 = fall3 - 3.5n
+let t_01 = fall2 - 3.5n
 meas tran dac_01 find v(xdut.xanalog.dac_out) at=$&t_01
 let x01_final = (dac_01 - vrefl_cs - lsb)/lsb
-if handshake_ok = 0
-  let x01_final = 99
-end
-echo "x01_final_lsb = $&x01_final"
 
 * HELD OUTPUT
-* out two cycles after busy falls, less its ideal value, in LSB. The 0x00 conversion is the first
-* after power-up and only sets the level that the next swap starts from.
+* out two cycles after each conversion ends, less its ideal value, in LSB.
+let t1 = start2 + 2*period - 5n
 let t2 = fall2 + 2*period - 5n
-let t3 = fall3 + 2*period - 5n
+meas tran out1 find v(out) at=$&t1
 meas tran out2 find v(out) at=$&t2
-meas tran out3 find v(out) at=$&t3
-let e2 = (out2 - vrefl_cs - 255*lsb)/lsb
-let e3 = (out3 - vrefl_cs - lsb)/lsb
+let e1 = (out1 - vrefl_cs - 255*lsb)/lsb
+let e2 = (out2 - vrefl_cs - lsb)/lsb
+
 if handshake_ok = 0
+  let ff_final = 99
+  let x01_first = 99
+  let x01_final = 99
+  let e1 = 99
   let e2 = 99
-  let e3 = 99
 end
+echo "ff_final_lsb = $&ff_final"
+echo "x01_first_lsb = $&x01_first"
+echo "x01_final_lsb = $&x01_final"
+echo "out_error_lsb = $&e1"
 echo "out_error_lsb = $&e2"
-echo "out_error_lsb = $&e3"
 
 * HOLD SUMMING NODE THROUGH THE SWAPS
-* Largest distance of hsum from vcm, above and below, in mV, from the swap that ends 0x00 on.
+* Largest distance of hsum from vcm, above and below, in mV, through both swaps. The first swap
+* takes out from its power-up level (about 0.23 V) to 0xFF, the largest step the hold ever makes,
+* and the second from 0xFF to 0x01.
 let from = start2 - 1n
 meas tran hsum_max max v(xdut.xanalog.xhold.hsum) from=$&from to=$&tstop
 meas tran hsum_min min v(xdut.xanalog.xhold.hsum) from=$&from to=$&tstop
@@ -137,10 +135,8 @@ echo "hold_excursion_mv = $&excursion_up"
 echo "hold_excursion_mv = $&excursion_down"
 
 * SUPPLY CURRENT OVER WHOLE CONVERSIONS
-* Average of i(vdd) over the three conversions, edges 5 to 32, in uA.
-let i_from = start1
-let i_to = fall3
-meas tran iavg avg i(vdd) from=$&i_from to=$&i_to
+* Average of i(vdd) over both conversions, in uA.
+meas tran iavg avg i(vdd) from=$&start1 to=$&fall2
 let idd = -iavg*1e6
 echo "idd_ua = $&idd"
 .endc

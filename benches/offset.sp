@@ -48,6 +48,10 @@ xtrim1_drv trim1 low_s vdd_drv 0 sg13g2_buf_1
 xtrim2_drv trim2 low_s vdd_drv 0 sg13g2_buf_1
 xtrim3_drv trim3 high_s vdd_drv 0 sg13g2_buf_1
 
+* TOLERANCE
+* As in the macro bench, reltol=1e-3 halves the CPU time (doc/notes/time_step.md).
+.options reltol=1e-3
+
 * MACRO AND OUTPUT LOAD
 xdut clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3
 + vrefh vrefl vcm out busy vdd 0 gcdac_top

@@ -47,11 +47,11 @@ foreach lv 0.3 0.6 0.9
   alter vt acmag=0
   alter it acmag=1
   ac dec 40 10 3g
-  let tv = -{$pv}.v(ox)/{$pv}.v(out)
-  let ti = vt#branch/(1-vt#branch)
-  let tl = (tv*ti-1)/(tv+ti+2)
-  let tmag = mag(tl)
-  let tph = 180*cph(tl)/pi
+  let t_voltage = -{$pv}.v(ox)/{$pv}.v(out)
+  let t_current = vt#branch/(1-vt#branch)
+  let loop_gain = (t_voltage*t_current-1)/(t_voltage+t_current+2)
+  let tmag = mag(loop_gain)
+  let tph = 180*cph(loop_gain)/pi
   let amag = mag({$pv}.v(ox)/(-{$pv}.v(inn)))
   meas ac a0 find amag at=10
   meas ac fu when amag=1 fall=1
@@ -69,18 +69,18 @@ end
 alterparam level = 0.6
 reset
 op
-let ofs = (v(vcm)-v(inn))*1000
+let offset = (v(vcm)-v(inn))*1000
 let idd = -vdda#branch*1e6
-echo "offset_mv = $&ofs"
+echo "offset_mv = $&offset"
 echo "idd_ua = $&idd"
 
 * SLEW
 * out steps by -0.25 V at 100 ns and by +0.5 V at 300 ns. Slew is the peak rate of each edge after the
 * first 3 ns, where the input edge still feeds through the caps, and the smaller of the two is printed.
 tran 0.1n 500n 0 0.2n
-let dvo = deriv(v(out))/1e6
-meas tran srise max dvo from=303n to=400n
-meas tran sfall min dvo from=103n to=200n
+let slope = deriv(v(out))/1e6
+meas tran srise max slope from=303n to=400n
+meas tran sfall min slope from=103n to=200n
 let slew = srise
 if -sfall < srise
   let slew = -sfall

@@ -1,4 +1,4 @@
-tgate on-resistance, output-side switch size
+Transmission gate on-resistance at the output-side switch size
 
 .param wn_out=6u wp_out=12u l_out=0.3u
 

@@ -122,3 +122,56 @@ run of this repository that covers the case, or the part of the work that will.
      - gcdac_core becomes a drawn cell with its own DRC, LVS and extraction,
        and ``codes`` runs on that extracted netlist.
      - not yet covered (layout), listed in signoff/pending
+   * - R14
+     - A hold swap with an unchanged code (two conversions of 0xFF, trim 8)
+       moves out by -24.3 mV (10 LSB) 9.6 ns after the edge at tt, -20.6 mV
+       at ss_cold and -26.2 mV at ff_hot. Both plates of the incoming cap
+       float when the tracking gate opens and jump together (ta 0.300 to
+       0.486 V, ba 0.894 to 1.086 V), hsum steps +45 mV when the top plate
+       joins it, and the refresh repeats this at 889 kHz.
+     - serious
+     - FIX_R14
+     - COVER_R14
+   * - R15
+     - In the soft state (feedback through 20 kohm and the incoming cap) the
+       hold loop has 35.5 to 46.6 degrees of phase margin over the corners,
+       and a full-scale swap overshoots to 1.070 V at tt and 1.090 V at
+       ff_hot. th_loop judged only the hold state, on a device-for-device
+       copy of the hold cell.
+     - serious
+     - FIX_R15
+     - COVER_R15
+   * - R16
+     - At ff, 1.32 V, -40 C the hold loop has 54.5 to 58 degrees (58.2 at
+       ss, -40 C with bcs passives), the DAC loop 60.08 degrees in reset,
+       and ugb_phase2 reads 57.6 MHz at ss, 1.08 V, 85 C.
+     - serious
+     - FIX_R16
+     - COVER_R16
+   * - R17
+     - The UGB figure v(ox)/(-v(sum)) around one voltage injection equals
+       A + Zout/(Zload beta), neither the loop gain nor the loaded op-amp's
+       gain: 57.6 MHz printed against a 52.8 MHz loop crossover and a
+       66.1 MHz loaded-gain crossover at ss, 1.08 V, 85 C in phase 2.
+     - serious
+     - FIX_R17
+     - COVER_R17
+   * - R18
+     - The start-up bench started every node at 0 V, which turns the PMOS
+       mirror fully on, and with the start-up pull-down disabled it still
+       reported 10.13 uA and 3 ns at tt.
+     - serious
+     - The bench starts from the zero-current state (pgate and degen at vdd,
+       ngate at 0, held while the operating point is solved, supply at
+       0.3 V), counts from the end of the ramp without clamping, and prints a
+       failing figure when the reference does not reach 5 to 20 uA.
+     - ``startup`` at every corner. ``make startup-without-kick`` (outside
+       CI) shows that the bench fails without the pull-down at ss_cold and
+       that the reference starts from leakage alone at ff_hot
+       (doc/notes/bias.md).
+   * - R19
+     - The whole CI took 446 CPU minutes, beyond a 2-core machine's
+       120 minutes.
+     - serious
+     - FIX_R19
+     - COVER_R19

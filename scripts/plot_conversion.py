@@ -1,4 +1,3 @@
-"""Plots dac_out, out and busy from the macro bench's waveform file."""
 import sys
 
 import matplotlib
@@ -31,7 +30,7 @@ def main(wave, png, corner):
     upper.plot(time, [r[3] for r in rows], lw=1.2, label="out")
     upper.set_ylabel("V")
     upper.legend(loc="upper right", fontsize=8)
-    upper.set_title(f"gcdac_top, codes 0xFF, 0x01, 0x00, 0xFF, 0x00, {corner}, schematic", fontsize=9)
+    upper.set_title(f"gcdac_top, codes 0xFF and 0x01, {corner}, schematic", fontsize=9)
     lower.plot(time, [r[5] for r in rows], lw=0.8, color="k")
     lower.set_ylabel("busy")
     lower.set_xlabel("time (us)")

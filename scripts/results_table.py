@@ -1,4 +1,3 @@
-"""Results table for the README from a sign-off run's spec/values.csv: the worst value of each row at each corner."""
 import csv
 import sys
 

@@ -2,7 +2,6 @@
 
 The reference is a PMOS beta multiplier (K = 4, rppd in the source of the wide device) with an NMOS
 mirror, two 10 uA sinks, and a start-up that pulls the PMOS gates down while the NMOS gates are low.
-These are the problems we met on the way and what we changed.
 
 ## Strong-inversion core
 
