@@ -72,3 +72,24 @@ runs. We went back to reltol=1e-4, at which the previous whole run lost none of 
 samples, and kept klu, uic and the 1 ns step. The whole run with these settings (cpu.md) lost none
 of its 200 either. The clockgen bench also needs 1e-4, because at 1e-3 it
 read its slowest gate edge at ss_cold as 0.29 ns against 0.22 ns.
+
+## Macro and offset benches at reltol=1e-3
+
+The two benches that run the sequencer as transistors are the costliest per cycle, and neither runs
+mismatch samples, which is where reltol=1e-3 lost runs. We ran the macro bench's deck of 34 cycles
+(conversions of 0x00, 0xFF and 0x01) at tt once at each tolerance, the second by changing the
+option line of the deck that `signoff sim signoff/gelcycledac.toml macro --corner tt --samples 0`
+wrote, on the schematic.
+
+| figure | reltol=1e-4 | reltol=1e-3 |
+|---|---|---|
+| ff_final_lsb | -0.0230 | -0.0328 |
+| x01_first_lsb | 0.2552 | 0.2551 |
+| x01_final_lsb | -0.0025 | -0.0087 |
+| out_error_lsb (0xFF, 0x01) | -0.0999, -0.0115 | -0.1052, -0.0179 |
+| hold_excursion_mv (up, down) | 331.5, 229.4 | 335.5, 231.0 |
+| idd_ua | 467.39 | 467.46 |
+| CPU | 1,242 s | 651 s |
+
+Every figure moved by 0.011 LSB or less, against limits of 0.5 LSB and more, so both benches set
+reltol=1e-3 in their decks, which overrides the configuration's option line.
