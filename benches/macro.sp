@@ -134,6 +134,16 @@ let excursion_down = (vcm_cs - hsum_min)*1000
 echo "hold_excursion_mv = $&excursion_up"
 echo "hold_excursion_mv = $&excursion_down"
 
+* OVERSHOOT OF OUT
+* How far out passes its settled value after each swap, in LSB: above 0xFF after the rising swap
+* and below 0x01 after the falling one, up to the read point. Printed for the datasheet, no row.
+meas tran out_peak max v(out) from=$&start2 to=$&t1
+meas tran out_dip min v(out) from=$&fall2 to=$&t2
+let overshoot_rise = (out_peak - out1)/lsb
+let overshoot_fall = (out2 - out_dip)/lsb
+echo "swap_overshoot_lsb = $&overshoot_rise"
+echo "swap_overshoot_lsb = $&overshoot_fall"
+
 * SUPPLY CURRENT OVER WHOLE CONVERSIONS
 * Average of i(vdd) over both conversions, in uA.
 meas tran iavg avg i(vdd) from=$&start1 to=$&fall2
