@@ -1,17 +1,17 @@
-"""Trim search and sixteen codes on gcdac_analog, printed as codes.* figures."""
+"""Trim search and sixteen codes on the core and hold, printed as codes.* figures."""
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from measure import trim as trim_search
 from measure.conversion import BenchError, Schedule, error_lsb, midscale_dnl
-from measure.deck import Corner, analog_deck, read_run, run_deck
+from measure.deck import Corner, core_deck, read_run, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 SIXTEEN = (0x00, 0x01, 0x02, 0x04, 0x08, 0x10, 0x20, 0x3F,
            0x40, 0x55, 0x7F, 0x80, 0xAA, 0xC0, 0xFE, 0xFF)
-JOBS = 4
+JOBS = 2
 CODES_PER_JOB = 4
 
 # Largest time step, from the accuracy check in doc/notes/time_step.md
@@ -23,7 +23,9 @@ def convert(corner, codes, trim, stem):
     firsts = [schedule.convert(code) for code in codes]
     schedule.idle(2)
     reads = [(f"out{i}", "out", schedule.out_read_time(first)) for i, first in enumerate(firsts)]
-    deck = analog_deck(corner, schedule, trim, reads, MAX_STEP, ROOT)
+    # cap a holds vrefl at t = 0
+    deck = core_deck(corner, schedule, [(0, trim)], reads, MAX_STEP, ROOT, hold=True,
+                     out_start=corner.vrefl)
     values = read_run(run_deck(deck, corner.folder, stem), reads)
     return [values[f"out{i}"] for i in range(len(codes))]
 

@@ -1,11 +1,11 @@
-"""Stimulus, ngspice log reading and code arithmetic for the conversion benches."""
+"""Cycle schedule, ngspice log reading and code arithmetic for the conversion benches."""
 import re
 
 # TIMING
-SKEW = 0.3e-9        # flop clock-to-output of the sequencer it stands in for
-EDGE = 0.2e-9
 DAC_READ_EARLY = 3e-9  # before the rising edge that ends phase 2
 OUT_READ_EARLY = 5e-9  # before the edge two cycles after busy falls
+# The run starts inside phase 2 of the first cycle, a reset, with its switches already closed.
+START_INSIDE = 8e-9    # from the middle of cycle 0 to t = 0
 
 BITS = 8
 
@@ -44,42 +44,51 @@ def worst(values):
 class Schedule:
     """Cycle-by-cycle levels of the sequencer outputs for back-to-back conversions.
 
-    Cycle k starts at the rising clk edge at start + k*period. A conversion
-    occupies cycles k0 (reset) to k0+8 and the hold swap happens at the edge
-    that starts cycle k0+9, which may also start the next conversion.
+    Cycle k starts at the rising clk edge edge(k). Cycle 0 is a reset whose phase 2 is
+    already running at t = 0, where the operating point is solved. A conversion occupies
+    cycles k0 (reset) to k0+8 and the hold swap happens at the edge that starts cycle
+    k0+9, which may also start the next conversion.
     """
 
-    def __init__(self, period, start_cycles=4):
+    def __init__(self, period):
         self.period = period
-        self.cycles = []      # dicts of levels, one per cycle
+        self.origin = -period / 2 - START_INSIDE
+        self.cycles = []       # dicts of levels, one per cycle
         self.conversions = []  # (code, first cycle)
-        for _ in range(start_cycles):
-            self.cycles.append(dict(dbit=0, rst_cyc=1, track=0))
+
+    def cycle(self, dbit=0, rst_cyc=0, track=0):
+        self.cycles.append(dict(dbit=dbit, rst_cyc=rst_cyc, track=track))
+        return len(self.cycles) - 1
+
+    def reset(self):
+        return self.cycle(rst_cyc=1)
 
     def convert(self, code):
         if not 0 <= code < 2 ** BITS:
             raise BenchError(f"code {code} out of range")
-        first = len(self.cycles)
-        self.cycles.append(dict(dbit=0, rst_cyc=1, track=0))
+        first = self.reset()
         for i in range(BITS):
-            self.cycles.append(dict(dbit=(code >> i) & 1, rst_cyc=0,
-                                    track=1 if i == BITS - 1 else 0))
+            self.cycle(dbit=(code >> i) & 1, track=1 if i == BITS - 1 else 0)
         self.conversions.append((code, first))
         return first
 
     def idle(self, count):
         for _ in range(count):
-            self.cycles.append(dict(dbit=0, rst_cyc=0, track=0))
+            self.cycle()
 
-    def sel_level(self, k):
-        """sel toggles at the edge that ends cycle 8 of every conversion."""
-        return sum(1 for _, first in self.conversions if first + BITS + 1 <= k) % 2
-
-    def soft_level(self, k):
-        return 1 if any(first + BITS + 1 == k for _, first in self.conversions) else 0
+    def level(self, name, k):
+        """Level of a sequencer output in cycle k, zero past the end."""
+        if name == "sel":
+            # sel toggles at the edge that ends cycle 8 of every conversion
+            return sum(1 for _, first in self.conversions if first + BITS + 1 <= k) % 2
+        if name == "soft":
+            return 1 if any(first + BITS + 1 == k for _, first in self.conversions) else 0
+        if 0 <= k < len(self.cycles):
+            return self.cycles[k][name]
+        return 0
 
     def edge(self, k):
-        return k * self.period
+        return self.origin + k * self.period
 
     def dac_read_time(self, first, cycle):
         """End of phase 2 of conversion cycle `cycle` (0 is the reset cycle)."""
@@ -92,32 +101,8 @@ class Schedule:
     def total_cycles(self):
         return len(self.cycles)
 
-    def levels(self, name):
-        out = []
-        for k in range(len(self.cycles) + 3):
-            if name == "sel":
-                out.append(self.sel_level(k))
-            elif name == "soft":
-                out.append(self.soft_level(k))
-            elif k < len(self.cycles):
-                out.append(self.cycles[k][name])
-            else:
-                out.append(0)
-        return out
-
-    def pwl(self, name, vdd):
-        """PWL points for one control. dbit moves on falling clk, the rest on rising clk."""
-        half = self.period / 2
-        levels = self.levels(name)
-        points = [(0.0, levels[0] * vdd)]
-        for k in range(1, len(levels)):
-            if levels[k] == levels[k - 1]:
-                continue
-            # dbit for cycle k is launched on the falling edge inside cycle k-1
-            t = self.edge(k) - half + SKEW if name == "dbit" else self.edge(k) + SKEW
-            points.append((t, levels[k - 1] * vdd))
-            points.append((t + EDGE, levels[k] * vdd))
-        return points
+    def stop_time(self):
+        return self.edge(len(self.cycles))
 
 
 def pwl_text(points):

@@ -1,9 +1,6 @@
-"""Ratio bench: cycle equation at trim 0 and 15, then the trim search on it."""
-import os
-import sys
-
+"""Ratio bench arithmetic: cycle equation at trim 0 and 15, then the trim search on it."""
 from measure import trim as trim_search
-from measure.conversion import BenchError, lsb, read_figures
+from measure.conversion import lsb
 
 NAMES = [f"y{i}_t{t}" for t in (0, 15) for i in range(4)]
 
@@ -26,25 +23,3 @@ def evaluate(values, vrefh, vrefl):
                 dnl_trim0_lsb=dnl_at(0), dnl_trim15_lsb=dnl_at(trim_search.TRIM_CODES - 1),
                 trim_code=code, dnl_after_trim_lsb=dnl,
                 trim_ok=1 if in_range and abs(dnl) <= 0.5 else 0)
-
-
-def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        vrefh = float(os.environ["SIGNOFF_VREFH"])
-        vrefl = float(os.environ["SIGNOFF_VREFL"])
-    except (KeyError, ValueError) as problem:
-        raise BenchError(f"corner settings unusable: {problem}")
-    with open(os.path.join(folder, "run.log")) as log:
-        values = read_figures(log.read(), NAMES)
-    for name, value in evaluate(values, vrefh, vrefl).items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, OSError) as failure:
-        print(f"ratio post failed: {failure}", file=sys.stderr)
-        sys.exit(1)

@@ -1,4 +1,4 @@
-"""Four-step successive trim search on the sign of the midscale step."""
+"""Four-step successive trim search on the sign of the midscale step, shared by ratio and codes."""
 import math
 
 from measure.conversion import BenchError
@@ -9,9 +9,24 @@ TRIM_CODES = 2 ** TRIM_BITS
 # Midscale DNL falls as the trim code rises, because every trim unit adds to Cf.
 DNL_FALLS_WITH_CODE = True
 
+# Nominal midscale DNL step of one trim code (ratio bench without mismatch)
+STEP_LSB = 0.26
+
+
+def keep(dnl):
+    """Whether a trial code stays set.
+
+    The threshold sits half a nominal step on the far side of zero, so the last code kept has
+    dnl(c) > -step/2 while the next one has dnl(c) - step <= -step/2, which leaves dnl(c)
+    within half a step of zero instead of up to one step above it.
+    """
+    if DNL_FALLS_WITH_CODE:
+        return dnl > -STEP_LSB / 2
+    return dnl < STEP_LSB / 2
+
 
 def search(measure_dnl):
-    """Successive search from code 8 on the sign of measure_dnl(code).
+    """Successive search from code 8 on the sign of measure_dnl(code) against the threshold.
 
     Returns the final code and the (code, dnl) pairs tried, in order.
     """
@@ -23,8 +38,7 @@ def search(measure_dnl):
         if dnl is None or math.isnan(dnl):
             raise BenchError(f"no midscale DNL at trim {trial}")
         tried.append((trial, dnl))
-        keep = dnl > 0 if DNL_FALLS_WITH_CODE else dnl < 0
-        if keep:
+        if keep(dnl):
             code = trial
     return code, tried
 

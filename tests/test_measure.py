@@ -1,7 +1,7 @@
 import os
 import unittest
 
-from measure import ratio_post, trim
+from measure import deck, ratio_post, trim
 from measure.conversion import (BenchError, Schedule, error_lsb, ideal_output, midscale_dnl,
                                 read_figures, worst)
 
@@ -63,44 +63,136 @@ class LogReading(unittest.TestCase):
 class Sequence(unittest.TestCase):
     def setUp(self):
         self.period = 125e-9
-        self.schedule = Schedule(self.period, start_cycles=2)
+        self.schedule = Schedule(self.period)
         self.first = self.schedule.convert(0x01)
         self.schedule.idle(3)
 
     def test_reset_cycle_and_track(self):
-        self.assertEqual(self.first, 2)
-        self.assertEqual(self.schedule.levels("rst_cyc")[2], 1)
-        self.assertEqual(self.schedule.levels("rst_cyc")[3], 0)
-        self.assertEqual(self.schedule.levels("track")[10], 1)
-        self.assertEqual(sum(self.schedule.levels("track")), 1)
+        self.assertEqual(self.first, 0)
+        self.assertEqual(self.schedule.level("rst_cyc", 0), 1)
+        self.assertEqual(self.schedule.level("rst_cyc", 1), 0)
+        self.assertEqual(self.schedule.level("track", 8), 1)
+        self.assertEqual(sum(self.schedule.level("track", k) for k in range(12)), 1)
 
     def test_lsb_first(self):
-        bits = self.schedule.levels("dbit")[3:11]
+        bits = [self.schedule.level("dbit", k) for k in range(1, 9)]
         self.assertEqual(bits, [1, 0, 0, 0, 0, 0, 0, 0])
 
-    def test_bit_moves_on_falling_edge(self):
-        points = self.schedule.pwl("dbit", 1.2)
-        rise = [t for (t, v), (_, w) in zip(points, points[1:]) if v == 0 and w == 1.2][0]
-        # bit of cycle 3 launched on the falling edge inside cycle 2
-        self.assertAlmostEqual(rise, 2.5 * self.period + 0.3e-9, delta=1e-12)
-
     def test_swap_and_soft_after_cycle_eight(self):
-        sel = self.schedule.levels("sel")
-        soft = self.schedule.levels("soft")
-        self.assertEqual(sel[10], 0)
-        self.assertEqual(sel[11], 1)
-        self.assertEqual([k for k, v in enumerate(soft) if v], [11])
+        self.assertEqual(self.schedule.level("sel", 8), 0)
+        self.assertEqual(self.schedule.level("sel", 9), 1)
+        self.assertEqual([k for k in range(12) if self.schedule.level("soft", k)], [9])
+
+    def test_run_starts_inside_phase_two_of_cycle_zero(self):
+        self.assertTrue(self.schedule.edge(0) + self.period / 2 < 0 < self.schedule.edge(1))
 
     def test_read_times(self):
-        self.assertAlmostEqual(self.schedule.out_read_time(self.first), 13 * self.period - 5e-9)
-        self.assertAlmostEqual(self.schedule.dac_read_time(self.first, 1), 4 * self.period - 3e-9)
+        edge = self.schedule.edge
+        self.assertAlmostEqual(self.schedule.out_read_time(self.first), edge(11) - 5e-9)
+        self.assertAlmostEqual(self.schedule.dac_read_time(self.first, 1), edge(2) - 3e-9)
+        self.assertAlmostEqual(self.schedule.stop_time(), edge(12))
+
+
+class Stimulus(unittest.TestCase):
+    DELAYS = dict(start=1e-9, lead=1e-9, gap=2e-9, latch=0.2e-9, full_lag=1.1e-9, bbm=0.9e-9,
+                  soft_lag=1.2e-9, pre=0.05e-9)
+
+    def setUp(self):
+        self.period = 125e-9
+        self.schedule = Schedule(self.period)
+        self.schedule.convert(0x01)
+        self.schedule.idle(2)
+        self.waves = deck.gate_levels(self.schedule, self.DELAYS)
+
+    def times(self, gate, level):
+        return [t for t, new in self.waves[gate][1] if new == level]
+
+    def test_start_in_reset_phase_two_with_cap_a_holding(self):
+        on = {gate for gate, (start, _) in self.waves.items() if start}
+        self.assertEqual(on, {"p2e", "p2", "rste", "top_a", "full_a"})
+
+    def test_phase_order_at_rising_edge(self):
+        edge = self.schedule.edge(1)
+        self.assertAlmostEqual(self.times("p2e", 0)[0], edge + 1e-9)
+        self.assertAlmostEqual(self.times("rste", 0)[0], edge + 1e-9)
+        self.assertAlmostEqual(self.times("p2", 0)[0], edge + 2e-9)
+        self.assertAlmostEqual(self.times("p1e", 1)[0], edge + 4e-9)
+        self.assertAlmostEqual(self.times("one", 1)[0], edge + 5e-9)
+
+    def test_phase_order_at_falling_edge(self):
+        middle = self.schedule.edge(1) + self.period / 2
+        self.assertAlmostEqual(self.times("p1e", 0)[0], middle + 1e-9)
+        self.assertAlmostEqual(self.times("one", 0)[0], middle + 2e-9)
+        self.assertAlmostEqual(self.times("p2e", 1)[0], middle + 4e-9)
+        self.assertAlmostEqual(self.times("p2", 1)[0], middle + 5e-9)
+
+    def test_bits_pick_one_or_zero(self):
+        self.assertEqual(len(self.times("one", 1)), 1)
+        self.assertEqual(len(self.times("rste", 1)), 0)
+        self.assertEqual(len(self.times("zero", 1)), 9)  # cycles 2 to 10
+
+    def test_cap_b_tracks_in_cycle_eight(self):
+        middle = self.schedule.edge(8) + self.period / 2
+        self.assertAlmostEqual(self.times("trke_b", 1)[0], middle + 4e-9)
+        self.assertAlmostEqual(self.times("trk_b", 1)[0], middle + 5e-9)
+        self.assertAlmostEqual(self.times("trk_b", 0)[0], self.schedule.edge(9) + 2e-9)
+        self.assertEqual(self.waves["trk_a"], (0, []))
+
+    def test_swap_order(self):
+        edge = self.schedule.edge(9)
+        top_out = self.times("top_a", 0)[0]
+        full_out = self.times("full_a", 0)[0]
+        top_in = self.times("top_b", 1)[0]
+        soft_in = self.times("soft_b", 1)[0]
+        self.assertAlmostEqual(top_out, edge + 2.2e-9)
+        self.assertAlmostEqual(full_out - top_out, 1.1e-9)
+        self.assertAlmostEqual(top_in - full_out, 0.9e-9)
+        self.assertAlmostEqual(soft_in - top_in, 1.2e-9)
+        soft_off = self.times("soft_b", 0)[0]
+        self.assertAlmostEqual(soft_off, self.schedule.edge(10) + 3.3e-9)
+        self.assertAlmostEqual(self.times("full_b", 1)[0] - soft_off, 0.05e-9)
+
+    def test_driver_input_is_inverted(self):
+        points = deck.driver_pwl(0, [(10e-9, 1), (20e-9, 0)], 1.2)
+        self.assertEqual(points[0], (0.0, 1.2))
+        self.assertEqual(points[1:3], [(10e-9, 1.2), (10.1e-9, 0)])
+        self.assertEqual(points[4], (20.1e-9, 1.2))
+
+    def test_unknown_corner_fails(self):
+        environ = dict(SIGNOFF_CORNER="sf_hot", SIGNOFF_VDD="1.2", SIGNOFF_VREFH="0.9",
+                       SIGNOFF_VREFL="0.3", SIGNOFF_VCM="0.3", SIGNOFF_FCLK="8e6",
+                       SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_DIR="d")
+        with self.assertRaises(BenchError):
+            deck.Corner(environ)
+        environ["SIGNOFF_CORNER"] = "tt"
+        self.assertAlmostEqual(deck.Corner(environ).delays["gap"], 2.217e-9)
+        del environ["SIGNOFF_VCM"]
+        with self.assertRaises(BenchError):
+            deck.Corner(environ)
 
 
 class TrimSearch(unittest.TestCase):
-    def test_search_ends_within_one_step(self):
+    def test_search_ends_within_half_a_step(self):
         code, tried = trim.search(lambda t: 1.0 - 0.26 * t)
-        self.assertEqual(code, 3)
-        self.assertEqual([t for t, _ in tried], [8, 4, 2, 3])
+        self.assertEqual(code, 4)
+        self.assertEqual([t for t, _ in tried], [8, 4, 6, 5])
+        for offset in range(-210, 195, 7):  # zero crossing inside the trim range
+            dnl = lambda t: offset / 100 - 0.26 * (t - 8)
+            code, _ = trim.search(dnl)
+            self.assertLessEqual(abs(dnl(code)), 0.13 + 1e-9, offset)
+
+    def test_search_takes_the_code_past_zero_when_closer(self):
+        # ss_cold without mismatch: trim 7 at +0.262 LSB, trim 8 at -0.008 LSB
+        table = {8: -0.008, 4: 1.05, 6: 0.53, 7: 0.262, 12: -1.05, 10: -0.53, 9: -0.27}
+        self.assertEqual(trim.search(table.__getitem__)[0], 8)
+
+    def test_threshold_sign(self):
+        # -0.1 LSB at code 8 is closer than +0.16 at code 7; a threshold on the wrong side keeps 7
+        self.assertEqual(trim.search(lambda t: -0.1 - 0.26 * (t - 8))[0], 8)
+        self.assertEqual(trim.search(lambda t: 0.12 - 0.26 * (t - 8))[0], 8)
+        self.assertEqual(trim.search(lambda t: 0.16 - 0.26 * (t - 8))[0], 9)
+        self.assertTrue(trim.keep(-0.12))
+        self.assertFalse(trim.keep(-0.14))
 
     def test_search_at_range_ends(self):
         self.assertEqual(trim.search(lambda t: 5.0 - 0.26 * t)[0], 15)
@@ -131,8 +223,8 @@ class RatioPost(unittest.TestCase):
         self.assertAlmostEqual(result["b_t15"], 1 / 2.01, places=6)
         self.assertAlmostEqual(result["dnl_trim0_lsb"], 1.2469, places=3)
         self.assertAlmostEqual(result["dnl_trim15_lsb"], -1.2331, places=3)
-        self.assertEqual(result["trim_code"], 7)
-        self.assertAlmostEqual(result["dnl_after_trim_lsb"], 0.0897, delta=0.002)
+        self.assertEqual(result["trim_code"], 8)
+        self.assertAlmostEqual(result["dnl_after_trim_lsb"], -0.0757, delta=0.002)
         self.assertEqual(result["trim_ok"], 1)
 
     def test_trims_swapped_is_out_of_range(self):
