@@ -19,21 +19,26 @@ MAX_STEP = float(os.environ.get("GCDAC_MAX_STEP", "1e-9"))
 
 
 def convert(corner, codes, trim, stem):
+    """out two cycles after each swap, and dac_out at the end of each cycle 8."""
     schedule = Schedule(corner.period)
     firsts = [schedule.convert(code) for code in codes]
     schedule.idle(2)
     reads = [(f"out{i}", "out", schedule.out_read_time(first)) for i, first in enumerate(firsts)]
+    reads += [(f"dac{i}", "dac_out", schedule.dac_read_time(first, 8)) for i, first in enumerate(firsts)]
     # cap a holds vrefl at t = 0
     deck = core_deck(corner, schedule, [(0, trim)], reads, MAX_STEP, ROOT, hold=True,
                      out_start=corner.vrefl)
     values = read_run(run_deck(deck, corner.folder, stem), reads)
-    return [values[f"out{i}"] for i in range(len(codes))]
+    return ([values[f"out{i}"] for i in range(len(codes))],
+            [values[f"dac{i}"] for i in range(len(codes))])
 
 
 def midscale(corner, trim):
-    v_7f, v_80 = convert(corner, [0x7F, 0x80], trim, f"search_trim{trim}")
+    (v_7f, v_80), (d_7f, d_80) = convert(corner, [0x7F, 0x80], trim, f"search_trim{trim}")
     dnl = midscale_dnl(v_7f, v_80, corner.vrefh, corner.vrefl)
-    print(f"trim {trim}: 0x7F {v_7f:.6f} V, 0x80 {v_80:.6f} V, dnl {dnl:+.3f} LSB", file=sys.stderr)
+    dnl_dac = midscale_dnl(d_7f, d_80, corner.vrefh, corner.vrefl)
+    print(f"trim {trim}: out 0x7F {v_7f:.6f} V, 0x80 {v_80:.6f} V, dnl {dnl:+.3f} LSB;"
+          f" dac_out 0x7F {d_7f:.6f} V, 0x80 {d_80:.6f} V, dnl {dnl_dac:+.3f} LSB", file=sys.stderr)
     return dnl
 
 
@@ -45,7 +50,7 @@ def main():
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = [pool.submit(convert, corner, list(group), code, f"codes{i}")
                 for i, group in enumerate(groups)]
-        outputs = [v for job in jobs for v in job.result()]
+        outputs = [v for job in jobs for v in job.result()[0]]
     measured = dict(zip(SIXTEEN, outputs))
 
     print(f"trim_code = {code}")

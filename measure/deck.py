@@ -152,11 +152,12 @@ def driver_pwl(start, changes, vdd):
 
 
 # DECK
-def core_deck(corner, schedule, trims, reads, max_step, root, hold, out_start=None):
+def core_deck(corner, schedule, trims, reads, max_step, root, hold, out_start=None, options=""):
     """trims: (cycle, code) pairs, the code taking effect in the middle of phase 1 of that cycle.
     reads: (name, node, time) triples, printed by ngspice as 'name = volts'.
     hold: the whole track-and-hold with its output load, or else the hold array alone as the
     load of dac_out, with its op-amp nets on vcm.
+    options: more ngspice options for this deck, after the configuration's.
     """
     waves = gate_levels(schedule, corner.delays)
     for bit in range(4):
@@ -222,7 +223,7 @@ def core_deck(corner, schedule, trims, reads, max_step, root, hold, out_start=No
               "* The open hold caps and the op-amp compensation nodes leave the first Newton steps singular,",
               "* and gmin stepping fails without a shunt. 1e12 ohm on every node moves a held 1 pF by under",
               "* 0.1 uV in a conversion. The driver outputs start at their levels.",
-              ".option rshunt=1e12",
+              f".option rshunt=1e12 {options}".rstrip(),
               ".nodeset " + " ".join(f"v({net})={level * corner.vdd:g}" for net, level in starts.items())]
     lines += ["",
               "* BIAS, DAC CORE AND HOLD",

@@ -6,8 +6,11 @@ from measure.conversion import BenchError, Schedule
 from measure.deck import Corner, core_deck, read_run, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MAX_STEP = 1e-9  # doc/notes/time_step.md
 TRIM = 8
+# The figure is in mV against 8 mV. Together these move it by 0.01 mV at tt and halve the
+# Newton iterations of reltol=1e-4 with a 1 ns step (doc/notes/bench_stimulus.md).
+OPTIONS = "reltol=5e-4 trtol=14"
+MAX_STEP = 2e-9
 
 
 def main():
@@ -18,7 +21,7 @@ def main():
     reads = [("out_zero", "out", schedule.out_read_time(first))]
     # cap a holds a 0x00 at t = 0, as after a refresh of the same code
     deck = core_deck(corner, schedule, [(0, TRIM)], reads, MAX_STEP, ROOT, hold=True,
-                     out_start=corner.vrefl)
+                     out_start=corner.vrefl, options=OPTIONS)
     values = read_run(run_deck(deck, corner.folder, "zero"), reads)
     print(f"error_mv = {(values['out_zero'] - corner.vrefl) * 1e3:.4f}")
     return 0

@@ -1,0 +1,83 @@
+# Stimulus of the ratio, zero and codes benches
+
+The three benches that run many times (ratio and zero over 100 mismatch samples, codes with its
+trim search at three corners) simulate gcdac_core and gcdac_bias without the clock generator, whose
+276 transistors were three quarters of gcdac_analog. Every switch gate of the array is driven by its
+own sg13g2_inv_2 from a PWL source, and each complement gate (one_b, p2_b, trk_a_b and the like) by
+a second sg13g2_inv_2 from its true gate, one stage later, as in the clock generator. Gates that do not
+move in a run share one sg13g2_inv_1 per level. ratio loads dac_out with gcdac_holdarray, whose
+op-amp nets sit on vcm, plus the 8 fF dac_out route of gcdac_analog. zero and codes use the whole
+gcdac_trackhold with its hold gates driven the same way, and out carries the 2 pF and 100 kohm load.
+
+## Control timing
+
+measure/deck.py generates every deck. Its table TIMING gives one row per gate event (gate, the
+cycles it happens in, the level it sets, the clock edge it follows and the delays added after it),
+and DELAYS gives the delays per corner. The hold swap is four rows, so a change of the swap order is
+an edit there.
+
+| Delay | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| gap (last phase 2 gate off to p1e on, and back) | 2.217 ns | 2.561 ns | 2.049 ns | clockgen bench, gap_ns |
+| lead (early gates before output-side gates) | 1.017 ns | 1.070 ns | 1.000 ns | clockgen bench, lead_ns |
+| full_lag (outgoing top off to outgoing full off) | 1.01 ns | 1.13 ns | 0.935 ns | hold_swap.md, mean of the two swaps |
+| bbm (outgoing full off to incoming top on) | 0.912 ns | 1.129 ns | 0.811 ns | clockgen bench, bbm_ns |
+| soft_lag (incoming top on to incoming soft on) | 1.137 ns | 1.421 ns | 0.998 ns | clockgen bench, soft_lag_ns |
+| start (clk edge to the first gate) | 1 ns | 1 ns | 1 ns | set by hand |
+| latch (end of phase 2 to the outgoing top gate) | 0.2 ns | 0.2 ns | 0.2 ns | set by hand |
+| pre (incoming soft off to incoming full on) | 0.05 ns | 0.05 ns | 0.05 ns | one inverter, set by hand |
+
+The clockgen bench does not measure the last three, and none of them changes a charge balance: start
+and latch move whole phases, and soft and full overlap through the 20 kohm resistor either way. The
+gate edges are those of the inverters into the switch gates, and the PWL edge into each inverter is
+0.1 ns. The driver figures of the clockgen bench (gate edges of 0.11 to 0.22 ns) are not copied.
+
+## Start
+
+Every run starts inside phase 2 of a reset, 8 ns before the first rising edge would end it, and
+solves the operating point there. The DAC loop is closed through the reset switch, so the core has
+one operating point, and no start-up cycles are run.
+
+The hold op-amp has only capacitive feedback and no operating point of its own. zero and codes start
+it with an initial condition on hsum (vcm) and out (vrefl), so cap a holds a code 0x00 at t = 0, as
+after a refresh of the same code. The loop is in control within a few ns, long before the first swap.
+The result of a conversion is made on the incoming cap from dac_out and from the charge on hsum, which
+the loop holds at vcm until the outgoing top switch opens, so the start level can only act through
+the out step at the swap.
+
+## Failure: operating point
+
+The first decks started from an operating point with the driver outputs at 0 V in the first Newton
+step, so every switch was open and the open hold caps and the compensation node of each op-amp left
+the matrix singular. gmin stepping and source stepping both failed at ss_cold (ratio) and at tt
+(zero), and ngspice went on with a transient from the last iterate without stopping. The figures of
+those runs happened to match later ones, but nothing showed the failure except the log.
+
+The decks now set `.nodeset` on every driver output at its level at t = 0 and `.option rshunt=1e12`,
+with which dynamic gmin stepping converges in about 800 iterations. The shunt draws 0.3 pA from a node
+at 0.3 V, which moves a 1 pF node by 0.3 uV in a microsecond. The deck runner fails a run whose log
+shows failed source stepping, a failed transient operating point or a time step too small.
+
+## Tolerances of zero
+
+zero runs at reltol=5e-4 and trtol=14 with a 2 ns step cap, where ratio and codes keep reltol=1e-4
+and 1 ns (time_step.md). Plain ngspice runs of the zero deck of `signoff sim
+signoff/gelcycledac.toml zero --corner tt --samples 0` on the schematic:
+
+| Settings | Newton iterations | error_mv |
+|---|---|---|
+| reltol=1e-4, 1 ns | 13,757 | 0.0606 |
+| reltol=5e-4, 1 ns | 9,501 | 0.0710 |
+| reltol=5e-4, 2 ns | 8,377 | 0.0673 |
+| reltol=5e-4, trtol=14, 2 ns | 6,850 | 0.0693 |
+
+The figure moves by 0.01 mV against its 8 mV limit and a spread of about 1.5 mV over mismatch.
+
+## Checks
+
+- Mismatch varies between samples: `signoff sim signoff/gelcycledac.toml zero --corner tt --samples 3`
+  gave error_mv of 2.128, -0.517 and -0.386 for seeds 1, 2 and 3.
+- zero fails a broken hold: with the incoming top switch never closing, the deck of the tt run gave
+  error_mv = 665.6.
+- ratio fails a broken trim: with the trim pins held at code 0 for both halves, the deck of the ff_hot
+  run gave dnl_trim0_lsb = 2.372, dnl_trim15_lsb = 2.362 and trim_ok = 0.
