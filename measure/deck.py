@@ -272,11 +272,15 @@ def run_deck(text, folder, stem):
         text = handle.read()
     if status != 0:
         raise BenchError(f"ngspice exited {status} on {deck}")
-    # ngspice goes on with a transient from a failed operating point
+    check_log(text, log)
+    return text
+
+
+def check_log(text, log):
+    """ngspice goes on with a transient from a failed operating point, so the log is searched."""
     for failure in ("source stepping failed", "Transient op failed", "Timestep too small"):
         if failure.lower() in text.lower():
             raise BenchError(f"{failure} in {log}")
-    return text
 
 
 def read_run(log_text, reads):

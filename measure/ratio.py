@@ -13,7 +13,7 @@ BITS = (1, 0, 0)
 
 def schedule_and_reads(period):
     """Cycle 0 is the reset of record at trim 0, solved as the operating point. The trim moves to
-    15 at the start of cycle 4, the reset of record for trim 15."""
+    15 in phase 1 of cycle 4, the reset of record for trim 15."""
     schedule = Schedule(period)
     reads = []
     for trim in (0, 15):

@@ -23,6 +23,7 @@ def main():
     deck = core_deck(corner, schedule, [(0, TRIM)], reads, MAX_STEP, ROOT, hold=True,
                      out_start=corner.vrefl, options=OPTIONS)
     values = read_run(run_deck(deck, corner.folder, "zero"), reads)
+    # held out two cycles after busy falls, less vrefl
     print(f"error_mv = {(values['out_zero'] - corner.vrefl) * 1e3:.4f}")
     return 0
 

@@ -1,7 +1,7 @@
 import os
 import unittest
 
-from measure import deck, ratio_post, trim
+from measure import deck, ratio, ratio_post, trim
 from measure.conversion import (BenchError, Schedule, error_lsb, ideal_output, midscale_dnl,
                                 read_figures, worst)
 
@@ -158,6 +158,17 @@ class Stimulus(unittest.TestCase):
         self.assertEqual(points[1:3], [(10e-9, 1.2), (10.1e-9, 0)])
         self.assertEqual(points[4], (20.1e-9, 1.2))
 
+    def test_unknown_condition_fails(self):
+        with self.assertRaises(BenchError):
+            deck.happens("bit2", self.schedule, 1)
+
+    def test_failed_operating_point_fails(self):
+        deck.check_log("Note: Dynamic gmin stepping completed\nout0 = 0.3\n", "run.log")
+        with self.assertRaises(BenchError):
+            deck.check_log("Warning: source stepping failed\nout0 = 0.3\n", "run.log")
+        with self.assertRaises(BenchError):
+            deck.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-7\n", "run.log")
+
     def test_unknown_corner_fails(self):
         environ = dict(SIGNOFF_CORNER="sf_hot", SIGNOFF_VDD="1.2", SIGNOFF_VREFH="0.9",
                        SIGNOFF_VREFL="0.3", SIGNOFF_VCM="0.3", SIGNOFF_FCLK="8e6",
@@ -213,6 +224,18 @@ class TrimSearch(unittest.TestCase):
         a, b = 1.01 / 2.01, 1 / 2.01
         self.assertAlmostEqual(trim.dnl_from_cycle(a, b, 0.6, LSB), -1.2331, places=3)
         self.assertAlmostEqual(trim.dnl_from_cycle(b, a, 0.6, LSB), 1.2345, places=3)
+
+
+class RatioStimulus(unittest.TestCase):
+    def test_reset_and_bits_at_both_trims(self):
+        schedule, reads = ratio.schedule_and_reads(125e-9)
+        self.assertEqual([schedule.level("rst_cyc", k) for k in range(8)], [1, 0, 0, 0, 1, 0, 0, 0])
+        self.assertEqual([schedule.level("dbit", k) for k in range(8)], [0, 1, 0, 0, 0, 1, 0, 0])
+        times = dict((name, t) for name, _, t in reads)
+        self.assertEqual(sorted(times), sorted(ratio_post.NAMES))
+        self.assertAlmostEqual(times["y0_t0"], schedule.edge(1) - 3e-9)
+        self.assertAlmostEqual(times["y3_t15"], schedule.edge(8) - 3e-9)
+        self.assertTrue(0 < times["y0_t0"] < times["y1_t0"])
 
 
 class RatioPost(unittest.TestCase):

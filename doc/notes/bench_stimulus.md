@@ -43,7 +43,8 @@ it with an initial condition on hsum (vcm) and out (vrefl), so cap a holds a cod
 after a refresh of the same code. The loop is in control within a few ns, long before the first swap.
 The result of a conversion is made on the incoming cap from dac_out and from the charge on hsum, which
 the loop holds at vcm until the outgoing top switch opens, so the start level can only act through
-the out step at the swap.
+the out step at the swap. Started with out at 0.6 V instead, the zero deck of the tt run gave
+error_mv = 0.014 against 0.069 (plain ngspice run).
 
 ## Failure: operating point
 
@@ -79,5 +80,24 @@ The figure moves by 0.01 mV against its 8 mV limit and a spread of about 1.5 mV 
   gave error_mv of 2.128, -0.517 and -0.386 for seeds 1, 2 and 3.
 - zero fails a broken hold: with the incoming top switch never closing, the deck of the tt run gave
   error_mv = 665.6.
+- codes fails a broken swap: with the outgoing full switch opening before the outgoing top switch, as
+  before the fix in hold_swap.md, the deck of 0xAA, 0xC0, 0xFE and 0xFF at trim 8 at tt gave errors
+  of +0.14, -2.04, -2.41 and -3.30 LSB, against +0.13, +0.10, +0.12 and +0.13 LSB in the codes run.
+- ratio loses no sample: `signoff sim signoff/gelcycledac.toml ratio --corner ss_cold --samples 20`
+  ran all 20, with trim_ok = 1 in each and DNL after trim from -0.125 to +0.105 LSB.
 - ratio fails a broken trim: with the trim pins held at code 0 for both halves, the deck of the ff_hot
   run gave dnl_trim0_lsb = 2.372, dnl_trim15_lsb = 2.362 and trim_ok = 0.
+
+## CPU time
+
+User plus system time of `/usr/bin/time -v signoff sim signoff/gelcycledac.toml BENCH --corner C
+--samples 0` on this machine, which other runs loaded to a load average of 6 to 8 of its 8 cores, so
+the figures read high by up to about a third against a quiet machine.
+
+| Bench | tt | ss_cold | ff_hot | Runs in CI | CI total |
+|---|---|---|---|---|---|
+| ratio (8 cycles) | 13.5 s | 12.0 s | 14.7 s | 100 samples at ss_cold | about 20 min |
+| zero (11 cycles) | 13.5 s | 11.8 s | | 100 samples at tt | about 23 min |
+| codes (4 search decks and 4 code decks) | 6.6 min | 8.8 min | 7.4 min | 3 | about 23 min |
+
+They were 80 s, 83 s and 27 minutes (ss_cold) on gcdac_analog (cpu.md).
