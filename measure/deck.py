@@ -185,14 +185,14 @@ def core_deck(corner, schedule, trims, reads, max_step, root, hold, out_start=No
         shared[key] = nets[gate] = gate
         starts[gate] = start
         drivers.append(f"v{gate}_in {gate}_in 0 pwl({pwl_text(driver_pwl(start, changes, corner.vdd))})")
-        drivers.append(f"x{gate}_drv {gate} {gate}_in vdd 0 sg13g2_inv_2")
+        drivers.append(f"x{gate}_drv {gate} {gate}_in vdd 0 sg13g2_inv_1")
     for gate, true in COMPLEMENTS.items():
         if nets[true] in ("gate_high", "gate_low"):
             nets[gate] = "gate_low" if nets[true] == "gate_high" else "gate_high"
         else:
             nets[gate] = gate
             starts[gate] = 1 - starts[nets[true]]
-            drivers.append(f"x{gate}_drv {gate} {nets[true]} vdd 0 sg13g2_inv_2")
+            drivers.append(f"x{gate}_drv {gate} {nets[true]} vdd 0 sg13g2_inv_1")
 
     def pins(names):
         return " ".join(nets[n] for n in names)

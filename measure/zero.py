@@ -7,7 +7,7 @@ from measure.deck import Corner, core_deck, read_run, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TRIM = 8
-# The figure is in mV against 8 mV. Together these move it by 0.01 mV at tt and halve the
+# The figure is in mV against 8 mV. Together these move it by 0.02 mV at tt and halve the
 # Newton iterations of reltol=1e-4 with a 1 ns step (doc/notes/bench_stimulus.md).
 OPTIONS = "reltol=5e-4 trtol=14"
 MAX_STEP = 2e-9

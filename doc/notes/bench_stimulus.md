@@ -3,8 +3,8 @@
 The three benches that run many times (ratio and zero over 100 mismatch samples, codes with its
 trim search at three corners) simulate gcdac_core and gcdac_bias without the clock generator, whose
 276 transistors were three quarters of gcdac_analog. Every switch gate of the array is driven by its
-own sg13g2_inv_2 from a PWL source, and each complement gate (one_b, p2_b, trk_a_b and the like) by
-a second sg13g2_inv_2 from its true gate, one stage later, as in the clock generator. Gates that do not
+own sg13g2_inv_1 from a PWL source, and each complement gate (one_b, p2_b, trk_a_b and the like) by
+a second sg13g2_inv_1 from its true gate, one stage later, as in the clock generator. Gates that do not
 move in a run share one sg13g2_inv_1 per level. ratio loads dac_out with gcdac_holdarray, whose
 op-amp nets sit on vcm, plus the 8 fF dac_out route of gcdac_analog. zero and codes use the whole
 gcdac_trackhold with its hold gates driven the same way, and out carries the 2 pF and 100 kohm load.
@@ -28,9 +28,13 @@ an edit there.
 | pre (incoming soft off to incoming full on) | 0.05 ns | 0.05 ns | 0.05 ns | one inverter, set by hand |
 
 The clockgen bench does not measure the last three, and none of them changes a charge balance: start
-and latch move whole phases, and soft and full overlap through the 20 kohm resistor either way. The
-gate edges are those of the inverters into the switch gates, and the PWL edge into each inverter is
-0.1 ns. The driver figures of the clockgen bench (gate edges of 0.11 to 0.22 ns) are not copied.
+and latch move whole phases, and soft and full overlap through the 20 kohm resistor either way.
+
+The gate edges are those of the inverters into the real switch gates, with a 0.1 ns PWL edge into each
+inverter. In the zero deck at tt the 10 to 90% edges run from 0.04 ns (the small NMOS gates) to 0.145
+ns (the NMOS half of the zero tgate), against a slowest edge of 0.144 ns in the clockgen bench at tt
+(plain ngspice run of the deck of `signoff sim signoff/gelcycledac.toml zero --corner tt --samples 0`).
+sg13g2_inv_2 gave 0.03 to 0.09 ns, faster than the clock generator makes them.
 
 ## Start
 
@@ -44,7 +48,7 @@ after a refresh of the same code. The loop is in control within a few ns, long b
 The result of a conversion is made on the incoming cap from dac_out and from the charge on hsum, which
 the loop holds at vcm until the outgoing top switch opens, so the start level can only act through
 the out step at the swap. Started with out at 0.6 V instead, the zero deck of the tt run gave
-error_mv = 0.014 against 0.069 (plain ngspice run).
+error_mv = 0.015 against 0.060 (plain ngspice run).
 
 ## Failure: operating point
 
@@ -67,26 +71,27 @@ signoff/gelcycledac.toml zero --corner tt --samples 0` on the schematic:
 
 | Settings | Newton iterations | error_mv |
 |---|---|---|
-| reltol=1e-4, 1 ns | 13,757 | 0.0606 |
-| reltol=5e-4, 1 ns | 9,501 | 0.0710 |
-| reltol=5e-4, 2 ns | 8,377 | 0.0673 |
-| reltol=5e-4, trtol=14, 2 ns | 6,850 | 0.0693 |
+| reltol=1e-4, 1 ns | 13,603 | 0.041 |
+| reltol=5e-4, trtol=14, 2 ns | 7,128 | 0.060 |
 
-The figure moves by 0.01 mV against its 8 mV limit and a spread of about 1.5 mV over mismatch.
+The figure moves by 0.02 mV against its 8 mV limit and a spread of about 1.5 mV over mismatch.
 
 ## Checks
 
 - Mismatch varies between samples: `signoff sim signoff/gelcycledac.toml zero --corner tt --samples 3`
-  gave error_mv of 2.128, -0.517 and -0.386 for seeds 1, 2 and 3.
+  gave error_mv of 2.106, -0.528 and -0.421 for seeds 1, 2 and 3.
 - zero fails a broken hold: with the incoming top switch never closing, the deck of the tt run gave
-  error_mv = 665.6.
+  error_mv = 659.7.
 - codes fails a broken swap: with the outgoing full switch opening before the outgoing top switch, as
   before the fix in hold_swap.md, the deck of 0xAA, 0xC0, 0xFE and 0xFF at trim 8 at tt gave errors
-  of +0.14, -2.04, -2.41 and -3.30 LSB, against +0.13, +0.10, +0.12 and +0.13 LSB in the codes run.
-- ratio loses no sample: `signoff sim signoff/gelcycledac.toml ratio --corner ss_cold --samples 20`
-  ran all 20, with trim_ok = 1 in each and DNL after trim from -0.125 to +0.105 LSB.
+  of +0.02, -2.08, -2.43 and -3.18 LSB, against +0.15, +0.13, +0.16 and +0.16 LSB in the codes run.
 - ratio fails a broken trim: with the trim pins held at code 0 for both halves, the deck of the ff_hot
-  run gave dnl_trim0_lsb = 2.372, dnl_trim15_lsb = 2.362 and trim_ok = 0.
+  run gave dnl_trim0_lsb = 2.373, dnl_trim15_lsb = 2.360 and trim_ok = 0.
+- ratio loses no sample: `signoff sim signoff/gelcycledac.toml ratio --corner ss_cold --samples 20`
+  ran all 20, with trim_ok = 1 in each and DNL after trim from -0.129 to +0.110 LSB.
+
+The broken cases were one-off plain ngspice runs of decks from measure/deck.py with the table or the
+trim changed, on the schematic.
 
 ## CPU time
 
@@ -96,8 +101,8 @@ the figures read high by up to about a third against a quiet machine.
 
 | Bench | tt | ss_cold | ff_hot | Runs in CI | CI total |
 |---|---|---|---|---|---|
-| ratio (8 cycles) | 13.5 s | 12.0 s | 14.7 s | 100 samples at ss_cold | about 20 min |
-| zero (11 cycles) | 13.5 s | 11.8 s | | 100 samples at tt | about 23 min |
-| codes (4 search decks and 4 code decks) | 6.6 min | 8.8 min | 7.4 min | 3 | about 23 min |
+| ratio (8 cycles) | 12.0 s | 12.7 s | 10.3 s | 100 samples at ss_cold | about 21 min |
+| zero (11 cycles) | 13.2 s | 12.3 s | | 100 samples at tt | about 22 min |
+| codes (4 search decks and 4 code decks) | 7.2 min | 7.1 min | 7.6 min | 3 | about 22 min |
 
 They were 80 s, 83 s and 27 minutes (ss_cold) on gcdac_analog (cpu.md).
