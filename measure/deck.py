@@ -35,7 +35,8 @@ class Corner:
 # are the figures of the clockgen bench (benches/clockgen.sp, schematic) and full_lag is the mean
 # of its two swaps in doc/notes/hold_swap.md. That bench does not measure start (clk edge to the
 # first gate), latch (phase 2 open to the sel latch reaching the top gates) or pre (soft opening to
-# full closing, one inverter), so these are set by hand. Gate edges are those of the drivers.
+# full closing, one inverter), so these are set by hand. Gate edges are those of the sg13g2_inv_1
+# drivers, 0.04 to 0.145 ns at tt against at most 0.144 ns in the clockgen bench.
 DELAYS = {
     "tt": dict(start=1.0, lead=1.017, gap=2.217, latch=0.2, full_lag=1.01, bbm=0.912, soft_lag=1.137, pre=0.05),
     "ss_cold": dict(start=1.0, lead=1.070, gap=2.561, latch=0.2, full_lag=1.13, bbm=1.129, soft_lag=1.421, pre=0.05),

@@ -34,7 +34,8 @@ The gate edges are those of the inverters into the real switch gates, with a 0.1
 inverter. In the zero deck at tt the 10 to 90% edges run from 0.04 ns (the small NMOS gates) to 0.145
 ns (the NMOS half of the zero tgate), against a slowest edge of 0.144 ns in the clockgen bench at tt
 (plain ngspice run of the deck of `signoff sim signoff/gelcycledac.toml zero --corner tt --samples 0`).
-sg13g2_inv_2 gave 0.03 to 0.09 ns, faster than the clock generator makes them.
+The same deck with sg13g2_inv_2 drivers gave 0.03 to 0.09 ns, faster than the clock generator makes
+them.
 
 ## Start
 
@@ -54,8 +55,8 @@ error_mv = 0.015 against 0.060 (plain ngspice run).
 
 The first decks started from an operating point with the driver outputs at 0 V in the first Newton
 step, so every switch was open and the open hold caps and the compensation node of each op-amp left
-the matrix singular. gmin stepping and source stepping both failed at ss_cold (ratio) and at tt
-(zero), and ngspice went on with a transient from the last iterate without stopping. The figures of
+the matrix singular. gmin stepping and source stepping both failed in ratio at tt and ss_cold and in
+zero at tt, and ngspice went on with a transient from the last iterate without stopping. The figures of
 those runs happened to match later ones, but nothing showed the failure except the log.
 
 The decks now set `.nodeset` on every driver output at its level at t = 0 and `.option rshunt=1e12`,
@@ -88,7 +89,7 @@ The figure moves by 0.02 mV against its 8 mV limit and a spread of about 1.5 mV 
 - ratio fails a broken trim: with the trim pins held at code 0 for both halves, the deck of the ff_hot
   run gave dnl_trim0_lsb = 2.373, dnl_trim15_lsb = 2.360 and trim_ok = 0.
 - ratio loses no sample: `signoff sim signoff/gelcycledac.toml ratio --corner ss_cold --samples 20`
-  ran all 20, with trim_ok = 1 in each and DNL after trim from -0.129 to +0.110 LSB.
+  (fixed seeds 1 to 20) ran all 20, with trim_ok = 1 in each and DNL after trim from -0.129 to +0.110 LSB.
 
 The broken cases were one-off plain ngspice runs of decks from measure/deck.py with the table or the
 trim changed, on the schematic.
