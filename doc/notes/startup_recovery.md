@@ -16,8 +16,8 @@ cycle solution came out of range (a = 0.497, b = 0.143), so the post-processing 
 
 ## Fix
 
-The conversion benches keep at least three cycles in reset before the first reset of record. The ratio
-bench keeps four, and the command benches start with four (`Schedule`, start_cycles). The macro bench
-releases rst_n at cycle 4 and loads at cycle 8. For the integrator this means that the first
+The macro and offset benches, which start from a supply ramp, load first at edge 5, after four
+cycles of running clock. ratio, zero and codes start from an operating point inside a reset and need
+no such cycles (bench_stimulus.md). For the integrator this means that the first
 conversion after power-up needs about four clock cycles of running clock after the supply has settled,
 and every refresh after that is unaffected.

@@ -1,9 +1,11 @@
 # Time step and solver of the conversion benches
 
 Every simulation runs with `reltol=1e-4 method=gear klu` ([spice] in signoff/gelcycledac.toml). The
-conversion benches (ratio, codes, zero, macro, offset) cap the transient step at 1 ns and start the
-transient with every node at 0 V (uic), as the unpowered macro does. We chose the step from the
-midscale DNL after trim that the ratio bench gives at tt without mismatch. Each line below is one
+macro and offset benches cap the transient step at 1 ns and start the transient with every node at
+0 V (uic), as the unpowered macro does, and run at reltol=1e-3 (last section). ratio, zero and codes
+start from an operating point inside a reset (bench_stimulus.md), and zero runs at reltol=5e-4,
+trtol=14 and a 2 ns step. We chose the 1 ns step from the midscale DNL after trim that the ratio
+bench gave at tt without mismatch, in its earlier form on gcdac_analog. Each line below is one
 run of the deck that `signoff sim signoff/gelcycledac.toml ratio --corner tt --samples 0` writes, with
 the options or step changed, on the schematic, either in plain ngspice or through `signoff sim`. The
 first line is the one run of the previous version of this note (signoff sim, 0.125 ns in the deck),
