@@ -96,21 +96,30 @@ foreach k 1 2 3
     alter vt acmag=0
     alter it acmag=1
     ac dec 40 100k 3g
-    * Tv and Ti combine into the loop gain (Tian). ugb is read from the op-amp's own gain with its
-    * loads, pm at the loop-gain crossover.
+
+    * LOOP GAIN, FEEDBACK FACTOR, LOADED OP-AMP
+    * T comes from both injections (Middlebrook, Tian), and pm is 180 deg plus its phase where it
+    * crosses 1. The feedback factor is sum over dac_out with dac_out driven, so T over it is the
+    * op-amp's own gain with the array and the hold on it, and ugb is where that gain crosses 1.
     let tv = -{$pv}.v(ox)/{$pv}.v(dac_out)
     let ti = vt#branch/(1-vt#branch)
     let tl = (tv*ti-1)/(tv+ti+2)
     let tmag = mag(tl)
     let tph = 180*cph(tl)/pi
-    let amag = mag({$pv}.v(ox)/(-{$pv}.v(sum)))
+    let beta = {$pv}.v(sum)/{$pv}.v(dac_out)
+    let amag = mag(tl/beta)
     meas ac fu when amag=1 fall=1
     meas ac fc when tmag=1 fall=1
     meas ac phc find tph at=fc
+    let bmag = mag(beta)
+    meas ac b0 find bmag at=1e6
     let ugb = fu/1e6
+    let loop_mhz = fc/1e6
     let pm = 180+phc-360*floor((360+phc)/360)
     echo "ugb_$names[$k]_mhz = $&ugb"
     echo "pm_$names[$k]_deg = $&pm"
+    echo "loop_crossover_$names[$k]_mhz = $&loop_mhz"
+    echo "feedback_$names[$k] = $&b0"
   end
 end
 .endc

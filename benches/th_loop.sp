@@ -1,4 +1,5 @@
-Hold loop gain of the track-and-hold
+Hold loop gain of the track-and-hold in the hold and the soft state
+.include cells/gcdac_trackhold.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -6,62 +7,49 @@ vcm vcm 0 {vcm}
 vdac dac_out 0 0.6
 
 * BIAS
-* ib_dac has no load here; it is returned to vdd.
+* ib_dac has no load here, so it is returned to vdd.
 xbias ib_dac ib_hold vdd 0 gcdac_bias
 vdac_bias ib_dac vdd 0
 
-* TRACK-AND-HOLD, MIRRORED
-* This copies cells/gcdac_trackhold.spice device for device, so that the Tian probe can sit between
-* the hold op-amp output (ox) and the net out. Cap a holds (top_a, full_a on), everything else is off.
-xamp vcm hsum ox ib_hold vdd 0 gcdac_opamp
+* HOLD OP-AMP, PROBE AND HOLD ARRAY
+* The cells of gcdac_trackhold, with the probe between the op-amp output (ox) and out.
+xamp vcm hsum ox ib_hold vdd 0 gcdac_holdamp
 vt out ox dc 0 ac 0
 it 0 out dc 0 ac 0
-
-xcha1 ta ba cap_cmim w=12.855u l=12.855u
-xcha2 ta ba cap_cmim w=12.855u l=12.855u
-xcha3 ta ba cap_cmim w=12.855u l=12.855u
-xcha4 ta ba cap_cmim w=12.855u l=12.855u
-xtrke_a ta 0 vcm 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xtop_a ta vdd hsum 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xtrk_a ba dac_out 0 vdd vdd 0 gcdac_tgate wn=6u wp=12u l=0.3u
-xfull_a ba out vdd 0 vdd 0 gcdac_tgate wn=6u wp=12u l=0.3u
-xsoft_a ba soft_mid_a 0 vdd vdd 0 gcdac_tgate wn=4u wp=8u l=0.3u
-xrsoft_a soft_mid_a out 0 rppd w=0.5u l=39.1u
-
-xchb1 tb bb cap_cmim w=12.855u l=12.855u
-xchb2 tb bb cap_cmim w=12.855u l=12.855u
-xchb3 tb bb cap_cmim w=12.855u l=12.855u
-xchb4 tb bb cap_cmim w=12.855u l=12.855u
-xtrke_b tb 0 vcm 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xtop_b tb 0 hsum 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xtrk_b bb dac_out 0 vdd vdd 0 gcdac_tgate wn=6u wp=12u l=0.3u
-xfull_b bb out 0 vdd vdd 0 gcdac_tgate wn=6u wp=12u l=0.3u
-xsoft_b bb soft_mid_b 0 vdd vdd 0 gcdac_tgate wn=4u wp=8u l=0.3u
-xrsoft_b soft_mid_b out 0 rppd w=0.5u l=39.1u
-
-xbp_ba ba 0 cparasitic c=11.9f
-xbp_bb bb 0 cparasitic c=11.9f
-xw_ta ta 0 cparasitic c=0.8f
-xw_tb tb 0 cparasitic c=0.8f
-xw_ba ba 0 cparasitic c=2f
-xw_bb bb 0 cparasitic c=2f
-xw_hsum hsum 0 cparasitic c=2f
-xw_out out 0 cparasitic c=5f
-
-* Cap b is idle with every switch open. These two bench resistors hold the charge it took when it
-* last tracked, so that its plates have a DC level; they do nothing above a few hertz.
-rtb tb vcm 1e9
-rbb bb dac_out 1e9
+xarray hsum dac_out out vcm trke_a trk_a trk_a_b trke_b trk_b trk_b_b top_a top_b
++ soft_a soft_a_b soft_b soft_b_b full_a full_a_b full_b full_b_b vdd 0 gcdac_holdarray
 
 * OUTPUT LOAD
 chl out hl 2p
 rhl out hl 100k
 vhl hl 0 0.6
 
+* SWITCH GATES
+* state 1 is the hold (top_a, full_a), state 2 the soft state of the cycle after a swap (top_b, soft_b,
+* cap a open). Every other switch is open.
+.param state=1
+.param sh={state==1 ? 1 : 0} ss={state==2 ? 1 : 0}
+vtka trke_a 0 0
+vtra trk_a 0 0
+vtrab trk_a_b 0 {vdd}
+vtkb trke_b 0 0
+vtrb trk_b 0 0
+vtrbb trk_b_b 0 {vdd}
+vtopa top_a 0 {sh*vdd}
+vtopb top_b 0 {ss*vdd}
+vsfa soft_a 0 0
+vsfab soft_a_b 0 {vdd}
+vsfb soft_b 0 {ss*vdd}
+vsfbb soft_b_b 0 {(1-ss)*vdd}
+vfla full_a 0 {sh*vdd}
+vflab full_a_b 0 {(1-sh)*vdd}
+vflb full_b 0 0
+vflbb full_b_b 0 {vdd}
+
 * DC SERVO
-* hsum only sees the hold cap and leaking off switches, so this servo holds out at {level}. 1 Gohm
-* shunts on every node and the nodeset below let the operating point converge without a transient. It is
-* filtered to 160 Hz before its 100 Mohm feed, so it is gone by the sweep start.
+* hsum only sees the hold cap and leaking off switches, so this servo holds out at {level}. It is
+* filtered to 160 Hz before its 100 Mohm feed, so it is gone by the sweep start. The idle cap floats,
+* and the 1 Gohm shunts of the options give its plates a DC level.
 .param level=0.6
 vlev tgt 0 {level}
 esv sraw vcm out tgt 1000
@@ -70,37 +58,60 @@ csf sdrv vcm 1n
 rsv sdrv hsum 100meg
 
 .options rshunt=1e9
-.nodeset v(out)={level} v(ox)={level} v(hsum)={vcm} v(xamp.stage1)={vdd-0.5} v(xamp.mirror)={vdd-0.5} v(xamp.fold_p)=0.25 v(xamp.fold_n)=0.25 v(xamp.tail)={vcm+0.45}
+.nodeset v(out)={level} v(ox)={level} v(hsum)={vcm} v(xamp.xamp.stage1)={vdd-0.5} v(xamp.xamp.mirror)={vdd-0.5}
++ v(xamp.xamp.fold_p)=0.25 v(xamp.xamp.fold_n)=0.25 v(xamp.xamp.tail)={vcm+0.45}
 
 .control
 save ox out hsum vt#branch
-foreach lv 0.3 0.6 0.9
-  alterparam level = $lv
-  reset
-  op
-  * voltage injection, then current injection
-  alter vt acmag=1
-  alter it acmag=0
-  ac dec 40 100k 3g
-  set pv = $curplot
-  alter vt acmag=0
-  alter it acmag=1
-  ac dec 40 100k 3g
-  * Tv and Ti combine into the loop gain (Tian). ugb is read from the op-amp's own gain with its
-  * loads, pm at the loop-gain crossover.
-  let tv = -{$pv}.v(ox)/{$pv}.v(out)
-  let ti = vt#branch/(1-vt#branch)
-  let tl = (tv*ti-1)/(tv+ti+2)
-  let tmag = mag(tl)
-  let tph = 180*cph(tl)/pi
-  let amag = mag({$pv}.v(ox)/(-{$pv}.v(hsum)))
-  meas ac fu when amag=1 fall=1
-  meas ac fc when tmag=1 fall=1
-  meas ac phc find tph at=fc
-  let ugb = fu/1e6
-  let pm = 180+phc-360*floor((360+phc)/360)
-  echo "th_ugb_mhz = $&ugb"
-  echo "pm_hold_deg = $&pm"
+set names = ( hold soft )
+foreach k 1 2
+  foreach lv 0.3 0.6 0.9
+    alterparam state = $k
+    alterparam level = $lv
+    reset
+    op
+
+    * voltage injection, then current injection
+    alter vt acmag=1
+    alter it acmag=0
+    ac dec 40 100k 3g
+    set pv = $curplot
+    alter vt acmag=0
+    alter it acmag=1
+    ac dec 40 100k 3g
+
+    * LOOP GAIN, FEEDBACK FACTOR, LOADED OP-AMP
+    * T comes from both injections (Middlebrook, Tian). The feedback factor is hsum over out with out
+    * driven, so T over it is the op-amp's own gain with the array and the output load on it.
+    let tv = -{$pv}.v(ox)/{$pv}.v(out)
+    let ti = vt#branch/(1-vt#branch)
+    let tl = (tv*ti-1)/(tv+ti+2)
+    let tmag = mag(tl)
+    let tph = 180*cph(tl)/pi
+    let beta = {$pv}.v(hsum)/{$pv}.v(out)
+    let bmag = mag(beta)
+    let amag = mag(tl/beta)
+    meas ac fc when tmag=1 fall=1
+    meas ac phc find tph at=fc
+    meas ac fa when amag=1 fall=1
+    meas ac b0 find bmag at=1e6
+    let loop_mhz = fc/1e6
+    let amp_mhz = fa/1e6
+    let pm = 180+phc-360*floor((360+phc)/360)
+    echo "pm_hold_deg = $&pm"
+    echo "th_loop_crossover_$names[$k]_mhz = $&loop_mhz"
+    echo "th_amp_crossover_$names[$k]_mhz = $&amp_mhz"
+    echo "th_feedback_$names[$k] = $&b0"
+
+    * SOFT-PATH POLE
+    * The 20 kohm and the series caps behind it make the one pole of the soft feedback factor.
+    if $k = 2
+      let bcut = b0/sqrt(2)
+      meas ac fb when bmag=bcut fall=1
+      let pole_mhz = fb/1e6
+      echo "th_soft_pole_mhz = $&pole_mhz"
+    end
+  end
 end
 .endc
 .end
