@@ -40,4 +40,9 @@ xw_ba ba vss cparasitic c=2f        ; Metal4 strap to three tgates
 xw_bb bb vss cparasitic c=2f
 xw_hsum hsum vss cparasitic c=2f    ; both top switches to the op-amp input
 xw_out out vss cparasitic c=5f      ; full and soft paths, op-amp output and the macro pin
+
+* HOLD SUMMING NODE CAPACITOR
+* In the soft state hsum moves by Ch/(Ch + C_hsum) of what the incoming bottom plate moves while out
+* slews, so 1.4 pF here keeps hsum within 150 mV of vcm on a full-scale swap.
+xch_hsum hsum vss cap_cmim w=31u l=31u  ; bottom plate on vss, so its substrate capacitance is shorted
 .ends gcdac_holdarray
