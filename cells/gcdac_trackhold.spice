@@ -6,7 +6,7 @@ xarray hsum dac_out out vcm trke_a trk_a trk_a_b trke_b trk_b trk_b_b top_a top_
 .ends gcdac_trackhold
 
 * HOLD OP-AMP
-* The soft path puts a pole near 12 MHz in the hold loop. A larger Miller capacitor brings the
+* The soft path puts a pole at 8 to 13 MHz in the hold loop. A larger Miller capacitor brings the
 * crossover below it, and a larger nulling resistor places its zero beside that pole.
 .subckt gcdac_holdamp inp inn out ibias vdd vss
 xamp inp inn out ibias vdd vss gcdac_opamp miller_side=33u nulling_length=22u  ; 1.6 pF, about 6 kohm
