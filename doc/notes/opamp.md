@@ -39,3 +39,29 @@ at ss_cold. Reaching 50 V/us at tt would take about 30 uA more.
 The DC servo that holds the summing node had too little authority at ff_hot. Leakage into the node
 held dac_out at 0.1 V when 0.3 V was asked for. It now has a gain of 1000 into 100 Mohm, and 1 Gohm
 shunts with a nodeset make the operating point converge without the transient fallback.
+
+## Compensation as instance parameters
+
+The Miller capacitor side (miller_side, default 21u, 0.66 pF) and the nulling resistor length
+(nulling_length, default 19u, about 5 kohm) are instance parameters. The DAC op-amp in gcdac_core
+takes the defaults. The hold op-amp takes 33u and 22u (1.6 pF, about 6 kohm) through gcdac_holdamp
+in cells/gcdac_trackhold.spice, for the soft state of the hold loop (doc/notes/hold_loop.md).
+
+## Operating point at the corners
+
+The sizing comments in the cell give these figures with their corner. They come from the deck that
+`signoff sim benches/design.toml opamp --corner tt --samples 0` writes, on the schematic, with 0 V
+sources put in series with xmt, xm3, xm8 and xm9 in a copy of its cells and only the operating point
+at out = 0.6 V run. ss_cold and ff_hot are the same deck with that corner's model sections,
+temperature and supply. The full opamp bench did not finish at tt within 12 minutes on a loaded
+machine, so its AC and slew figures were not rerun.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Tail current (xmt) | 35.6 uA | 21.4 uA | 51.5 uA |
+| Voltage across the tail | 0.48 V | 0.31 V | 0.65 V |
+| Fold sink current (xm3) | 26.1 uA | 17.3 uA | 36.1 uA |
+| Voltage across the sinks (fold_n) | 0.30 V | 0.19 V | 0.42 V |
+| Voltage across the top pair (xm5) | 0.18 V | 0.12 V | 0.23 V |
+| First-stage output below vdd | 0.46 V | 0.53 V | 0.39 V |
+| Output stage current (xm9) | 161 uA | 105 uA | 222 uA |

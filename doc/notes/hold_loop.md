@@ -1,0 +1,170 @@
+# Hold loop
+
+The hold op-amp is a second gcdac_opamp. Its output drives out, and its inverting input (hsum)
+sees one hold capacitor Ch (1 pF) flipped around it. The loop has two states:
+
+- Hold. The holding capacitor's top switch (top_X) and full switch (full_X) are on, so the feedback
+  runs out, the full tgate, Ch, hsum.
+- Soft. For the cycle after each swap the incoming capacitor's top switch and soft switch are on and
+  the outgoing capacitor is open, so the only feedback runs out, 20 kohm rppd, the soft tgate, Ch,
+  hsum.
+
+In both states the feedback factor is Ch/(Ch + C_hsum) at low frequency, where C_hsum is everything
+on hsum besides Ch. In the soft state the 20 kohm and the series pair of Ch and C_hsum add a pole
+(the soft-path pole). A full-scale swap also drives hsum away from vcm while out slews, by about
+k (dV - a ln(1 + dV/a)) with k = Ch/(Ch + C_hsum), dV the step and a the slew rate times the
+soft-path time constant.
+
+The hold op-amp now has its own compensation. gcdac_opamp takes its Miller capacitor side
+(miller_side) and its nulling resistor length (nulling_length) as instance parameters, whose
+defaults (21u, 19u) are the DAC op-amp's, so gcdac_core is unchanged. gcdac_trackhold.spice holds the
+hold op-amp as gcdac_holdamp, one gcdac_opamp with miller_side=33u (1.6 pF) and nulling_length=22u
+(about 6 kohm), and gcdac_holdarray carries 1.4 pF from hsum to vss.
+
+## Bench
+
+benches/th_loop.sp instances gcdac_holdamp (the hold's own instance of gcdac_opamp) and
+gcdac_holdarray with the loop probe between the op-amp output and out (doc/notes/loop_probe.md),
+the 2 pF and 100 kohm output load, and gate levels for the hold state (cap a) and the soft state
+(cap b) at out levels 0.3, 0.6 and 0.9 V. Every state and level prints:
+
+| Figure | Quantity |
+|---|---|
+| pm_hold_deg | 180 deg plus the phase of T where the loop gain T crosses 1, both states (row th_pm_hold) |
+| th_loop_crossover_hold_mhz, th_loop_crossover_soft_mhz | where T crosses 1 |
+| th_amp_crossover_hold_mhz, th_amp_crossover_soft_mhz | where T over the feedback factor (the loaded hold op-amp's gain) crosses 1 |
+| th_feedback_hold, th_feedback_soft | feedback factor hsum/out at 1 MHz |
+| th_soft_pole_mhz | where the soft state's feedback factor is 3 dB below its 1 MHz value |
+
+None of these is the DAC op-amp's 55 MHz figure, so no hold figure is named ugb.
+
+## Soft-path pole and hsum capacitance
+
+We measured the pole before choosing any capacitor. In th_loop the feedback factor hsum/out is
+0.838 at 1 MHz at tt with the hold cell as it was (no capacitor on hsum), so C_hsum is about
+Ch (1/0.838 - 1) = 0.19 pF, close to the 0.2 pF of the op-amp's own AC run and well above the
+47 to 94 fF of a charge balance. The soft state's feedback factor falls 3 dB at 27.7 to 30.3 MHz at
+tt (24.0 to 28.2 MHz at ss_cold, 29.1 to 31.7 MHz at ff_hot), while the hold state's stays flat to
+180 MHz or more, so this is the pole that the 20 kohm adds. Through T it shows as a soft-state
+crossover of 35 to 46 MHz with 34 to 47 deg, against 54 to 77 deg in the hold state.
+
+With 1.4 pF on hsum the feedback factor drops to 0.38 and the soft-path pole to 7.8 to 13.4 MHz
+over the corners and crossings, because the series pair behind the 20 kohm is now nearly Ch.
+
+## Compensation
+
+A larger Miller capacitor alone lowers the crossover below the soft-path pole but slows the slew,
+and the excursion grows with it. A larger nulling resistor puts the Miller zero near the soft-path
+pole, which gives back the phase of that pole in the soft state. Both are rppd and MIM, like the
+soft path, so the zero follows the pole over the corners. The resistor is bounded by the hold state
+because above the zero the op-amp's gain flattens at about gm1 Rz, and with the feedback factor it
+must stay below 1 or the hold crossover runs up to the second pole (nulling_length 24u with 28u of
+Miller capacitor gave 29.5 deg in the hold state at ff_cold).
+
+The 1.4 pF on hsum is there for the excursion (below). It lowers the feedback factor, so the same
+crossover takes a smaller Miller capacitor, and the loop settles with 1.6 pF and about 6 kohm.
+
+| miller_side, nulling_length, hsum capacitor | worst hold pm (deg) | worst soft pm (deg) | soft crossover (MHz) |
+|---|---|---|---|
+| 21u, 19u, none (as before, the DAC's values) | 56.3 (ff_cold) | 34.4 (ss_cold_bcs) | 29 to 46 |
+| 35u, 12u, none | 94.8 | 67.1 | 13.1 to 22.4 |
+| 33u, 14u, none | 95.8 | 66.0 | 14.9 to 25.3 |
+| 40u, 12u, none, soft resistor 40 kohm | 100.7 | 62.9 | 9.2 to 15.0 |
+| 36u, 14u, 0.5 pF | 93.6 | 63.4 | 7.9 to 13.9 |
+| 36u, 18u, 1 pF | 96.3 | 66.1 | 6.0 to 10.8 |
+| 33u, 22u, 1.4 pF (chosen) | 95.9 | 64.3 (ss_cold_bcs) | 5.8 to 10.7 |
+
+Each row is th_loop at the nine corners and crossings (tt, ss_cold, ff_hot and the six of
+benches/design.toml), three levels and both states, on the schematic. The rows other than the
+chosen one were run on copies of the signoff decks with the instance line, the capacitor or the
+soft resistor changed.
+
+The hold state reads above 90 deg because the Miller zero sits below its crossover and lifts the
+phase of T there.
+
+## Figures per corner
+
+th_loop with the chosen compensation, on the schematic. The commands are
+`signoff sim signoff/gelcycledac.toml th_loop --corner C --samples 0` for tt, ss_cold and ff_hot,
+`signoff sim benches/design.toml th_loop --corner C --samples 0` for the crossings, and for
+ff, 1.32 V, -40 C with typical passives a corner of the same settings in a scratch configuration
+that includes benches/design.toml. Levels are 0.3, 0.6 and 0.9 V.
+
+| Corner | pm hold (deg) | pm soft (deg) | crossover hold (MHz) | crossover soft (MHz) | soft-path pole (MHz) |
+|---|---|---|---|---|---|
+| tt | 107.2, 106.7, 106.4 | 69.7, 68.7, 69.0 | 10.4 to 10.6 | 7.8 to 8.0 | 10.4 to 10.8 |
+| ss_cold | 104.7, 100.7, 104.2 | 70.1, 67.0, 69.9 | 7.8 to 8.1 | 6.1 to 6.3 | 7.8 to 8.9 |
+| ff_hot | 106.3, 106.3, 105.9 | 68.5, 67.7, 67.6 | 12.8 to 12.9 | 9.5 to 9.7 | 12.4 to 13.0 |
+| ss_hot | 104.3, 102.7, 103.4 | 69.8, 68.2, 69.8 | 7.4 to 7.8 | 5.8 to 6.1 | 8.1 to 8.7 |
+| ff_low_hot | 103.3, 102.7, 102.1 | 68.1, 67.0, 68.2 | 10.8 to 11.8 | 8.5 to 9.1 | 12.1 to 12.6 |
+| ff_cold | 109.7, 109.6, 108.9 | 68.8, 68.0, 67.8 | 14.7 to 14.9 | 10.5 to 10.7 | 12.7 to 13.4 |
+| ss_cold_bcs | 100.5, 95.9, 99.8 | 67.9, 64.3, 67.7 | 10.6 to 11.1 | 8.3 to 8.7 | 10.7 to 12.6 |
+| tt_wcs | 109.3, 108.9, 108.6 | 70.6, 69.7, 70.0 | 9.0 to 9.2 | 6.7 to 6.8 | 8.8 to 9.2 |
+| tt_bcs | 104.8, 104.2, 104.0 | 68.5, 67.5, 67.8 | 12.1 to 12.4 | 9.2 to 9.5 | 12.4 to 13.1 |
+| ff, 1.32 V, -40 C, typical passives | 69.0 worst of six | | | | |
+
+The new rows th_pm_hold_ends and the DAC loop's *_ends rows run every corner again at -40 and 85 C.
+
+## Excursion of hsum
+
+benches/swap.sp runs gcdac_analog (bias, clock generator, core and track-and-hold) through four
+reset cycles and conversions of 0x00, 0xFF and 0x00, with the sequencer's controls fed through
+sg13g2_buf_1 cells, and reads hsum over the two full-scale swaps (0x00 to 0xFF at 2750 ns, 0xFF to
+0x00 at 3875 ns). It has no row. We ran it with `signoff sim CONFIG swap --corner tt --samples 0`,
+where CONFIG is a scratch configuration that includes benches/design.toml and adds the bench, and
+ran the other candidates on copies of that deck with the instance line, the hsum capacitor or the
+soft resistor changed, at ss_cold with the corner's model sections. The macro bench's
+hold_excursion row also counts the swaps of 0xFF to 0x01 and the first swap after power-up, so its
+figure for the old hold (347 mV at ss_cold) is higher than this bench's.
+
+Up is hsum above vcm (at the 0xFF to 0x00 swap), down is below. The residue is out 245 ns after the
+0x00 to 0xFF swap less out just before the next swap, and the held error is out just before the next
+swap less dac_out at the swap, both in LSB. All runs are on the schematic.
+
+| Candidate | tt up, down (mV) | ss_cold up, down (mV) | hsum lowest at ss_cold (V) | residue tt, ss_cold (LSB) | held error tt, ss_cold (LSB) | out overshoot at tt (mV) |
+|---|---|---|---|---|---|---|
+| old hold, 21u, 19u, no capacitor | 333, 229 | 242, 310 | -0.010 | 0.04, 0.03 | -0.12, -0.06 | 164 |
+| 35u, 12u, no capacitor | 395, 266 | 266, 363 | -0.063 | 0.07, 0.07 | -0.13, -0.08 | 45 |
+| 33u, 14u, no capacitor | 382, 258 | | | 0.06 | -0.13 | 55 |
+| 40u, 12u, 40 kohm soft resistor | 370, 227 | 272, 320 | -0.020 | 0.08, 0.10 | -0.13, -0.09 | 76 |
+| 36u, 14u, 0.5 pF on hsum | 228, 187 | 202, 226 | 0.074 | 0.08, 0.11 | -0.13, -0.15 | 42 |
+| 36u, 18u, 1 pF on hsum | 158, 142 | 156, 160 | 0.140 | 0.11, 0.20 | -0.17, -0.21 | 23 |
+| 33u, 22u, 1.4 pF on hsum (chosen) | 122, 115 | 123, 124 | 0.176 | 0.11, 0.23 | -0.16, -0.20 | 29 |
+
+A stable soft state without the capacitor makes the excursion worse than before, as the slew
+estimate predicts, because the crossover has to come down by a factor of three and the slew rate
+with it. A larger soft resistor raises the time constant but forces the crossover down by the same
+factor, so it gains little. The capacitor on hsum lowers k directly, and only it reached 150 mV.
+
+What the capacitor costs:
+
+- Settling. Out comes within 0.23 LSB of its held value 245 ns after a full-scale swap at ss_cold
+  and within 0.07 LSB 350 ns after it, against 0.03 LSB at 245 ns before. The crossovers of
+  5.8 to 10.7 MHz sit below the 8 MHz that a 0.1 LSB settling in 250 ns needs at the ss corners.
+- Offset. The noise gain of the hold becomes 1/0.38 = 2.6 (1.2 before). A slow tail of hsum after the
+  full switch closes (0.2 mV at ss_cold) reaches out 2.6 times, so the held error moves by about
+  0.04 LSB at tt and 0.14 LSB at ss_cold.
+- Feedback factor. It falls from 0.84 to 0.38, and the hold loop's crossover with it.
+- Area. 1.4 pF of MIM, about 960 um2.
+
+## Failures met on the way
+
+- Soft state unstable with the DAC's compensation. The soft-path pole at 24 to 34 MHz sat below the
+  crossover of 29 to 46 MHz, which left 34 to 47 deg, and a full-scale swap overshot by 164 mV at
+  tt. Fixed by the hold op-amp's own compensation above.
+- Nulling resistor too long. With miller_side=28u and nulling_length=24u the soft state had 63 deg,
+  but gm1 Rz times the feedback factor rose above 1, so the hold crossover ran up to 159 MHz and the
+  hold state fell to 29.5 deg at ff_cold. The resistor is kept where the flat part stays below 1.
+- Compensation alone made the excursion worse (395 mV at tt against 333 mV), as the slew estimate
+  predicts. Fixed in part by the capacitor on hsum.
+- th_loop's operating point at ss_cold, 0.3 V, soft state settled in a wrong state (feedback factor
+  0.04) and its measures found nothing. The nodesets still named the op-amp's inner nodes one level
+  up, since the hold op-amp now sits inside gcdac_holdamp. They now name xamp.xamp.
+- th_loop at ff_cold failed on the hold state, whose feedback factor does not fall by 3 dB below
+  3 GHz. The soft-path pole is now measured in the soft state only.
+
+## Still open
+
+- The soft crossover is 5.8 to 6.3 MHz at ss_cold and ss_hot, below the 8 MHz that a 0.1 LSB
+  settling of a full-scale step in 250 ns needs. The swap bench shows 0.23 LSB at 245 ns at ss_cold.
+- The hold_excursion row is judged on the macro bench, which we ran at tt and ss_cold only (below).
