@@ -88,3 +88,110 @@ outgoing top switch opening to the outgoing full switch opening, at the two swap
 
 The hold loop keeps its phase margin of 66.4 deg at tt (th_loop bench), as the hold cell did not
 change.
+
+# Refresh of an unchanged code
+
+Without a load the sequencer converts the latched code again, and the swap at the end of each of
+these refreshes must leave out where it was. benches/refresh.sp runs gcdac_analog with the
+sequencer's controls from kit buffers, two conversions of one code at trim 8, and prints the
+largest departure of out from its value at the swap edge over the two cycles that follow
+(refresh_step_lsb). The row refresh_step asks for at most 1 LSB either way.
+
+## Failure
+
+The landed circuit misses it by a factor of ten. The figures come from the schematic, from
+`signoff sim signoff/gelcycledac.toml refresh --corner C --samples 0` for 0xFF and from plain
+ngspice runs of the deck that it writes, with the code parameter changed, for the other codes.
+
+| Code | Corner | refresh_step_lsb | held_error_lsb |
+|---|---|---|---|
+| 0xFF | tt | -10.32 | -0.09 |
+| 0xFF | ss_cold | -8.78 | -0.06 |
+| 0xFF | ff_hot | -11.22 | -0.16 |
+| 0x00 | tt | -4.64 | +0.01 |
+
+held_error_lsb is out two cycles after the swap against dac_out at the end of cycle 8, so the held
+value is right and the movement is a transient of about 70 ns. Repeated every 1.125 us, it is a
+spur at 889 kHz.
+
+## Cause
+
+The incoming cap floats with both plates from the moment its trke switch opens (2.8 ns after the
+edge at tt) until its soft switch closes (7.7 ns). It has only about 15 fF to ground in that time,
+so anything that moves its bottom plate moves its top plate too, and when its top plate joins hsum
+the difference from vcm is shared with the roughly 50 fF on hsum while the loop is open. With 0xFF
+at tt we saw three kicks, read from the waveforms of the runs below.
+
+- The tracking tgate opens with its NMOS gate edge first. The PMOS gate edge follows one
+  pre-inverter later (71 to 94 ps), after the NMOS edge (70 to 80 ps long) has ended, so the PMOS
+  edge alone couples into the floating plate. The PMOS is twice as wide as the NMOS.
+- dac_out itself jumps by about +40 mV at the same instant, because the output-side phase-2
+  switches of the DAC array open on the same edges. ba follows dac_out until the tracking switch
+  cuts off, so the pair keeps part of that jump.
+- The incoming soft tgate closes on ba while ba still floats with hsum. At 0xFF its PMOS channel
+  draws charge from ba, which pulled hsum down by 45 to 49 mV. This kick has the opposite sign and
+  partly cancels the first two at 0xFF.
+
+In the soft state the loop then puts out below ba by about ba's excess over its final value, so
+out moves by roughly that excess. The held value is still right, because the charge of the island
+{ta, hsum} is conserved.
+
+## Attempts
+
+All figures below are from plain ngspice runs of the refresh deck (as signoff sim writes it) with
+the hold array or clock generator changed in the run's own copy, 0xFF at tt, on the schematic.
+ta is the incoming top plate just before its top switch closes, and the hsum step is hsum 1 ns
+after the top switch closes against just before it.
+
+| Run | ta (V) | hsum step (mV) | refresh_step_lsb |
+|---|---|---|---|
+| landed (tracking tgate wn=6u wp=12u) | 0.487 | +49 | -10.32 |
+| 1. tracking tgate wn=9u wp=9u (equal overlap, 2.39 kohm at ss_cold as before) | 0.400 | +31 | +9.91 |
+| 2. as 1, and the NMOS gate edge delayed onto the PMOS one (xn_trk_X 0.6u, pre-inverter 1u/2u in the clock generator, skew 20 ps) | 0.374 | +26 | +12.66 |
+| 3. as 2, and about 100 fF (cap_cmim 8.1u by 8.1u) from ba and from bb to vss | 0.325 | +19 | +11.18 |
+| soft path: as 1, soft tgate moved to the out side of its 20 kohm rppd | 0.394 | +31 | -14.83 |
+| soft path: as 2, soft tgate on the out side | 0.369 | +25 | -11.34 |
+
+Equal overlap and aligned edges cut the top plate's excursion from 187 mV to 74 mV, and the
+capacitor on ba to 25 mV, but the soft kick then dominated and out moved up instead of down. With
+the capacitor the pair holds more charge at a smaller excursion, so the hsum step only fell from
++26 mV to +19 mV, because it holds the sampled dac_out jump as charge as well. With the soft tgate
+on the out side its kick goes into out and not into ba, but the remaining excursion of the top
+plate, about half of which is the dac_out jump, still moved out by 11 LSB.
+
+No device-level change in the tracking switches reached 1 LSB, so the hold array and the clock
+generator stay as landed.
+
+## Interaction with the hold op-amp's compensation
+
+We tried the direction of the hold op-amp's own compensation in the runs' copies only. A Miller
+capacitor four times as large on the hold op-amp (cap_cmim 42u by 42u) gave -9.47 LSB with the
+landed hold and +7.70 LSB with attempt 1. A 0.5 pF cap_cmim from hsum to vss gave -3.77 LSB with
+the landed hold and -5.19 LSB with the soft tgate on the out side (as 2). A capacitor on hsum
+divides all three kicks, but 0.5 pF alone does not reach 1 LSB.
+
+## Plan: bottom plate first on a refresh
+
+This is a change of the swap order and is not built. The three kicks all act while the incoming cap
+floats, and each of them sets its common-mode voltage, not the charge between its plates. If the
+incoming bottom plate reaches out before the incoming top plate joins hsum, the pair is pulled to
+the right common mode first: ba goes to out, and ta to vcm + (out - dac_out at the end of cycle 8),
+which for a refresh is vcm within the refresh error and the droop (well under 1 LSB). The top switch
+then closes with almost no step on hsum.
+
+- Order at the end of a refresh: outgoing top switch opens, outgoing full switch opens, incoming
+  soft switch closes, incoming top switch closes two slow stages later, incoming full switch closes
+  when soft falls a cycle later.
+- Order at the end of a conversion after a load: as today (top first), because a new code would
+  drive the floating top plate to vcm + (old out - new dac_out), down to -0.3 V, where the top
+  plate's n+ junctions would conduct and lose island charge.
+- The sequencer tells the two apart. A conversion that starts with busy low is a refresh, and a
+  load aborts it, so the swap that ends it always has the latched code. It needs one more output
+  (refresh, launched on rising clk with sel) and one more latch and two gates in the clock generator.
+- With the loop open, out takes what the floating pair carries, its 15 fF times its excursion
+  (2.8 fC or 0.6 LSB on 2 pF with the landed switches, 1.5 fC or 0.3 LSB with attempt 1), and the
+  channel charge of the soft tgate as it closes. The soft tgate sits in series with 20 kohm, so it
+  can shrink to a minimum tgate to cut the second part.
+
+The plan needs review before it is built, and the refresh bench and the macro bench are the checks
+for it.
