@@ -7,6 +7,7 @@ refresh bench: out through the swap that refreshes an unchanged code
 .param half={period/2}
 .param skew=0.3n
 .param edge=0.2n
+* Of 0x00, 0x80 and 0xFF, 0xFF moves out the most
 .param code=255
 .csparam period_cs={1/fclk}
 .csparam lsb_cs={(vrefh-vrefl)/256}

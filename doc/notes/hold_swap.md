@@ -105,10 +105,17 @@ ngspice runs of the deck that it writes, with the code parameter changed, for th
 
 | Code | Corner | refresh_step_lsb | held_error_lsb |
 |---|---|---|---|
+| 0x00 | tt | -4.64 | +0.01 |
+| 0x00 | ss_cold | -3.74 | +0.01 |
+| 0x00 | ff_hot | -5.41 | +0.00 |
+| 0x80 | tt | -3.90 | -0.04 |
+| 0x80 | ss_cold | -2.77 | -0.02 |
+| 0x80 | ff_hot | -5.15 | -0.07 |
 | 0xFF | tt | -10.32 | -0.09 |
 | 0xFF | ss_cold | -8.78 | -0.06 |
 | 0xFF | ff_hot | -11.22 | -0.16 |
-| 0x00 | tt | -4.64 | +0.01 |
+
+0xFF is the worst code at every corner, so the bench runs 0xFF. The movement is always downwards.
 
 held_error_lsb is out two cycles after the swap against dac_out at the end of cycle 8, so the held
 value is right and the movement is a transient of about 70 ns. Repeated every 1.125 us, it is a
