@@ -200,5 +200,20 @@ then closes with almost no step on hsum.
   channel charge of the soft tgate as it closes. The soft tgate sits in series with 20 kohm, so it
   can shrink to a minimum tgate to cut the second part.
 
-The plan needs review before it is built, and the refresh bench and the macro bench are the checks
-for it.
+To see whether the order alone is enough, we ran it once in a run's own copy of the clock generator,
+with the soft gates on the other cap's free signal and the top gates two slow stages after it, on
+every swap. The deck converted 0xFF three times so that the refresh came after a swap of settled
+values (the first swap starts from out at 0.23 V, which this order must not see). The swap that ends
+the third conversion gave refresh_step_lsb = +4.17 at tt (held_error_lsb = -0.09), against -10.32
+in the landed order. The incoming top plate joined hsum at vcm within 21 mV and hsum moved by 4 mV,
+so the common mode was right. What was left was out rising while the loop was open:
+
+- the outgoing top switch leaves hsum 5.6 mV below vcm as it opens, and the op-amp integrates that
+  for about 5 ns (1.2 ns longer than in the landed order, because of the two extra slow stages) until
+  the incoming top plate joins,
+- the outgoing full tgate (wn=6u wp=12u) kicks out by about +5 mV as it opens,
+- the soft tgate's channel charge and the pair's excursion reach out through the soft path.
+
+So the order change must come with a shorter open-loop window and an outgoing full switch with
+equal overlap, and both must be checked on the refresh bench at every corner and code. The plan
+needs review before it is built, and the refresh bench and the macro bench are its checks.
