@@ -209,7 +209,7 @@ in the landed order. The incoming top plate joined hsum at vcm within 21 mV and 
 so the common mode was right. What was left was out rising while the loop was open:
 
 - the outgoing top switch leaves hsum 5.6 mV below vcm as it opens, and the op-amp integrates that
-  for about 5 ns (1.2 ns longer than in the landed order, because of the two extra slow stages) until
+  for about 3 ns (1.2 ns longer than in the landed order, because of the two extra slow stages) until
   the incoming top plate joins,
 - the outgoing full tgate (wn=6u wp=12u) kicks out by about +5 mV as it opens,
 - the soft tgate's channel charge and the pair's excursion reach out through the soft path.
