@@ -205,7 +205,8 @@ with the soft gates on the other cap's free signal and the top gates two slow st
 every swap. The deck converted 0xFF three times so that the refresh came after a swap of settled
 values (the first swap starts from out at 0.23 V, which this order must not see). The swap that ends
 the third conversion gave refresh_step_lsb = +4.17 at tt (held_error_lsb = -0.09), against -10.32
-in the landed order. The incoming top plate joined hsum at vcm within 21 mV and hsum moved by 4 mV,
+in the landed order. 0x00, converted twice because its first swap from 0.23 V to 0.30 V is harmless,
+gave +4.55 (held_error_lsb = +0.01), against -4.64. The incoming top plate joined hsum at vcm within 21 mV and hsum moved by 4 mV,
 so the common mode was right. What was left was out rising while the loop was open:
 
 - the outgoing top switch leaves hsum 5.6 mV below vcm as it opens, and the op-amp integrates that
