@@ -4,7 +4,7 @@ LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 SEQUENCER_PORTS = clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 busy dbit rst_cyc track sel soft vdd vss
 
-.PHONY: all sequencer rtl-test gate-test unit-test signoff test conversion clean
+.PHONY: all sequencer rtl-test gate-test unit-test signoff test conversion long-idle clean
 
 all: sequencer rtl-test
 
@@ -57,6 +57,11 @@ conversion: sequencer build/venv/bin/python
 	build/venv/bin/python scripts/plot_conversion.py \
 	  build/signoff/gelcycledac.sim.macro/spec/macro/tt/macro_wave.txt build/conversion_tt.png tt
 	@echo "plot: build/conversion_tt.png"
+
+# HOLD HELD BY REFRESH
+# Out of CI, because 420 cycles on transistors take over an hour at ff_hot.
+long-idle:
+	signoff sim benches/design.toml long_idle --corner ff_hot --samples 0
 
 clean:
 	rm -rf build/sequencer build/rtl

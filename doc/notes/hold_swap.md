@@ -215,6 +215,11 @@ so the common mode was right. What was left was out rising while the loop was op
 - the outgoing full tgate (wn=6u wp=12u) kicks out by about +5 mV as it opens,
 - the soft tgate's channel charge and the pair's excursion reach out through the soft path.
 
+A second run of the same order with the full tgates at wn=9u wp=9u and the soft tgates at
+wn=2u wp=2u gave -11.76 LSB at 0xFF. The smaller soft tgate had not pulled the pair to out when the
+top switch closed two slow stages later (tb 0.389 V), and hsum stepped by +27 mV as before. The
+delay from soft to top must cover several time constants of the soft path with the pair's 15 fF.
+
 So the order change must come with a shorter open-loop window and an outgoing full switch with
 equal overlap, and both must be checked on the refresh bench at every corner and code. The plan
 needs review before it is built, and the refresh bench and the macro bench are its checks.
