@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all sequencer rtl-test gate-test unit-test signoff test conversion opamp array crossings startup-without-kick probe-check clean
+.PHONY: all sequencer rtl-test gate-test unit-test signoff test conversion opamp array crossings startup-without-kick probe-check long-idle clean
 
 all: sequencer rtl-test
 
@@ -93,6 +93,11 @@ startup-without-kick:
 probe-check:
 	mkdir -p build/probe_check
 	cd build/probe_check && ngspice -b ../../benches/probe_check.sp
+
+# HOLD HELD BY REFRESH
+# Out of CI, because 420 cycles on transistors take over an hour at ff_hot.
+long-idle:
+	signoff sim benches/design.toml long_idle --corner ff_hot --samples 0
 
 clean:
 	rm -rf build/sequencer build/rtl
