@@ -175,3 +175,77 @@ run of this repository that covers the case, or the part of the work that will.
      - serious
      - FIX_R19
      - COVER_R19
+
+Review of the hold and refresh change
+-------------------------------------
+
+The change to the hold (its own compensation, a balanced tracking switch, a refresh interval set by
+the droop, and loop benches on the real cells) was read before it was built by one reviewer who had
+no part in it and had only the specification and the new plan. Its findings and what became of
+them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - A Miller capacitor three times larger cuts the hold's slew rate by
+       three, and the soft-state excursion of hsum, k (dV - a ln(1 + dV/a))
+       with a = SR tau_soft, grows from the measured 347 mV to 0.39 to
+       0.46 V at ss_cold, so hsum would reach -0.13 to -0.21 V and off NMOS
+       switches on hsum would leak island charge.
+     - serious
+     - FIX_R20
+     - COVER_R20
+   * - R21
+     - The soft-path pole (about 36 MHz in the plan) costs 34.8 degrees at a
+       25 MHz crossover, so the plan's 10 to 25 MHz target cannot give
+       60 degrees, while settling a full-scale step to 0.1 LSB in 250 ns
+       needs about 8 MHz.
+     - moderate
+     - FIX_R21
+     - COVER_R21
+   * - R22
+     - The plan's hsum capacitance (0.2 pF) contradicts the 45 mV step it
+       reports, which implies 47 to 94 fF, so the compensation could be sized
+       against the wrong soft-path pole.
+     - moderate
+     - The soft-path pole is measured from the feedback factor in th_loop
+       (th_soft_pole_mhz) before the capacitor was chosen
+       (doc/notes/hold_loop.md).
+     - ``th_loop``
+   * - R23
+     - Equal overlap in the tracking switch leaves about 0.7 fC (2.5 LSB at
+       0xFF) of channel charge, and half-size dummies assume a 50/50 split
+       that the figures rule out, so they can overcompensate.
+     - moderate
+     - FIX_R23
+     - COVER_R23
+   * - R24
+     - The hold op-amp's bandwidth printed as a ugb figure would fall under
+       the specification's 55 MHz row, which belongs to the DAC op-amp in
+       its phases and reset.
+     - moderate
+     - The hold's figures are named for what they are (loop-gain crossover
+       and loaded-gain crossover of the hold), and no ugb figure is printed
+       for it.
+     - ``th_loop``
+   * - R25
+     - 0.1 LSB of droop takes 23 us to 2.3 ms at 0.1 to 10 pA, far too long
+       for a transient, and integration error at reltol=1e-3 can look like
+       droop.
+     - moderate
+     - The island's leakage comes from an operating point (benches/droop.sp)
+       and the interval from that current.
+     - ``droop`` in benches/design.toml (outside CI), doc/notes/refresh.md
+   * - R26
+     - The crossing list missed ff, 1.32 V, -40 C with bcs passives, where the
+       soft-state margin is worst.
+     - minor
+     - The ff_cold crossing corner carries bcs passives.
+     - ``th_loop`` at ff_cold (benches/design.toml), doc/notes/crossings.md
