@@ -221,5 +221,5 @@ top switch closed two slow stages later (tb 0.389 V), and hsum stepped by +27 mV
 delay from soft to top must cover several time constants of the soft path with the pair's 15 fF.
 
 So the order change must come with a shorter open-loop window and an outgoing full switch with
-equal overlap, and both must be checked on the refresh bench at every corner and code. The plan
-needs review before it is built, and the refresh bench and the macro bench are its checks.
+equal overlap, and both must be checked on the refresh bench at every corner and code. The plan is
+not built, and the refresh bench and the macro bench are its checks.
