@@ -101,9 +101,52 @@ that includes benches/design.toml. Levels are 0.3, 0.6 and 0.9 V.
 | ss_cold_bcs | 100.5, 95.9, 99.8 | 67.9, 64.3, 67.7 | 10.6 to 11.1 | 8.3 to 8.7 | 10.7 to 12.6 |
 | tt_wcs | 109.3, 108.9, 108.6 | 70.6, 69.7, 70.0 | 9.0 to 9.2 | 6.7 to 6.8 | 8.8 to 9.2 |
 | tt_bcs | 104.8, 104.2, 104.0 | 68.5, 67.5, 67.8 | 12.1 to 12.4 | 9.2 to 9.5 | 12.4 to 13.1 |
-| ff, 1.32 V, -40 C, typical passives | 69.0 worst of six | | | | |
+| ff, 1.32 V, -40 C, typical passives | 112.4, 112.4, 111.7 | 69.9, 69.2, 69.0 | 12.8 to 12.9 | 8.9 to 9.0 | 10.6 to 11.1 |
 
 The new rows th_pm_hold_ends and the DAC loop's *_ends rows run every corner again at -40 and 85 C.
+`signoff sim signoff/gelcycledac.toml th_loop --corner ff_hot --samples 0 --at temp=-40` gave
+67.8 to 109.7 deg on both rows, the same as ff_cold.
+
+The same bench with the DAC's compensation on the hold op-amp and no capacitor on hsum, before the
+change (copies of the same decks with the old instance line):
+
+| Corner | pm hold (deg) | pm soft (deg) | crossover hold (MHz) | crossover soft (MHz) | soft-path pole (MHz) |
+|---|---|---|---|---|---|
+| tt | 68.2, 66.4, 67.6 | 41.2, 40.5, 41.4 | 77.4 to 78.9 | 35.4 to 37.0 | 27.7 to 30.3 |
+| ss_cold | 74.5, 68.4, 76.7 | 45.8, 43.7, 46.6 | 58.1 to 60.7 | 29.2 to 31.3 | 24.0 to 28.2 |
+| ff_hot | 64.3, 63.3, 63.3 | 36.1, 35.5, 35.7 | 85.1 to 86.3 | 39.7 to 41.5 | 29.1 to 31.7 |
+| ss_hot | 73.9, 70.8, 77.1 | 44.5, 43.3, 45.6 | 51.6 to 56.3 | 27.9 to 29.9 | 24.2 to 27.0 |
+| ff_low_hot | 64.5, 63.1, 68.6 | 35.6, 34.8, 37.2 | 66.2 to 74.1 | 36.2 to 39.3 | 29.0 to 31.6 |
+| ff_cold | 58.0, 56.6, 56.3 | 37.5, 37.0, 37.3 | 111.9 to 114.0 | 44.0 to 46.3 | 30.7 to 33.6 |
+| ss_cold_bcs | 65.2, 58.2, 67.2 | 36.6, 34.4, 37.6 | 65.6 to 69.1 | 36.4 to 39.3 | 28.4 to 34.0 |
+| tt_wcs | 70.2, 68.1, 69.3 | 45.5, 44.8, 45.6 | 76.2 to 77.7 | 31.9 to 33.3 | 25.2 to 27.6 |
+| tt_bcs | 64.8, 63.1, 64.2 | 36.5, 35.8, 36.7 | 80.2 to 82.0 | 39.7 to 41.6 | 30.5 to 33.5 |
+
+The measured feedback factors check the bench on a known answer. Before the change it read 0.838 at
+tt, so C_hsum was 0.19 pF. With the 1.44 pF capacitor it reads 0.377, so C_hsum is 1.65 pF, which is
+the capacitor plus the same 0.2 pF. The planted fault tests/faults/hold_compensation_missing.patch
+drops the instance parameters of the hold op-amp, and th_loop then misses its row in the soft state
+(39.4 deg at tt, 39.0 at ss_cold, 37.7 at ff_hot, with the capacitor on hsum still there).
+
+## DAC loop
+
+The DAC op-amp is unchanged. dac_loop now reads ugb as the crossover of T over the feedback factor
+(sum over dac_out), so its ugb figures are higher than the single-injection figures printed before
+(104.6 against 79.7 MHz in phase 2 at tt). Its phase margins, from the same T, are unchanged. The
+worst values over the nine corners and crossings of `signoff sim ... dac_loop --corner C --samples 0`,
+on the schematic:
+
+| Row | Worst | At |
+|---|---|---|
+| ugb_phase1 | 89.3 MHz | ss_hot |
+| ugb_phase2 | 66.1 MHz | ss_hot |
+| ugb_reset | 89.0 MHz | ss_hot |
+| pm_phase1 | 85.8 deg | ff_cold |
+| pm_phase2 | 72.0 deg | ff_cold |
+| pm_reset | 62.1 deg | ff_cold |
+
+At ff, 1.32 V, -40 C with typical passives pm_reset reads 60.08 deg, which meets 60 deg with
+little to spare.
 
 ## Excursion of hsum
 
