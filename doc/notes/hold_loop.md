@@ -46,7 +46,7 @@ Ch (1/0.838 - 1) = 0.19 pF, close to the 0.2 pF of the op-amp's own AC run and w
 47 to 94 fF of a charge balance. The soft state's feedback factor falls 3 dB at 27.7 to 30.3 MHz at
 tt (24.0 to 28.2 MHz at ss_cold, 29.1 to 31.7 MHz at ff_hot), while the hold state's stays flat to
 180 MHz or more, so this is the pole that the 20 kohm adds. Through T it shows as a soft-state
-crossover of 35 to 46 MHz with 34 to 47 deg, against 54 to 77 deg in the hold state.
+crossover of 28 to 46 MHz with 34 to 47 deg, against 56 to 77 deg in the hold state.
 
 With 1.4 pF on hsum the feedback factor drops to 0.38 and the soft-path pole to 7.8 to 13.4 MHz
 over the corners and crossings, because the series pair behind the 20 kohm is now nearly Ch.
@@ -66,7 +66,7 @@ crossover takes a smaller Miller capacitor, and the loop settles with 1.6 pF and
 
 | miller_side, nulling_length, hsum capacitor | worst hold pm (deg) | worst soft pm (deg) | soft crossover (MHz) |
 |---|---|---|---|
-| 21u, 19u, none (as before, the DAC's values) | 56.3 (ff_cold) | 34.4 (ss_cold_bcs) | 29 to 46 |
+| 21u, 19u, none (as before, the DAC's values) | 56.3 (ff_cold) | 34.4 (ss_cold_bcs) | 27.9 to 46.3 |
 | 35u, 12u, none | 94.8 | 67.1 | 13.1 to 22.4 |
 | 33u, 14u, none | 95.8 | 66.0 | 14.9 to 25.3 |
 | 40u, 12u, none, soft resistor 40 kohm | 100.7 | 62.9 | 9.2 to 15.0 |
@@ -123,7 +123,7 @@ change (copies of the same decks with the old instance line):
 | tt_bcs | 64.8, 63.1, 64.2 | 36.5, 35.8, 36.7 | 80.2 to 82.0 | 39.7 to 41.6 | 30.5 to 33.5 |
 
 The measured feedback factors check the bench on a known answer. Before the change it read 0.838 at
-tt, so C_hsum was 0.19 pF. With the 1.44 pF capacitor it reads 0.377, so C_hsum is 1.65 pF, which is
+tt, so C_hsum was 0.19 pF. With the 31u square capacitor (about 1.44 pF) it reads 0.377, so C_hsum is 1.65 pF, which is
 the capacitor plus the same 0.2 pF. The planted fault tests/faults/hold_compensation_missing.patch
 drops the instance parameters of the hold op-amp, and th_loop then misses its row in the soft state
 (39.4 deg at tt, 39.0 at ss_cold, 37.7 at ff_hot, with the capacitor on hsum still there).
@@ -193,7 +193,7 @@ What the capacitor costs:
 ## Failures met on the way
 
 - Soft state unstable with the DAC's compensation. The soft-path pole at 24 to 34 MHz sat below the
-  crossover of 29 to 46 MHz, which left 34 to 47 deg, and a full-scale swap overshot by 164 mV at
+  crossover of 28 to 46 MHz, which left 34 to 47 deg, and a full-scale swap overshot by 164 mV at
   tt. Fixed by the hold op-amp's own compensation above.
 - Nulling resistor too long. With miller_side=28u and nulling_length=24u the soft state had 63 deg,
   but gm1 Rz times the feedback factor rose above 1, so the hold crossover ran up to 159 MHz and the
