@@ -174,6 +174,9 @@ swap less dac_out at the swap, both in LSB. All runs are on the schematic.
 | 36u, 18u, 1 pF on hsum | 158, 142 | 156, 160 | 0.140 | 0.11, 0.20 | -0.17, -0.21 | 23 |
 | 33u, 22u, 1.4 pF on hsum (chosen) | 122, 115 | 123, 124 | 0.176 | 0.11, 0.23 | -0.16, -0.20 | 29 |
 
+The chosen hold at ff_hot, on a copy of the same deck with that corner's model sections, gives
+120 and 113 mV, a residue of 0.17 LSB and a held error of -0.22 LSB.
+
 A stable soft state without the capacitor makes the excursion worse than before, as the slew
 estimate predicts, because the crossover has to come down by a factor of three and the slew rate
 with it. A larger soft resistor raises the time constant but forces the crossover down by the same
