@@ -211,22 +211,22 @@ What the capacitor costs:
 
 ## Macro bench
 
-`signoff sim signoff/gelcycledac.toml macro --corner tt --samples 0` and
+`signoff sim signoff/gelcycledac.toml macro --corner C --samples 0` for tt and ff_hot and
 `signoff sim benches/design.toml macro --corner ss_cold --samples 0` with the chosen hold, on the
 schematic, against the figures of the old hold in the README:
 
-| Figure | tt before | tt now | ss_cold before | ss_cold now |
-|---|---|---|---|---|
-| hold_excursion_mv, worst | 333.1 | 121.9 | 346.7 | 123.9 |
-| out_error_lsb, worst | -0.104 | -0.220 | -0.057 | -0.362 |
-| swap_error_lsb, range | | -0.197 to 0.210 | | -0.234 to 0.291 |
-| idd_ua | 472.2 | 476.8 | | 312.1 |
+| Figure | tt before | tt now | ss_cold before | ss_cold now | ff_hot before | ff_hot now |
+|---|---|---|---|---|---|---|
+| hold_excursion_mv, worst | 333.1 | 121.9 | 346.7 | 123.9 | 316.4 | 120.4 |
+| out_error_lsb, worst | -0.104 | -0.220 | -0.057 | -0.362 | -0.165 | -0.161 |
+| swap_error_lsb, range | | -0.197 to 0.210 | | -0.234 to 0.291 | | -0.162 to 0.118 |
+| idd_ua | 472.2 | 476.8 | | 312.1 | | 662.5 |
 
-The held output moves further from ideal, by up to 0.3 LSB at ss_cold, which is the settling and
-noise-gain cost above. Every row of the macro bench is met at both corners.
+The held output moves further from ideal at tt and ss_cold, by up to 0.3 LSB at ss_cold, which is
+the settling and noise-gain cost above. Every row of the macro bench is met at the three corners.
 
 ## Still open
 
 - The soft crossover is 5.8 to 6.3 MHz at ss_cold and ss_hot, below the 8 MHz that a 0.1 LSB
   settling of a full-scale step in 250 ns needs. The swap bench shows 0.23 LSB at 245 ns at ss_cold.
-- The macro bench has not been run at ff_hot with the chosen hold.
+- The macro bench has not been run at the crossings with the chosen hold.
