@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all sequencer rtl-test gate-test unit-test signoff test conversion opamp array crossings startup-without-kick probe-check long-idle clean
+.PHONY: all sequencer rtl-test gate-test unit-test signoff test conversion opamp array crossings startup-without-kick probe-check long-idle swap droop clean
 
 all: sequencer rtl-test
 
@@ -70,7 +70,7 @@ CORNER ?= tt
 CROSSINGS = ss_hot ff_low_hot ff_cold ss_cold_bcs tt_wcs tt_bcs
 CROSSING_BENCHES = tgate clockgen startup dac_loop th_loop
 
-opamp array:
+opamp array swap droop:
 	signoff sim benches/design.toml $@ --corner $(CORNER) --samples 0
 
 crossings:

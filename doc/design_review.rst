@@ -86,9 +86,7 @@ run of this repository that covers the case, or the part of the work that will.
      - serious
      - ``codes`` is a command bench with parallel jobs, both offset cases
        share one run, and time steps come from an accuracy check.
-     - CPU times in doc/notes/cpu.md. The whole CI still takes 446 CPU
-       minutes against about 190, so this stays open (``ci_cpu`` in
-       signoff/pending).
+     - CPU times in doc/notes/cpu.md, and R19 below.
    * - R10
      - One op-amp serves both loops and the hold load of about 2.3 pF sets its
        size, so 180 uA gave too little phase margin at ff_hot.
@@ -130,8 +128,15 @@ run of this repository that covers the case, or the part of the work that will.
        0.486 V, ba 0.894 to 1.086 V), hsum steps +45 mV when the top plate
        joins it, and the refresh repeats this at 889 kHz.
      - serious
-     - FIX_R14
-     - COVER_R14
+     - The hold op-amp's own compensation and 1.4 pF from hsum to vss divide
+       the step that the floating pair brings to hsum. Three changes of the
+       tracking switch (equal overlap, aligned gate edges, 100 fF on the
+       bottom plates) and the soft switch on the out side did not reach 1 LSB
+       (doc/notes/hold_swap.md). A swap order that brings the bottom plate
+       to out first on a refresh is planned there and not built. The droop
+       at ff_hot needs a refresh every conversion (doc/notes/refresh.md).
+     - ``refresh`` (own row ``refresh_step``), unmet at +2.30 LSB at ff_hot
+       and listed in signoff/pending
    * - R15
      - In the soft state (feedback through 20 kohm and the incoming cap) the
        hold loop has 35.5 to 46.6 degrees of phase margin over the corners,
@@ -139,23 +144,34 @@ run of this repository that covers the case, or the part of the work that will.
        ff_hot. th_loop judged only the hold state, on a device-for-device
        copy of the hold cell.
      - serious
-     - FIX_R15
-     - COVER_R15
+     - The hold op-amp keeps the cell of the DAC op-amp with its own Miller
+       capacitor (1.6 pF) and nulling resistor (about 6 kohm) as instance
+       parameters, and hsum carries 1.4 pF to vss. th_loop instantiates the
+       real cells with the probe between the hold op-amp and out, and prints
+       pm_hold_deg for both states at three levels.
+     - ``th_loop`` (``th_pm_hold``), and the planted fault
+       ``hold_compensation_missing`` that drops the instance parameters
    * - R16
      - At ff, 1.32 V, -40 C the hold loop has 54.5 to 58 degrees (58.2 at
        ss, -40 C with bcs passives), the DAC loop 60.08 degrees in reset,
        and ugb_phase2 reads 57.6 MHz at ss, 1.08 V, 85 C.
      - serious
-     - FIX_R16
-     - COVER_R16
+     - The same compensation. Each loop row also runs at -40 C and 85 C at
+       every corner, which covers ss hot and ff 1.32 V cold.
+     - Own rows ``th_pm_hold_ends``, ``pm_phase1_ends``, ``pm_phase2_ends``,
+       ``pm_reset_ends`` and the ``ugb_*_ends`` rows. The passive crossings
+       are recorded in doc/notes/crossings.md.
    * - R17
      - The UGB figure v(ox)/(-v(sum)) around one voltage injection equals
        A + Zout/(Zload beta), neither the loop gain nor the loaded op-amp's
        gain: 57.6 MHz printed against a 52.8 MHz loop crossover and a
        66.1 MHz loaded-gain crossover at ss, 1.08 V, 85 C in phase 2.
      - serious
-     - FIX_R17
-     - COVER_R17
+     - T from both injections, pm from T, ugb as the crossover of T over the
+       feedback factor taken from the network, each figure named in the
+       bench. The probe reproduces a behavioural loop of known gain.
+     - ``dac_loop``, ``th_loop``. ``make probe-check`` (outside CI,
+       doc/notes/loop_probe.md).
    * - R18
      - The start-up bench started every node at 0 V, which turns the PMOS
        mirror fully on, and with the start-up pull-down disabled it still
@@ -173,8 +189,12 @@ run of this repository that covers the case, or the part of the work that will.
      - The whole CI took 446 CPU minutes, beyond a 2-core machine's
        120 minutes.
      - serious
-     - FIX_R19
-     - COVER_R19
+     - ratio, zero and codes run gcdac_core, gcdac_bias and the hold with
+       kit inverters on the switch gates, from an operating point. The macro
+       bench runs two conversions in 25 cycles and the offset bench 28, both
+       at reltol=1e-3. The opamp and array benches left CI for
+       benches/design.toml.
+     - One whole ``.ci/run`` timed with /usr/bin/time (doc/notes/cpu.md)
 
 Review of the hold and refresh change
 -------------------------------------
@@ -200,16 +220,22 @@ them:
        0.46 V at ss_cold, so hsum would reach -0.13 to -0.21 V and off NMOS
        switches on hsum would leak island charge.
      - serious
-     - FIX_R20
-     - COVER_R20
+     - 1.4 pF from hsum to vss lowers k = Ch/(Ch + C_hsum) and raises the
+       soft time constant. Without it, and with a 40 kohm soft resistor, the
+       excursion stayed at 0.37 V (doc/notes/hold_loop.md).
+     - ``macro`` (``hold_excursion``)
    * - R21
      - The soft-path pole (about 36 MHz in the plan) costs 34.8 degrees at a
        25 MHz crossover, so the plan's 10 to 25 MHz target cannot give
        60 degrees, while settling a full-scale step to 0.1 LSB in 250 ns
        needs about 8 MHz.
      - moderate
-     - FIX_R21
-     - COVER_R21
+     - The soft crossover sits at 5.8 to 10.7 MHz over the corners and
+       crossings, with 64 degrees or more. At ss_cold it is below the 8 MHz
+       that 0.1 LSB in 250 ns needs, and out is 0.23 LSB from its final value
+       there (doc/notes/hold_loop.md).
+     - ``th_loop``, ``macro`` (``out_error_lsb``), listed as
+       ``hold_settling`` in signoff/pending
    * - R22
      - The plan's hsum capacitance (0.2 pF) contradicts the 45 mV step it
        reports, which implies 47 to 94 fF, so the compensation could be sized
@@ -224,8 +250,10 @@ them:
        0xFF) of channel charge, and half-size dummies assume a 50/50 split
        that the figures rule out, so they can overcompensate.
      - moderate
-     - FIX_R23
-     - COVER_R23
+     - Equal overlap, aligned edges and 100 fF on the bottom plates were each
+       tried and recorded, and none reached 1 LSB. The dac_out jump as the
+       array's phase 2 switches open and the soft switch's own charge remain.
+     - ``refresh`` at 0x00, 0x80 and 0xFF (doc/notes/hold_swap.md)
    * - R24
      - The hold op-amp's bandwidth printed as a ugb figure would fall under
        the specification's 55 MHz row, which belongs to the DAC op-amp in

@@ -1,11 +1,10 @@
-"""Trim search and sixteen codes on the core and hold, printed as codes.* figures."""
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from measure import trim as trim_search
-from measure.conversion import BenchError, Schedule, error_lsb, midscale_dnl
-from measure.deck import Corner, core_deck, read_run, run_deck
+from measure.conversion import Schedule, error_lsb, midscale_dnl
+from measure.deck import Corner, core_deck, read_run, run_bench, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -67,8 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BenchError as failure:
-        print(f"codes bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "codes")

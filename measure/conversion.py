@@ -1,4 +1,3 @@
-"""Cycle schedule, ngspice log reading and code arithmetic for the conversion benches."""
 import re
 
 # TIMING

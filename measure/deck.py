@@ -1,6 +1,6 @@
-"""ngspice decks of gcdac_core, gcdac_bias and the hold with their switch gates driven by kit cells."""
 import os
 import subprocess
+import sys
 
 from measure.conversion import BenchError, pwl_text, read_figures
 
@@ -286,3 +286,12 @@ def check_log(text, log):
 
 def read_run(log_text, reads):
     return read_figures(log_text, [name for name, _, _ in reads])
+
+
+def run_bench(main, name):
+    """Runs a command bench's main; a failed run exits 1 with its reason."""
+    try:
+        sys.exit(main())
+    except (BenchError, OSError) as failure:
+        print(f"{name} bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,10 +1,8 @@
-"""Ratio bench: reset and bits 1, 0, 0 at trim 0 and 15 on the core, printed as ratio.* figures."""
 import os
-import sys
 
 from measure import ratio_post
-from measure.conversion import BenchError, Schedule
-from measure.deck import Corner, core_deck, read_run, run_deck
+from measure.conversion import Schedule
+from measure.deck import Corner, core_deck, read_run, run_bench, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MAX_STEP = 1e-9  # doc/notes/time_step.md
@@ -36,8 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, OSError) as failure:
-        print(f"ratio bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "ratio")

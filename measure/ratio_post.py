@@ -1,4 +1,3 @@
-"""Ratio bench arithmetic: cycle equation at trim 0 and 15, then the trim search on it."""
 from measure import trim as trim_search
 from measure.conversion import lsb
 

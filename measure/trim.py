@@ -1,4 +1,3 @@
-"""Four-step successive trim search on the sign of the midscale step, shared by ratio and codes."""
 import math
 
 from measure.conversion import BenchError

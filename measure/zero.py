@@ -1,9 +1,7 @@
-"""Zero bench: code 0x00 before trim, out against vrefl, printed as zero.error_mv."""
 import os
-import sys
 
-from measure.conversion import BenchError, Schedule
-from measure.deck import Corner, core_deck, read_run, run_deck
+from measure.conversion import Schedule
+from measure.deck import Corner, core_deck, read_run, run_bench, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TRIM = 8
@@ -29,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, OSError) as failure:
-        print(f"zero bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "zero")
