@@ -289,7 +289,7 @@ def read_run(log_text, reads):
 
 
 def run_bench(main, name):
-    """Runs a command bench's main; a failed run exits 1 with its reason."""
+    """Runs a command bench's main. A failed run exits 1 with its reason."""
     try:
         sys.exit(main())
     except (BenchError, OSError) as failure:
