@@ -16,6 +16,14 @@ def worst(values, low, high):
     return min(values, key=margin)
 
 
+def corner_of(where):
+    """The corner of a values.csv place such as 'ss_cold', 'tt temp=-40' or 'tt_sample_7'."""
+    words = where.split(",")[0].split()
+    if not words:
+        raise ValueError(f"no corner in {where!r}")
+    return words[0].split("/")[0].split("_sample")[0]
+
+
 def read_status(table_md):
     """Worst value and status per row description, as the sign-off run wrote them."""
     status = {}
@@ -37,7 +45,7 @@ def main(values_csv, table_md, *configs):
     table = {}
     with open(values_csv) as handle:
         for row in csv.DictReader(handle):
-            corner = row["where"].split(",")[0].split("/")[0].split("_sample")[0]
+            corner = corner_of(row["where"])
             table.setdefault(row["row"], {}).setdefault(corner, []).append(float(row["value"]))
             table[row["row"]]["netlist"] = row["netlist"]
     print("| Row | Limit | " + " | ".join(CORNERS) + " | Status |")

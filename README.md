@@ -16,8 +16,8 @@ principle of a cyclic DAC).
  clk ------------>| gcdac_clockgen  non-overlap, early phases, control latches, switch drivers     |
  rst_n, load,  +->|        |                  |                                                       |
  code[7:0] --->|  |        v                  v                                                       |
-  gcdac_       |  |  gcdac_core: gcdac_array (Cs, Cf, trim)   gcdac_trackhold (Ch_a, Ch_b)          |
-  sequencer ---+  |     + gcdac_opamp  ---- dac_out ---->        + gcdac_opamp  ----------------------+--> out
+  gcdac_       |  |  gcdac_core: gcdac_array (Cs, Cf, trim)   gcdac_trackhold: gcdac_holdarray       |
+  sequencer ---+  |     + gcdac_opamp  ---- dac_out ---->        + gcdac_opamp (own Miller cap) ------+--> out
  (sg13g2 cells)   |        ^                                         ^                               |
  busy <--------   |  gcdac_bias (beta multiplier) --- ib_dac ------- ib_hold                         |
  trim[3:0] ------>|  vrefh, vrefl, vcm                                                               |
@@ -92,11 +92,12 @@ failed is listed in signoff/pending, which CI prints.
 | Block | Cell | Content | Current at tt |
 |---|---|---|---|
 | Bias | gcdac_bias | Beta multiplier in weak inversion with start-up, rppd resistor, two 10 uA sinks | 41 uA (opamp bench, schematic) |
-| Op-amp | gcdac_opamp | PMOS-input folded cascode, PMOS second stage, MIM Miller capacitor, rppd nulling resistor | 228 uA each (opamp bench, schematic) |
+| Op-amp | gcdac_opamp | PMOS-input folded cascode, PMOS second stage, MIM Miller capacitor and rppd nulling resistor as instance parameters | 228 uA each (opamp bench at the landing before this one, schematic) |
 | Switch | gcdac_tgate | Transmission gate, l = 0.3 um from the kit's threshold against length | |
 | Array | gcdac_array | Cs and Cf of four 250 fF MIM units each, 8 fixed and 15 switched trim units on Cf, phase and reset switches | |
 | Clock generator | gcdac_clockgen | Non-overlap core sensing the switch gates, early phases, five control latches, 31 switch drivers, 276 transistors | 5 uA (clockgen bench, schematic) |
-| Track-and-hold | gcdac_trackhold | Second gcdac_opamp, Ch_a and Ch_b, their switches and the 20 kohm rppd path | |
+| Hold array | gcdac_holdarray | Ch_a and Ch_b, their switches, the 20 kohm rppd soft path and 1.4 pF from hsum to vss | |
+| Track-and-hold | gcdac_trackhold | Wiring level: the second gcdac_opamp with its own 1.6 pF Miller capacitor and 6 kohm nulling resistor beside gcdac_holdarray | |
 | Sequencer | gcdac_sequencer | SystemVerilog, 50 sg13g2_stdcell cells after Yosys | 4 uA (plain ngspice run of the cells) |
 | Macro | gcdac_top | All of the above | 472 uA (macro bench, schematic) |
 
@@ -109,11 +110,15 @@ Two commands do the whole set-up on a fresh machine with the tools listed below:
 
 | Command | What it does |
 |---|---|
-| `make conversion` | Synthesises the sequencer, runs the macro bench at tt (gcdac_top with its sequencer as transistors, codes 0xFF, 0x01, 0x00, 0xFF, 0x00), prints its figures and writes build/conversion_tt.png with dac_out, out and busy. |
+| `make conversion` | Synthesises the sequencer, runs the macro bench at tt (gcdac_top with its sequencer as transistors, codes 0xFF then 0x01), prints its figures and writes build/conversion_tt.png with dac_out, out and busy. It draws the plot whatever a row does, and stops only when the simulation leaves no waveform. It takes about 8 minutes on one core. |
 | `make test` | Builds everything from source, runs the unit tests of the measurement code and the sequencer's Icarus bench, then `signoff run` on every configuration in signoff/, and prints signoff/pending. |
 
-`make test` is what CI runs (.ci/run installs its packages first). A whole run takes about
-7.5 CPU hours, just under an hour on 8 cores (doc/notes/cpu.md).
+`make test` is what CI runs (.ci/run installs its packages first). Its CPU time and wall time are in
+doc/notes/cpu.md.
+
+Benches that feed no row and the crossing runs live in benches/design.toml, which CI does not run:
+`make opamp`, `make array`, `make swap`, `make droop` (each at `CORNER=tt` unless given),
+`make crossings`, `make long-idle`, `make startup-without-kick` and `make probe-check`.
 
 The project needs these tools on PATH: `signoff`, ngspice 45, Yosys with read_slang, Icarus
 Verilog 13 and python3. The IHP SG13G2 kit must be under
@@ -123,12 +128,12 @@ $PDK_ROOT (default /opt/pdk). `make conversion` also installs matplotlib into bu
 
 | Folder | Contents |
 |---|---|
-| cells/ | One SPICE subcircuit per block. Leaf cells are listed in signoff/gelcycledac.toml, the wiring levels (gcdac_core, gcdac_analog, gcdac_top) are included by the benches. |
+| cells/ | One SPICE subcircuit per block. Leaf cells are listed in signoff/gelcycledac.toml, the wiring levels (gcdac_core, gcdac_trackhold, gcdac_analog, gcdac_top) are included by the benches. |
 | rtl/ | The sequencer and its self-checking Icarus bench. |
-| digital/ | Yosys script and the netlist-to-SPICE step that makes build/sequencer/gcdac_sequencer.spice. |
-| benches/ | ngspice decks, one per bench. |
-| measure/ | The codes command bench, the ratio bench's post-processing and their arithmetic. |
-| tests/ | Unit tests of measure/, with their inputs in tests/cases/. |
+| digital/ | Yosys script and the blackboxes of the kit's cells that let Yosys write build/sequencer/gcdac_sequencer.spice. |
+| benches/ | ngspice decks, one per bench, and benches/design.toml with the crossing corners and the benches outside CI. |
+| measure/ | The ratio, zero and codes command benches, their deck generator and their arithmetic. |
+| tests/ | Unit tests of measure/ with their inputs in tests/cases/, and the planted faults in tests/faults/. |
 | signoff/ | The sign-off configuration, the locked limits and the pending list. |
 | doc/ | Design review table, design notes and failures met. |
 
