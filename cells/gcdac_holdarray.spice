@@ -43,6 +43,7 @@ xw_out out vss cparasitic c=5f      ; full and soft paths, op-amp output and the
 
 * HOLD SUMMING NODE CAPACITOR
 * In the soft state hsum moves by Ch/(Ch + C_hsum) of what the incoming bottom plate moves while out
-* slews, so 1.4 pF here keeps hsum within 150 mV of vcm on a full-scale swap.
-xch_hsum hsum vss cap_cmim w=31u l=31u  ; bottom plate on vss, so its substrate capacitance is shorted
+* slews, so 1.4 pF here keeps hsum within 150 mV of vcm on a full-scale swap. Its bottom plate sits on
+* vcm, the reference hsum follows, because on vss every move of vcm reached out 2.4 times over.
+xch_hsum hsum vcm cap_cmim w=31u l=31u
 .ends gcdac_holdarray

@@ -128,7 +128,7 @@ run of this repository that covers the case, or the part of the work that will.
        0.486 V, ba 0.894 to 1.086 V), hsum steps +45 mV when the top plate
        joins it, and the refresh repeats this at 889 kHz.
      - serious
-     - The hold op-amp's own compensation and 1.4 pF from hsum to vss divide
+     - The hold op-amp's own compensation and 1.4 pF from hsum to vcm divide
        the step that the floating pair brings to hsum. Three changes of the
        tracking switch (equal overlap, aligned gate edges, 100 fF on the
        bottom plates) and the soft switch on the out side did not reach 1 LSB
@@ -146,7 +146,7 @@ run of this repository that covers the case, or the part of the work that will.
      - serious
      - The hold op-amp keeps the cell of the DAC op-amp with its own Miller
        capacitor (1.6 pF) and nulling resistor (about 6 kohm) as instance
-       parameters, and hsum carries 1.4 pF to vss. th_loop instantiates the
+       parameters, and hsum carries 1.4 pF to vcm. th_loop instantiates the
        real cells with the probe between the hold op-amp and out, and prints
        pm_hold_deg for both states at three levels.
      - ``th_loop`` (``th_pm_hold``), and the planted fault
@@ -220,7 +220,7 @@ them:
        0.46 V at ss_cold, so hsum would reach -0.13 to -0.21 V and off NMOS
        switches on hsum would leak island charge.
      - serious
-     - 1.4 pF from hsum to vss lowers k = Ch/(Ch + C_hsum) and raises the
+     - 1.4 pF from hsum to vcm lowers k = Ch/(Ch + C_hsum) and raises the
        soft time constant. Without it, and with a 40 kohm soft resistor, the
        excursion stayed at 0.37 V (doc/notes/hold_loop.md).
      - ``macro`` (``hold_excursion``)

@@ -96,7 +96,7 @@ failed is listed in signoff/pending, which CI prints.
 | Switch | gcdac_tgate | Transmission gate, l = 0.3 um from the kit's threshold against length | |
 | Array | gcdac_array | Cs and Cf of four 250 fF MIM units each, 8 fixed and 15 switched trim units on Cf, phase and reset switches | |
 | Clock generator | gcdac_clockgen | Non-overlap core sensing the switch gates, early phases, five control latches, 31 switch drivers, 276 transistors | 5 uA (clockgen bench, schematic) |
-| Hold array | gcdac_holdarray | Ch_a and Ch_b, their switches, the 20 kohm rppd soft path and 1.4 pF from hsum to vss | |
+| Hold array | gcdac_holdarray | Ch_a and Ch_b, their switches, the 20 kohm rppd soft path and 1.4 pF from hsum to vcm | |
 | Track-and-hold | gcdac_trackhold | Wiring level: the second gcdac_opamp with its own 1.6 pF Miller capacitor and 6 kohm nulling resistor beside gcdac_holdarray | |
 | Sequencer | gcdac_sequencer | SystemVerilog, 50 sg13g2_stdcell cells after Yosys | 4 uA (plain ngspice run of the cells) |
 | Macro | gcdac_top | All of the above | 472 uA (macro bench, schematic) |

@@ -19,7 +19,7 @@ The hold op-amp now has its own compensation. gcdac_opamp takes its Miller capac
 (miller_side) and its nulling resistor length (nulling_length) as instance parameters, whose
 defaults (21u, 19u) are the DAC op-amp's, so gcdac_core is unchanged. gcdac_trackhold.spice holds the
 hold op-amp as gcdac_holdamp, one gcdac_opamp with miller_side=33u (1.6 pF) and nulling_length=22u
-(about 6 kohm), and gcdac_holdarray carries 1.4 pF from hsum to vss.
+(about 6 kohm), and gcdac_holdarray carries 1.4 pF from hsum to vcm.
 
 ## Bench
 
@@ -195,6 +195,15 @@ What the capacitor costs:
 
 ## Failures met on the way
 
+- **Offset attenuation with the hsum capacitor on vss.** The first whole CI run with the new hold
+  (`.ci/run` in a clean clone, schematic) missed offset_attenuation at tt with 1.0437 against at
+  most 1.005, where the landing before had 1.0011. The offset bench moves vcm by 10 mV, and hsum
+  follows vcm, so the capacitor from hsum to vss drew 14 fC through the hold capacitor and moved out
+  by 2.4 times the step while it held. The same deck in a run's own copy gave 0.99899 without the
+  capacitor and 0.99633 with its bottom plate on vcm (`signoff sim signoff/gelcycledac.toml offset
+  --corner tt --samples 0`). With the plate on vcm the capacitor still divides the soft-state step
+  (hold_excursion 121.3 and 129.1 mV at tt on the macro bench), because vcm is a quiet node for it.
+  The capacitor's bottom plate is now on vcm.
 - Soft state unstable with the DAC's compensation. The soft-path pole at 24 to 34 MHz sat below the
   crossover of 28 to 46 MHz, which left 34 to 47 deg, and a full-scale swap overshot by 164 mV at
   tt. Fixed by the hold op-amp's own compensation above.
