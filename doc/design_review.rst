@@ -135,8 +135,8 @@ run of this repository that covers the case, or the part of the work that will.
        (doc/notes/hold_swap.md). A swap order that brings the bottom plate
        to out first on a refresh is planned there and not built. The droop
        at ff_hot needs a refresh every conversion (doc/notes/refresh.md).
-     - ``refresh`` (own row ``refresh_step``), unmet at +2.30 LSB at ff_hot
-       and listed in signoff/pending
+     - ``refresh`` (own row ``refresh_step``), unmet at -2.28 LSB at ff_hot
+       in the CI run of doc/notes/cpu.md and listed in signoff/pending
    * - R15
      - In the soft state (feedback through 20 kohm and the incoming cap) the
        hold loop has 35.5 to 46.6 degrees of phase margin over the corners,
@@ -223,7 +223,8 @@ them:
      - 1.4 pF from hsum to vcm lowers k = Ch/(Ch + C_hsum) and raises the
        soft time constant. Without it, and with a 40 kohm soft resistor, the
        excursion stayed at 0.37 V (doc/notes/hold_loop.md).
-     - ``macro`` (``hold_excursion``)
+     - ``macro`` (``hold_excursion``, 129 to 139 mV over the corners in the
+       CI run of doc/notes/cpu.md)
    * - R21
      - The soft-path pole (about 36 MHz in the plan) costs 34.8 degrees at a
        25 MHz crossover, so the plan's 10 to 25 MHz target cannot give

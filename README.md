@@ -27,36 +27,36 @@ principle of a cyclic DAC).
 ## Results
 
 Every figure below comes from the schematic (transistors with estimated junction areas and wire
-loads); no block is drawn yet, and the model is not built yet. The table is written by
-scripts/results_table.py from the spec/values.csv and spec/table.md of the whole sign-off run that
-CI makes (`.ci/run` in a clean clone with an empty HOME at commit f67cb84, whose circuits, benches
-and configuration this version keeps, 56 minutes on 8 cores, 446 CPU minutes, SIGNOFF OPEN). Each cell is the worst value at that corner, and rows over mismatch
+loads). No block is drawn yet, and the model is not built yet. scripts/results_table.py wrote the
+table from spec/values.csv and spec/table.md of the whole sign-off run that CI makes, in the one
+timed `.ci/run` of doc/notes/cpu.md (commit 5c7ec21, SIGNOFF OPEN). Each cell is the worst value at
+that corner, rows with `_ends` are the worst of -40 C and 85 C at that corner, and rows over mismatch
 give the range of their statistic. A row that is not met stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| dnl_mid | -0.5 to 0.5 LSB | 0.0641 | 0.2619 | 0.0583 | met on the schematic |
+| dnl_mid | -0.5 to 0.5 LSB | 0.0397 | 0.2006 | 0.0513 | met on the schematic |
 | trim_yield | at least 0.95  |  | 1 (mean of 100 samples) |  | met on the schematic |
-| code_error | -1.0 to 1.0 LSB | -0.1142 | -0.1647 | -0.1917 | met on the schematic |
+| code_error | -1.0 to 1.0 LSB | 0.2152 | 0.1925 | 0.3655 | met on the schematic |
 | inl_model | -0.75 to 0.75 LSB |  |  |  | not measured |
 | inl_model_stretch | -0.5 to 0.5 LSB |  |  |  | not measured (stretch) |
 | model_agreement | -0.5 to 0.5 LSB |  |  |  | not measured |
-| ugb_phase1 | at least 55 MHz | 113.7 | 83.63 | 124.5 | met on the schematic |
-| ugb_phase2 | at least 55 MHz | 79.7 | 66.38 | 88.66 | met on the schematic |
-| ugb_reset | at least 55 MHz | 109.8 | 80.65 | 121.1 | met on the schematic |
+| ugb_phase1 | at least 55 MHz | 145.6 | 107 | 153.6 | met on the schematic |
+| ugb_phase2 | at least 55 MHz | 104.6 | 76.13 | 118.8 | met on the schematic |
+| ugb_reset | at least 55 MHz | 144.8 | 106.6 | 152.5 | met on the schematic |
 | pm_phase1 | at least 60 deg | 95.61 | 103.7 | 91.99 | met on the schematic |
 | pm_phase2 | at least 60 deg | 84.53 | 96.19 | 77.75 | met on the schematic |
 | pm_reset | at least 60 deg | 78.17 | 91.77 | 74.44 | met on the schematic |
-| th_pm_hold | at least 60 deg | 66.44 | 68.41 | 63.28 | met on the schematic |
-| bias_startup | at most 2.0 us | 0.003437 | 0.008104 | 0.001032 | met on the schematic |
-| supply_current | at most 700 uA | 472.2 |  |  | met on the schematic |
-| function_typical | -2.0 to 2.0 LSB | -0.1037 |  |  | met on the schematic |
-| function_corners | -2.0 to 2.0 LSB | -0.1037 | -0.05651 | -0.165 | met on the schematic |
-| climb_ff | -1.0 to 1.0 LSB | -0.02263 |  |  | met on the schematic |
-| first_cycle_01 | -2.0 to 2.0 LSB | 0.2449 |  |  | met on the schematic |
-| final_01 | -0.5 to 0.5 LSB | -0.003776 |  |  | met on the schematic |
-| offset_attenuation | 0.9 to 1.005  | 1 |  |  | met on the schematic |
-| zero_error | -8 to 8 mV | -4.067 to 3.943 (3sigma of 100 samples) |  |  | met on the schematic (stretch) |
+| th_pm_hold | at least 60 deg | 68.68 | 66.97 | 67.62 | met on the schematic |
+| bias_startup | at most 2.0 us | 0.003438 | 0.008094 | 0.001032 | met on the schematic |
+| supply_current | at most 700 uA | 476.3 |  |  | met on the schematic |
+| function_typical | -2.0 to 2.0 LSB | -0.08446 |  |  | met on the schematic |
+| function_corners | -2.0 to 2.0 LSB | -0.08446 | -0.2408 | -0.1339 | met on the schematic |
+| climb_ff | -1.0 to 1.0 LSB | -0.03381 |  |  | met on the schematic |
+| first_cycle_01 | -2.0 to 2.0 LSB | 0.2563 |  |  | met on the schematic |
+| final_01 | -0.5 to 0.5 LSB | -0.003819 |  |  | met on the schematic |
+| offset_attenuation | 0.9 to 1.005  | 0.9963 |  |  | met on the schematic |
+| zero_error | -8 to 8 mV | -4.671 to 4.765 (3sigma of 100 samples) |  |  | met on the schematic (stretch) |
 | logic_bench | at most 0  |  |  |  | not measured |
 | logic_unknown | at most 0  |  |  |  | not measured |
 | flow_setup | at least 0 ns |  |  |  | not measured |
@@ -67,19 +67,35 @@ give the range of their statistic. A row that is not met stands in signoff/pendi
 | nonoverlap_gap | 1 to 4 ns | 2.217 | 2.561 | 2.049 | met on the schematic |
 | early_lead | at least 0.5 ns | 1.017 | 1.07 | 1.001 | met on the schematic |
 | gate_edge | at most 0.5 ns | 0.1444 | 0.2199 | 0.1102 | met on the schematic |
-| hold_excursion | at most 150 mV | 333.1 | 346.7 | 316.4 | missed on the schematic |
+| hold_excursion | at most 150 mV | 129.1 | 139.2 | 130.4 | met on the schematic |
+| th_pm_hold_ends | at least 60 deg | 68.55 | 66.97 | 67.62 | met on the schematic |
+| pm_phase1_ends | at least 60 deg | 94.29 | 102.1 | 85.8 | met on the schematic |
+| pm_phase2_ends | at least 60 deg | 84.13 | 93.69 | 72.03 | met on the schematic |
+| pm_reset_ends | at least 60 deg | 74.8 | 91.23 | 62.14 | met on the schematic |
+| ugb_phase1_ends | at least 55 MHz | 129.9 | 89.33 | 153.6 | met on the schematic |
+| ugb_phase2_ends | at least 55 MHz | 95.39 | 66.07 | 118.8 | met on the schematic |
+| ugb_reset_ends | at least 55 MHz | 129.1 | 88.97 | 152.5 | met on the schematic |
+| refresh_step | -1.0 to 1.0 LSB | -2.084 | -1.848 | -2.278 | missed on the schematic |
 
 The technique's three checks hold on the whole macro at tt: 0xFF climbs to 255/256 of full scale
 (climb_ff), 0x01 gives half of full scale after its first cycle (first_cycle_01) and one LSB at the
 end (final_01), and an offset injected by moving vcm by 10 mV reappears once at the output
-(offset_attenuation, ratio 1.0002). The held output is within 0.17 LSB of ideal at every corner
-(function_corners). The hold op-amp's input leaves vcm by up to 347 mV through the hold swaps
-against 150 mV (hold_excursion), which is open in signoff/pending. trim_yield rests on the ratio
-bench, whose prediction is 0.085 LSB from the codes bench at tt (doc/notes/ratio_vs_codes.md).
+(offset_attenuation). The held output is within 0.25 LSB of ideal at every corner
+(function_corners).
 
-The plot below is dac_out, out and busy from `signoff sim signoff/gelcycledac.toml macro --corner tt
---samples 0` on the schematic, the same deck and settings as the CI run. busy drops for one cycle
-between the conversions, where a refresh starts and the next load aborts it.
+The hold op-amp has its own compensation, and hsum carries 1.4 pF to vcm, so the hold loop keeps
+66.9 deg or more in both its hold and its soft state at the three corners and 64.3 deg or more at the
+crossings, and hsum stays
+within 139 mV of vcm through full-scale swaps. A refresh of an unchanged code still moves out by up
+to 2.3 LSB for about 70 ns against 1 LSB (refresh_step), and the first refresh after a full-scale
+change and the settling of out at ss_cold are open too (signoff/pending, doc/notes/hold_swap.md,
+doc/notes/refresh.md, doc/notes/hold_loop.md). trim_yield rests on the ratio bench, whose prediction
+differs from the codes bench by up to 0.24 LSB (doc/notes/ratio_vs_codes.md). The crossings of the
+specification's ranges are in doc/notes/crossings.md.
+
+The plot below is dac_out, out and busy of the macro bench at tt in that CI run, on the schematic.
+The first swap takes out from its power-up level to 0xFF, and busy stays high across the two
+back-to-back conversions.
 
 ![conversion at tt](doc/img/conversion_tt.png)
 
@@ -91,7 +107,7 @@ failed is listed in signoff/pending, which CI prints.
 
 | Block | Cell | Content | Current at tt |
 |---|---|---|---|
-| Bias | gcdac_bias | Beta multiplier in weak inversion with start-up, rppd resistor, two 10 uA sinks | 41 uA (opamp bench, schematic) |
+| Bias | gcdac_bias | Beta multiplier in weak inversion with start-up, rppd resistor, two 10 uA sinks | 41 uA (opamp bench at the landing before this one, schematic) |
 | Op-amp | gcdac_opamp | PMOS-input folded cascode, PMOS second stage, MIM Miller capacitor and rppd nulling resistor as instance parameters | 228 uA each (opamp bench at the landing before this one, schematic) |
 | Switch | gcdac_tgate | Transmission gate, l = 0.3 um from the kit's threshold against length | |
 | Array | gcdac_array | Cs and Cf of four 250 fF MIM units each, 8 fixed and 15 switched trim units on Cf, phase and reset switches | |
@@ -99,7 +115,7 @@ failed is listed in signoff/pending, which CI prints.
 | Hold array | gcdac_holdarray | Ch_a and Ch_b, their switches, the 20 kohm rppd soft path and 1.4 pF from hsum to vcm | |
 | Track-and-hold | gcdac_trackhold | Wiring level: the second gcdac_opamp with its own 1.6 pF Miller capacitor and 6 kohm nulling resistor beside gcdac_holdarray | |
 | Sequencer | gcdac_sequencer | SystemVerilog, 50 sg13g2_stdcell cells after Yosys | 4 uA (plain ngspice run of the cells) |
-| Macro | gcdac_top | All of the above | 472 uA (macro bench, schematic) |
+| Macro | gcdac_top | All of the above | 476 uA (macro bench in the CI run of doc/notes/cpu.md, schematic) |
 
 The design notes in doc/notes give the sizing of each block and every failure met on the way,
 with its cause and fix.

@@ -223,3 +223,13 @@ delay from soft to top must cover several time constants of the soft path with t
 So the order change must come with a shorter open-loop window and an outgoing full switch with
 equal overlap, and both must be checked on the refresh bench at every corner and code. The plan is
 not built, and the refresh bench and the macro bench are its checks.
+
+## With the hold's own compensation
+
+The hold op-amp's own compensation and 1.4 pF from hsum to vcm (doc/notes/hold_loop.md) divide the
+step that the floating pair brings to hsum. In the CI run of doc/notes/cpu.md the refresh bench gave
+-2.08 LSB at tt, -1.85 at ss_cold and -2.28 at ff_hot, against about -10 with the landed hold, with
+the tracking switches as landed. It is still above 1 LSB, and refresh_step stays in signoff/pending.
+The runs with the tracking and full switches at equal overlap were made only at tt, with the
+capacitor then on vss: -1.70 LSB (tracking tgate 7.5u and 10.5u), +1.96 (tracking 9u and 9u), -1.77
+(full 9u and 9u) and -1.55 (both), so out moves about 1.7 LSB both ways whatever the overlap.

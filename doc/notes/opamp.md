@@ -1,8 +1,7 @@
 # Op-amp design notes
 
 The op-amp is a PMOS-input folded cascode into a PMOS common-source second stage, Miller-compensated
-with a MIM capacitor and an rppd nulling resistor. These are the problems we met on the way and what
-we changed.
+with a MIM capacitor and an rppd nulling resistor.
 
 ## Mirror-loaded first stage ran out of headroom
 
