@@ -54,10 +54,11 @@ run of this repository that covers the case, or the part of the work that will.
      - The incoming top plate joins the summing node first, the bottom plate
        reaches out through 20 kohm of rppd, and the full switch closes one
        cycle later.
-     - ``macro`` case 0x00, 0xFF, 0x00 (own row ``hold_excursion``). The
-       excursion is 0.23 to 0.35 V on the schematic, over the 0.15 V budget, and
-       stands in signoff/pending. A second fault at the swap (the outgoing full
-       switch opened before the top switch) is fixed, see doc/notes/hold_swap.md.
+     - ``macro``, swaps from power-up to 0xFF and to 0x01 (own row
+       ``hold_excursion``). With the soft path alone the excursion was 0.23 to
+       0.35 V. With the hold's own compensation and 1.4 pF on hsum (R20) it is
+       129 to 139 mV. A second fault at the swap (the outgoing full switch
+       opened before the top switch) is fixed, see doc/notes/hold_swap.md.
    * - R6
      - Reading the ratio from the first-cycle step folds in the pedestal c,
        and finite gain scales b and not a, an error of about 0.12 LSB.
@@ -109,8 +110,10 @@ run of this repository that covers the case, or the part of the work that will.
      - The sequencer reconverts the latched code with busy low whenever no
        load is pending, so out is refreshed every 1.125 us. A load aborts a
        refresh and starts cycle 0.
-     - rtl/gcdac_sequencer_tb.sv (single load then refresh). A long-idle
-       transistor case is not yet covered (corners).
+     - rtl/gcdac_sequencer_tb.sv (single load then refresh). The long idle
+       case on transistors (``make long-idle``, one load then 50 us at
+       ff_hot) held out to -0.03 LSB and found the first-refresh kick listed
+       in signoff/pending (doc/notes/refresh.md).
    * - R13
      - The drawn core is never extracted whole, so a missing or swapped wire
        between the op-amp and the array passes both leaf LVS runs, and
