@@ -85,9 +85,8 @@ end (final_01), and an offset injected by moving vcm by 10 mV reappears once at 
 
 The hold op-amp has its own compensation, and hsum carries 1.4 pF to vcm, so the hold loop keeps
 66.9 deg or more in both its hold and its soft state at the three corners and 64.3 deg or more at the
-crossings, and hsum stays
-within 139 mV of vcm through full-scale swaps. A refresh of an unchanged code still moves out by up
-to 2.3 LSB for about 70 ns against 1 LSB (refresh_step), and the first refresh after a full-scale
+crossings, and hsum stays within 139 mV of vcm through full-scale swaps. A refresh of an unchanged
+code still moves out by up to 2.3 LSB against 1 LSB (refresh_step), and the first refresh after a full-scale
 change and the settling of out at ss_cold are open too (signoff/pending, doc/notes/hold_swap.md,
 doc/notes/refresh.md, doc/notes/hold_loop.md). trim_yield rests on the ratio bench, whose prediction
 differs from the codes bench by up to 0.24 LSB (doc/notes/ratio_vs_codes.md). The crossings of the
