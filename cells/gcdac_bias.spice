@@ -4,7 +4,7 @@
 * The pmos pair sets gm = const/R, the same type and density as the op-amp input pairs, so their gm
 * follows the rppd and the op-amp bandwidth tracks its own rppd and MIM parts.
 xmp1 pgate pgate vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u  ; 10 uA, same density as the op-amp input pair
-xmp2 ngate pgate degen degen sg13_lv_pmos w=128u l=1u ng=32 ad=24.32p as=25.52p pd=140.16u ps=148.76u  ; K = 4; bulk on its source, away from the body effect
+xmp2 ngate pgate degen degen sg13_lv_pmos w=128u l=1u ng=32 ad=24.32p as=25.52p pd=140.16u ps=148.76u  ; K = 4, with its bulk on its source, away from the body effect
 xr vdd degen vss rppd w=1u l=30u  ; 7.9 kohm, sets 10 uA at tt
 xmn1 pgate ngate vss vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; long, for supply rejection
 xmn2 ngate ngate vss vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u

@@ -14,11 +14,11 @@ xmptr vcp_high vcp vdd vdd sg13_lv_pmos w=0.6u l=1u ad=0.204p as=0.204p pd=1.88u
 
 * INPUT PAIR
 * Bulk on the tail node keeps the body effect off, which the 0.3 V common mode needs at ss_cold.
-xm1 fold_n inn tail tail sg13_lv_pmos w=48u l=1u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u  ; weak inversion, gm tracks the reference; 0.45 mV sigma for the pair
+xm1 fold_n inn tail tail sg13_lv_pmos w=48u l=1u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u  ; weak inversion, gm tracks the reference, 0.45 mV sigma for the pair
 xm2 fold_p inp tail tail sg13_lv_pmos w=48u l=1u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u
 
 * FOLDED CASCODE
-xm3 fold_n vbn vss vss sg13_lv_nmos w=29.6u l=4u ng=4 ad=5.624p as=7.844p pd=31.12u ps=46.52u  ; 26 uA sink at tt; long and large for 0.53 mV sigma at the input
+xm3 fold_n vbn vss vss sg13_lv_nmos w=29.6u l=4u ng=4 ad=5.624p as=7.844p pd=31.12u ps=46.52u  ; 26 uA sink at tt, long and large for 0.53 mV sigma at the input
 xm4 fold_p vbn vss vss sg13_lv_nmos w=29.6u l=4u ng=4 ad=5.624p as=7.844p pd=31.12u ps=46.52u
 xm3c mirror vcn fold_n vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; weak inversion to fit under the low first-stage output
 xm4c stage1 vcn fold_p vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -29,7 +29,7 @@ xm6c stage1 vcp top_p vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17
 
 * OUTPUT STAGE
 xm8 out stage1 vdd vdd sg13_lv_pmos w=86.4u l=0.18u ng=12 ad=16.416p as=18.576p pd=90.96u ps=105.96u  ; 2.8 mS at tt with 60 fF of gate, sets the second pole
-xm9 out vbn vss vss sg13_lv_nmos w=88.48u l=2u ng=8 ad=16.8112p as=20.1292p pd=91.52u ps=114.24u  ; 161 uA at tt; 0.17 V saturation keeps the gain at 0.3 V out
+xm9 out vbn vss vss sg13_lv_nmos w=88.48u l=2u ng=8 ad=16.8112p as=20.1292p pd=91.52u ps=114.24u  ; 161 uA at tt, and 0.17 V of saturation keeps the gain at 0.3 V out
 
 * COMPENSATION
 * Rz sits well above 1/gm of xm8, so its zero lies below the second pole and lifts the crossover
