@@ -22,7 +22,7 @@ xarr sum dac_out vrefh vrefl vcm p1e one one_b zero zero_b p2e p2 p2_b rste
 * TRACK-AND-HOLD
 * Cap a holds (top_a, full_a), cap b tracks dac_out in phase 2 (trke_b, trk_b). The hold amplifier has
 * only capacitive feedback and cap b floats outside phase 2, so the operating point needs the 1 Gohm
-* shunts set in the options below. The hold amplifier then rests at a rail; it is not part of this loop.
+* shunts set in the options below. The hold amplifier then rests at a rail and is not part of this loop.
 xth dac_out hout vcm ib_hold trke_a trk_a trk_a_b trke_b trk_b trk_b_b top_a top_b
 + soft_a soft_a_b soft_b soft_b_b full_a full_a_b full_b full_b_b vdd 0 gcdac_trackhold
 chl hout hl 2p
@@ -101,13 +101,13 @@ foreach k 1 2 3
     * T comes from both injections (Middlebrook, Tian), and pm is 180 deg plus its phase where it
     * crosses 1. The feedback factor is sum over dac_out with dac_out driven, so T over it is the
     * op-amp's own gain with the array and the hold on it, and ugb is where that gain crosses 1.
-    let tv = -{$pv}.v(ox)/{$pv}.v(dac_out)
-    let ti = vt#branch/(1-vt#branch)
-    let tl = (tv*ti-1)/(tv+ti+2)
-    let tmag = mag(tl)
-    let tph = 180*cph(tl)/pi
+    let t_voltage = -{$pv}.v(ox)/{$pv}.v(dac_out)
+    let t_current = vt#branch/(1-vt#branch)
+    let loop_gain = (t_voltage*t_current-1)/(t_voltage+t_current+2)
+    let tmag = mag(loop_gain)
+    let tph = 180*cph(loop_gain)/pi
     let beta = {$pv}.v(sum)/{$pv}.v(dac_out)
-    let amag = mag(tl/beta)
+    let amag = mag(loop_gain/beta)
     meas ac fu when amag=1 fall=1
     meas ac fc when tmag=1 fall=1
     meas ac phc find tph at=fc

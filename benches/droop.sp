@@ -1,4 +1,5 @@
-droop bench: leakage into the hold's island at two held levels
+Leakage into the hold island at two held levels
+.include cells/gcdac_trackhold.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -18,7 +19,7 @@ vout out 0 {level}
 vdac dac_out 0 {level}
 visl_array hsum_array vcm 0
 visl_amp hsum_amp vcm 0
-xamp vcm hsum_amp amp_out ib_hold vdd 0 gcdac_opamp
+xamp vcm hsum_amp amp_out ib_hold vdd 0 gcdac_holdamp
 camp amp_out 0 2p
 
 * Cap a holds (top_a and full_a on). Cap b sits with every switch open, as between refreshes, or

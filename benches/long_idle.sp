@@ -1,4 +1,4 @@
-long idle bench: one load of 0xFF, then out held by refresh for 50 us
+Long idle after one load of 0xFF, out held by refresh for 50 us
 .include cells/gcdac_core.spice
 .include cells/gcdac_trackhold.spice
 .include cells/gcdac_analog.spice

@@ -33,13 +33,13 @@ alter it acmag=1
 ac dec 200 1k 10g
 
 * PROBE ARITHMETIC OF THE LOOP BENCHES
-let tv = -{$pv}.v(ox)/{$pv}.v(out)
-let ti = vt#branch/(1-vt#branch)
-let tl = (tv*ti-1)/(tv+ti+2)
-let tmag = mag(tl)
-let tph = 180*cph(tl)/pi
+let t_voltage = -{$pv}.v(ox)/{$pv}.v(out)
+let t_current = vt#branch/(1-vt#branch)
+let loop_gain = (t_voltage*t_current-1)/(t_voltage+t_current+2)
+let tmag = mag(loop_gain)
+let tph = 180*cph(loop_gain)/pi
 let beta = {$pv}.v(sum)/{$pv}.v(out)
-let amag = mag(tl/beta)
+let amag = mag(loop_gain/beta)
 meas ac fc when tmag=1 fall=1
 meas ac phc find tph at=fc
 meas ac fu when amag=1 fall=1

@@ -1,4 +1,4 @@
-refresh bench: out through the swap that refreshes an unchanged code
+Refresh of an unchanged code, out through the whole refresh and its swap
 .include cells/gcdac_core.spice
 .include cells/gcdac_trackhold.spice
 .include cells/gcdac_analog.spice
@@ -87,33 +87,35 @@ vmid mid 0 0.6
 rload out mid 100k
 
 * MEASURES
-* refresh_step_lsb is the largest departure of out from its value at the swap edge, sign kept,
-* over the two cycles that follow, which is what the receiver sees between the read points.
-* held_error_lsb is out two cycles after the swap against dac_out at the end of cycle 8.
-* Each vector starts at a value far out of range, so a measure that fails leaves a failing figure.
+* The second conversion is a refresh of the first. refresh_step_lsb is the largest departure of out,
+* sign kept, from its value at the first read point (two cycles after the first swap) over the rest
+* of the refresh, its track cycle and its swap, up to two cycles after that swap, which is what the
+* receiver sees between the read points. held_error_lsb is out two cycles after the refresh's swap
+* against dac_out at the end of its cycle 8. Each vector starts at a value far out of range, so a
+* measure that fails leaves a failing figure.
 .control
 save v(out) v(xdut.dac_out)
 let period = period_cs
 let lsb = lsb_cs
-let tswap = 22*period
+let tfirst = 15*period - 5n
 let tend = 24*period
 let tdac = 22*period - 3n
 let tread = 24*period - 5n
 tran 1n $&tend 0 1n uic
 
-let out_swap = 1e3
+let out_first = 1e3
 let out_top = 1e3
 let out_bottom = -1e3
 let out_held = 1e3
 let dac_end = -1e3
-meas tran out_swap find v(out) at=$&tswap
-meas tran out_top max v(out) from=$&tswap to=$&tend
-meas tran out_bottom min v(out) from=$&tswap to=$&tend
+meas tran out_first find v(out) at=$&tfirst
+meas tran out_top max v(out) from=$&tfirst to=$&tend
+meas tran out_bottom min v(out) from=$&tfirst to=$&tend
 meas tran out_held find v(out) at=$&tread
 meas tran dac_end find v(xdut.dac_out) at=$&tdac
 
-let rise = (out_top - out_swap)/lsb
-let fall = (out_bottom - out_swap)/lsb
+let rise = (out_top - out_first)/lsb
+let fall = (out_bottom - out_first)/lsb
 let refresh_step = rise
 if abs(fall) > abs(rise)
   let refresh_step = fall

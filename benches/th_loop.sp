@@ -83,14 +83,14 @@ foreach k 1 2
     * LOOP GAIN, FEEDBACK FACTOR, LOADED OP-AMP
     * T comes from both injections (Middlebrook, Tian). The feedback factor is hsum over out with out
     * driven, so T over it is the op-amp's own gain with the array and the output load on it.
-    let tv = -{$pv}.v(ox)/{$pv}.v(out)
-    let ti = vt#branch/(1-vt#branch)
-    let tl = (tv*ti-1)/(tv+ti+2)
-    let tmag = mag(tl)
-    let tph = 180*cph(tl)/pi
+    let t_voltage = -{$pv}.v(ox)/{$pv}.v(out)
+    let t_current = vt#branch/(1-vt#branch)
+    let loop_gain = (t_voltage*t_current-1)/(t_voltage+t_current+2)
+    let tmag = mag(loop_gain)
+    let tph = 180*cph(loop_gain)/pi
     let beta = {$pv}.v(hsum)/{$pv}.v(out)
     let bmag = mag(beta)
-    let amag = mag(tl/beta)
+    let amag = mag(loop_gain/beta)
     meas ac fc when tmag=1 fall=1
     meas ac phc find tph at=fc
     meas ac fa when amag=1 fall=1

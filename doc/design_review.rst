@@ -138,8 +138,9 @@ run of this repository that covers the case, or the part of the work that will.
        (doc/notes/hold_swap.md). A swap order that brings the bottom plate
        to out first on a refresh is planned there and not built. The droop
        at ff_hot needs a refresh every conversion (doc/notes/refresh.md).
-     - ``refresh`` (own row ``refresh_step``), unmet at -2.28 LSB at ff_hot
-       in the CI run of doc/notes/cpu.md and listed in signoff/pending
+     - ``refresh`` (own row ``refresh_step``), unmet. Over the whole refresh
+       out moves by up to +6.62 LSB at ff_hot, most of it in the refresh's
+       track cycle, and is listed in signoff/pending
    * - R15
      - In the soft state (feedback through 20 kohm and the incoming cap) the
        hold loop has 35.5 to 46.6 degrees of phase margin over the corners,

@@ -75,7 +75,7 @@ give the range of their statistic. A row that is not met stands in signoff/pendi
 | ugb_phase1_ends | at least 55 MHz | 129.9 | 89.33 | 153.6 | met on the schematic |
 | ugb_phase2_ends | at least 55 MHz | 95.39 | 66.07 | 118.8 | met on the schematic |
 | ugb_reset_ends | at least 55 MHz | 129.1 | 88.97 | 152.5 | met on the schematic |
-| refresh_step | -1.0 to 1.0 LSB | -2.084 | -1.848 | -2.278 | missed on the schematic |
+| refresh_step | -1.0 to 1.0 LSB | 4.679 | -1.778 | 6.625 | missed on the schematic (later runs, see below) |
 
 The technique's three checks hold on the whole macro at tt: 0xFF climbs to 255/256 of full scale
 (climb_ff), 0x01 gives half of full scale after its first cycle (first_cycle_01) and one LSB at the
@@ -86,9 +86,13 @@ end (final_01), and an offset injected by moving vcm by 10 mV reappears once at 
 The hold op-amp has its own compensation, and hsum carries 1.4 pF to vcm, so the hold loop keeps
 66.9 deg or more in both its hold and its soft state at the three corners and 64.3 deg or more at the
 crossings, and hsum stays within 139 mV of vcm through full-scale swaps. A refresh of an unchanged
-code still moves out by up to 2.3 LSB against 1 LSB (refresh_step), and the first refresh after a full-scale
-change and the settling of out at ss_cold are open too (signoff/pending, doc/notes/hold_swap.md,
-doc/notes/refresh.md, doc/notes/hold_loop.md). trim_yield rests on the ratio bench, whose prediction
+code still moves out by up to 6.6 LSB against 1 LSB (refresh_step). In the CI run the refresh bench
+looked only at the swap and read -2.08 to -2.28 LSB. It now looks over the whole refresh, and the
+refresh_step cells come from `signoff sim signoff/gelcycledac.toml refresh --corner C --samples 0`
+after that change. Most of the rise comes in the refresh's track cycle, where trke charges the idle
+hold cap from the vcm pin. The first refresh after a full-scale change and the settling of out at
+ss_cold are open too (signoff/pending, doc/notes/hold_swap.md, doc/notes/refresh.md,
+doc/notes/hold_loop.md). trim_yield rests on the ratio bench, whose prediction
 differs from the codes bench by up to 0.24 LSB (doc/notes/ratio_vs_codes.md). The crossings of the
 specification's ranges are in doc/notes/crossings.md.
 

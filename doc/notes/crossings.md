@@ -4,7 +4,9 @@ The three corners of the sign-off run put slow transistors with a low supply, co
 and fast transistors with a high supply, hot and bcs passives. The crossings below pair them the
 other way. They are corners of benches/design.toml, and `make crossings` ran each block's shortest
 bench once at each of them (tgate, clockgen, startup, dac_loop, th_loop), on the schematic, with
-the hold's own compensation in place.
+the hold's own compensation in place. The runs were made while the 1.4 pF hsum capacitor still had
+its bottom plate on vss. th_loop and dac_loop hold vcm with an ideal source, so their AC figures are
+the same with the plate on vcm, and tgate, clockgen and startup do not contain the hold array.
 
 | Crossing | MOS | Supply | Temperature | Passives |
 |---|---|---|---|---|

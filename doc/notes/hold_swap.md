@@ -233,3 +233,20 @@ the tracking switches as landed. It is still above 1 LSB, and refresh_step stays
 The runs with the tracking and full switches at equal overlap were made only at tt, with the
 capacitor then on vss: -1.70 LSB (tracking tgate 7.5u and 10.5u), +1.96 (tracking 9u and 9u), -1.77
 (full 9u and 9u) and -1.55 (both), so out moves about 1.7 LSB both ways whatever the overlap.
+
+The refresh bench first looked only from the swap edge to two cycles after it. Its window now starts
+at the first read point, two cycles after the first swap, so it covers the whole refresh with its
+track cycle (`signoff sim signoff/gelcycledac.toml refresh --corner C --samples 0`, schematic, hsum
+capacitor on vcm):
+
+| Corner | refresh_step_lsb | highest out above the first read | lowest out below it |
+|---|---|---|---|
+| tt | +4.68 | +4.68 LSB | -2.02 LSB |
+| ss_cold | -1.78 | +1.62 LSB | -1.78 LSB |
+| ff_hot | +6.62 | +6.62 LSB | -2.35 LSB |
+
+The rise comes in the refresh's track cycle, before the swap. trke charges the idle cap from the vcm
+pin through its 200 ohm, and vcm is the hold op-amp's reference and now also the plate of the 1.4 pF
+on hsum. With the landed hold the same cycle moved out by 0.6 to 0.7 LSB (refresh.md), so the
+capacitor that holds the soft-state excursion makes this kick several times larger. A quiet
+reference for the hold, apart from the one that trke charges from, is the direction to take.
