@@ -13,10 +13,10 @@ vdac_bias ib_dac vdd 0
 
 * HOLD OP-AMP, PROBE AND HOLD ARRAY
 * The cells of gcdac_trackhold, with the probe between the op-amp output (ox) and out.
-xamp vcm hsum ox ib_hold vdd 0 gcdac_holdamp
+xamp vcm_hold hsum ox ib_hold vdd 0 gcdac_holdamp
 vt out ox dc 0 ac 0
 it 0 out dc 0 ac 0
-xarray hsum dac_out out vcm trke_a trk_a trk_a_b trke_b trk_b trk_b_b top_a top_b
+xarray hsum dac_out out vcm vcm_hold trke_a trk_a trk_a_b trke_b trk_b trk_b_b top_a top_b
 + soft_a soft_a_b soft_b soft_b_b full_a full_a_b full_b full_b_b vdd 0 gcdac_holdarray
 
 * OUTPUT LOAD
@@ -104,7 +104,7 @@ foreach k 1 2
     echo "th_feedback_$names[$k] = $&b0"
 
     * SOFT-PATH POLE
-    * The 20 kohm and the series caps behind it make the one pole of the soft feedback factor.
+    * The soft resistor and the series caps behind it make the one pole of the soft feedback factor.
     if $k = 2
       let bcut = b0/sqrt(2)
       meas ac fb when bmag=bcut fall=1

@@ -282,3 +282,105 @@ them:
      - minor
      - The ff_cold crossing corner carries bcs passives.
      - ``th_loop`` at ff_cold (benches/design.toml), doc/notes/crossings.md
+
+Review of the hold reference change
+-----------------------------------
+
+A filter between the vcm pin and the hold op-amp's non-inverting input (25 kohm rhigh, 4 pF MIM,
+the hsum capacitor's plate moved to vss) and lighter hold switches were read before they were built
+by one reviewer who had no part in them and had only the specification and the plan. Its findings
+and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - With the hsum capacitor on vss, out keeps 1 + C_hsum/Ch (2.4) times
+       any error of vcm_hold at a swap, so a vcm step 125 ns before the
+       sampling swap at ss_cold would leave 15.5 mV on out, and the receiver
+       sees slow vcm moves 2.4 times larger.
+     - moderate
+     - The filter was dropped. The runs showed a related failure, out read two
+       cycles after a swap carrying vcm_hold's slow recovery 2.4 times over
+       (dnl_mid +0.441 LSB, code_error -0.663 LSB at ss_cold). The hsum
+       capacitor stays on the vcm pin with the op-amp's input.
+     - ``codes`` at ss_cold (doc/notes/hold_swap.md)
+   * - R28
+     - The plan's figures came from a 50 kohm filter while the change named
+       25 kohm, which at ss_cold leaves vcm_hold 0.7 mV low at the first swap.
+     - moderate
+     - Every corner was run again with 25 kohm and 4 pF before the filter was
+       dropped.
+     - plain ngspice runs of the refresh deck (doc/notes/hold_swap.md)
+   * - R29
+     - At 0x80 the last cycle moves dac_out by 0.3 V, so trke draws about
+       0.3 pC twice in the track cycle, which the filter passes as 0.8 LSB at
+       ff_hot with bcs passives.
+     - moderate
+     - Run at 0x00, 0x7F, 0x80 and 0xFF at ff_hot. With the filter 0x80 read
+       -1.11 LSB before the soft gate was made smaller. The filter is not kept,
+       and the track-cycle kick stays open in signoff/pending.
+     - ``refresh`` (own row ``refresh_step``)
+   * - R30
+     - The smaller tracking and full gates are PMOS only at 0.9 V and 1.08 V,
+       so their resistance and the pole of the full gate with Ch in the hold
+       state were not shown.
+     - moderate
+     - benches/tgate.sp swept at tt, ss_cold and ff_hot with the new sizes
+       (tracking gate 5.3 kohm, soft gate 13.6 kohm worst at ss_cold), the
+       soft rppd cut to 14 kohm, and th_loop run at the nine corners and
+       crossings at 0.3, 0.6 and 0.9 V (61.9 deg or more).
+     - ``th_loop``, ``tgate`` (benches/design.toml)
+   * - R31
+     - At 0x00 the tracking gate's NMOS carries the kick alone, with a larger
+       overdrive at ff, 1.32 V than the PMOS has at 0.9 V, so the equal-width
+       gate cuts the low-code kick by half, not by two thirds.
+     - minor
+     - 0x00 at ff_hot was the worst code (-2.85 LSB). A narrower NMOS made it
+       worse (-3.87 LSB), because the soft gate's own charge was the larger
+       part, and the 2u soft gate brought it within 0.76 LSB.
+     - ``refresh`` at 0x00 (doc/notes/hold_swap.md)
+
+Review of the held reference
+----------------------------
+
+The held reference for the hold op-amp (vcm_hold cut off from the vcm pin while either cap tracks,
+the hsum capacitor on vcm_hold) and the lighter switches were read before they were built by a
+second reviewer who had no part in them and had only the specification and the plan. The plan then
+named a minimum switch, which it found too slow:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - A 0.3u switch (5.8 kohm at ss_cold) with 5.4 pF settles in 13 to
+       34 ns, so during the 50 ns soft-state excursion of a full-scale swap a
+       quarter of hsum's swing couples into vcm_hold, and hsum must swing
+       about 1.35 times as far.
+     - serious
+     - A 2u switch (1.4 kohm at ss_cold, 0.5 kohm at ff_hot, 8 ns or less with 5.4 pF) and 4 pF,
+       which halves the opening step of the 2 pF trial. hsum stays within
+       141 mV of vcm at tt and 143 mV at ff_hot.
+     - ``macro`` (own row ``hold_excursion``)
+   * - R33
+     - The 1u/2u full gate, about 5 kohm near midscale at ss, 1.08 V,
+       -40 C, in series with Ch puts a pole near 50 MHz, against a hold
+       crossover taken as 23 MHz or more.
+     - serious
+     - No change. The hold loop's crossover is 7 to 15 MHz on th_loop (the
+       reviewer took it from the DAC op-amp's 55 MHz), and th_loop with the
+       new gate at 0.3, 0.6 and 0.9 V reads 61.9 deg or more at the nine
+       corners and crossings.
+     - ``th_loop`` (doc/notes/hold_swap.md)

@@ -247,7 +247,7 @@ def core_deck(corner, schedule, trims, reads, max_step, root, hold, out_start=No
     else:
         lines += ["* The hold op-amp is left out. Its input and output nets sit on vcm, and the hold array",
                   "* loads dac_out through its open tracking switches.",
-                  f"xholdarray vcm dac_out vcm vcm {pins(HOLD_GATES)} vdd 0 gcdac_holdarray"]
+                  f"xholdarray vcm dac_out vcm vcm vcm_hold {pins(HOLD_GATES)} vdd 0 gcdac_holdarray"]
     saves = sorted({node for _, node, _ in reads})
     lines += ["",
               ".control",

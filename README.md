@@ -83,18 +83,16 @@ end (final_01), and an offset injected by moving vcm by 10 mV reappears once at 
 (offset_attenuation). The held output is within 0.25 LSB of ideal at every corner
 (function_corners).
 
-The hold op-amp has its own compensation, and hsum carries 1.4 pF to vcm, so the hold loop keeps
-66.9 deg or more in both its hold and its soft state at the three corners and 64.3 deg or more at the
-crossings, and hsum stays within 139 mV of vcm through full-scale swaps. A refresh of an unchanged
-code still moves out by up to 6.6 LSB against 1 LSB (refresh_step). In the CI run the refresh bench
-looked only at the swap and read -2.08 to -2.28 LSB. It now looks over the whole refresh, and the
-refresh_step cells come from `signoff sim signoff/gelcycledac.toml refresh --corner C --samples 0`
-after that change. Most of the rise comes in the refresh's track cycle, where trke charges the idle
-hold cap from the vcm pin. The first refresh after a full-scale change and the settling of out at
-ss_cold are open too (signoff/pending, doc/notes/hold_swap.md, doc/notes/refresh.md,
-doc/notes/hold_loop.md). trim_yield rests on the ratio bench, whose prediction
-differs from the codes bench by up to 0.24 LSB (doc/notes/ratio_vs_codes.md). The crossings of the
-specification's ranges are in doc/notes/crossings.md.
+The hold op-amp has its own compensation, and hsum carries 1.4 pF to the hold's reference, so the
+hold loop keeps 61.9 deg or more in both its hold and its soft state at the corners and crossings,
+and hsum stays within 150 mV of vcm through full-scale swaps. While the idle hold cap tracks, the
+hold's reference is cut off from the vcm pin and held, so the tracking charge that the pin takes no
+longer reaches out, and the hold switches are small enough that a refresh of an unchanged code
+moves out by less than 1 LSB (refresh_step, doc/notes/hold_swap.md). The settling of out at ss_cold
+two cycles after a full-scale swap is still open (signoff/pending, doc/notes/hold_loop.md).
+trim_yield rests on the ratio bench, whose prediction differs from the codes bench
+(doc/notes/ratio_vs_codes.md). The crossings of the specification's ranges are in
+doc/notes/crossings.md.
 
 The plot below is dac_out, out and busy of the macro bench at tt in that CI run, on the schematic.
 The first swap takes out from its power-up level to 0xFF, and busy stays high across the two
@@ -115,7 +113,7 @@ failed is listed in signoff/pending, which CI prints.
 | Switch | gcdac_tgate | Transmission gate, l = 0.3 um from the kit's threshold against length | |
 | Array | gcdac_array | Cs and Cf of four 250 fF MIM units each, 8 fixed and 15 switched trim units on Cf, phase and reset switches | |
 | Clock generator | gcdac_clockgen | Non-overlap core sensing the switch gates, early phases, five control latches, 31 switch drivers, 276 transistors | 5 uA (clockgen bench, schematic) |
-| Hold array | gcdac_holdarray | Ch_a and Ch_b, their switches, the 20 kohm rppd soft path and 1.4 pF from hsum to vcm | |
+| Hold array | gcdac_holdarray | Ch_a and Ch_b, their switches, the 14 kohm rppd soft path, 1.4 pF from hsum to the hold reference, and the switch and 4 pF that hold that reference while a cap tracks | |
 | Track-and-hold | gcdac_trackhold | Wiring level: the second gcdac_opamp with its own 1.6 pF Miller capacitor and 6 kohm nulling resistor beside gcdac_holdarray | |
 | Sequencer | gcdac_sequencer | SystemVerilog, 50 sg13g2_stdcell cells after Yosys | 4 uA (plain ngspice run of the cells) |
 | Macro | gcdac_top | All of the above | 476 uA (macro bench in the CI run of doc/notes/cpu.md, schematic) |

@@ -237,5 +237,6 @@ the settling and noise-gain cost above. Every row of the macro bench is met at t
 ## Still open
 
 - The soft crossover is 5.8 to 6.3 MHz at ss_cold and ss_hot, below the 8 MHz that a 0.1 LSB
-  settling of a full-scale step in 250 ns needs. The swap bench shows 0.23 LSB at 245 ns at ss_cold.
+  settling of a full-scale step in 250 ns needs. The swap bench shows 0.23 LSB at 245 ns at ss_cold,
+  and 0.28 LSB with the held reference and the lighter hold switches of doc/notes/hold_swap.md.
 - The macro bench has not been run at the crossings with the chosen hold.

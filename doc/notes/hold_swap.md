@@ -250,3 +250,123 @@ pin through its 200 ohm, and vcm is the hold op-amp's reference and now also the
 on hsum. With the landed hold the same cycle moved out by 0.6 to 0.7 LSB (refresh.md), so the
 capacitor that holds the soft-state excursion makes this kick several times larger. A quiet
 reference for the hold, apart from the one that trke charges from, is the direction to take.
+
+
+## Lighter hold switches
+
+With the hold's own compensation in place, the swap of a refresh still moved out by about 2 LSB.
+We split the refresh into its cycles in plain ngspice runs of the refresh deck (as
+`signoff sim signoff/gelcycledac.toml refresh` writes it, with the corner's model sections,
+temperature and supply put in for the other corners, and the code parameter changed), schematic.
+Each kick below was read from out, hsum and the incoming cap's plates.
+
+- The outgoing full gate opens after the outgoing top switch, so the loop is open and its channel
+  charge stays on out. With wn=6u wp=12u this was +4.2 mV at 0xFF and tt.
+- The incoming tracking gate leaves its channel charge on the floating pair as it opens, 134 mV of
+  common mode on ta at 0xFF and tt with 9u/9u, and about -100 mV at 0x00 at ff_hot, where the NMOS
+  has the largest overdrive. hsum then steps by 4 to 7 mV as the top plate joins it.
+- The incoming soft gate closes on the floating bottom plate and takes its channel charge from it.
+  At 0x00 at ff_hot, with 4u/4u, this lifted ba by 6 mV above out and moved out by -2.85 LSB.
+- One cycle later the soft gate opens and the full gate closes, up to -1.9 LSB with the old sizes.
+
+Every one of these scales with the gate's channel charge, so the gates are now as small as their
+jobs allow (gcdac_holdarray):
+
+| Gate | Before | Now | Worst on-resistance of the new size (ss_cold, 0.3 to 0.9 V) |
+|---|---|---|---|
+| trk | wn=6u wp=12u | wn=6u wp=4u | 5.3 kohm |
+| full | wn=6u wp=12u | wn=1u wp=2u | 18.4 kohm, in series with Ch in the hold state only |
+| soft | wn=4u wp=8u | wn=2u wp=2u | 13.6 kohm |
+| soft rppd | 20 kohm | 14 kohm | |
+
+The resistances come from benches/tgate.sp swept over 0.3 to 0.9 V with the sizes changed. The
+soft gate's resistance adds to the soft rppd, and the soft state's phase margin falls as the sum
+grows. With the 2u soft gate, th_loop at ss_cold_bcs read 58.7 deg with 20 kohm, 61.9 deg with
+14 kohm and 66.0 deg with 10 kohm. 10 kohm let hsum reach 151 mV from vcm at ff_hot on the macro
+bench, so the rppd is 14 kohm. th_loop with the chosen sizes (both states, out at 0.3, 0.6 and
+0.9 V, schematic, `signoff sim` on signoff/gelcycledac.toml and benches/design.toml):
+
+| Corner | Worst pm (deg) |
+|---|---|
+| tt | 73.8 |
+| ss_cold | 65.6 |
+| ff_hot | 73.8 |
+| ss_hot | 71.2 |
+| ff_low_hot | 72.7 |
+| ff_cold | 73.9 |
+| ss_cold_bcs | 61.9 |
+| tt_wcs | 75.1 |
+| tt_bcs | 72.2 |
+
+The worst case moved from 64.3 deg (ss_cold_bcs, doc/notes/hold_loop.md) to 61.9 deg.
+
+The tracking gate is bounded from both sides. Its PMOS carries the kick at high codes: 0xFF at ff_hot
+read -1.54 LSB with wn=6u wp=6u, -1.01 with 4u/4u and -0.52 with 6u/4u or 4u/3u. Its resistance
+sets how far the idle cap gets in the track phase, because dac_out itself settles through the first
+part of that phase. In the codes bench's search deck at ss_cold (trim 8, 0x7F after out held
+vrefl), out two cycles after the swap sat above dac_out by 0.30 mV with the old 6u/12u gate,
+2.77 mV with 4u/3u, 1.75 mV with 4u/4u and 0.56 mV with 6u/4u, which is the size kept.
+
+A narrower tracking NMOS alone made 0x00 worse (-3.87 LSB at ff_hot with wn=2u wp=4u), because the
+tracking gate's negative kick at low codes partly cancels the soft gate's positive one. A 1u NMOS
+dummy on the bottom plate, gated by trk_b, also made 0x00 worse (-4.23 LSB). Neither is kept.
+
+## Held reference while the idle cap tracks
+
+When the idle cap starts tracking, its bottom plate steps from the value it last held to dac_out,
+and trke draws C_h times that step from the vcm pin (up to 0.6 pC). The pin jumps by up to +14 mV
+and recovers over some 20 ns, and out followed it through the hold op-amp's input and the hsum
+capacitor: +3.2 LSB at tt and +4.7 LSB at ff_hot in the track cycle of the first refresh after out
+came up from 0.23 V to 0xFF. This is the kick of doc/notes/refresh.md.
+
+The hold op-amp's non-inverting input and the hsum capacitor's plate now sit on vcm_hold. A 2u NMOS
+joins vcm_hold to the pin, and 4 pF of MIM holds it to vss. The switch's gate is NOR(trke_a,
+trke_b), so vcm_hold is cut off from the pin from the early phase-2 edge, one lead before trk
+closes, until trke opens at the end of the track phase. With the hsum capacitor on vcm_hold, out
+follows the reference once over, and the switch (1.4 kohm at ss_cold) keeps vcm_hold within 8 ns of the pin during
+the swaps. In the refresh deck the track cycle's kick fell from +4.7 to +0.3 LSB at ff_hot at 0xFF.
+
+A 2 pF hold capacitor left out 1 mV low for the whole track phase, from the switch's channel charge
+as it opens, and the 4 pF halves that. A minimum switch cut it further but left vcm_hold slow
+(13 to 34 ns) during the soft-state excursion of a full-scale swap, which the second reviewer showed
+would let hsum swing further (R32).
+
+## Refresh figures
+
+The refresh bench converts 0xFF twice from power-up and reads out over the whole refresh, its track
+cycle and its swap, so its track cycle is also the first track after out came up from 0.23 V.
+Schematic, with the held reference and the switch sizes above. The 0xFF rows are
+`signoff sim signoff/gelcycledac.toml refresh --corner C --samples 0`, the others plain ngspice runs
+of the same deck with the code parameter changed.
+
+| Corner | Code | refresh_step_lsb |
+|---|---|---|
+| tt | 0xFF | -0.57 |
+| ss_cold | 0xFF | -0.72 |
+| ff_hot | 0xFF | -0.52 |
+| tt | 0x00 | +0.67 |
+| ff_hot | 0x00 | +0.76 |
+| ff_hot | 0x80 | +0.57 |
+
+Before this change the same bench read +4.68, -1.78 and +6.62 LSB at 0xFF. The largest part left
+is the swap itself, within about 0.8 LSB. The codes bench at ss_cold, which reads out two cycles
+after each swap, gave dnl_mid +0.070 LSB and code_error -0.160 to +0.120 LSB with these sizes.
+
+## A filtered reference, tried and not kept
+
+Before the held reference we tried a plain filter: the hold op-amp's non-inverting input on
+vcm_hold behind rhigh and a MIM capacitor to vss (100 kohm with 2 pF, 50 kohm with 4 pF and 25 kohm
+with 4 pF), with the hsum capacitor's plate on vss, because on a filtered node its soft-state charge
+(1.4 pF times up to 150 mV) would move the filter by tens of mV. The plan had one reviewer, whose
+findings are R27 to R31 of doc/design_review.rst.
+
+With 25 kohm and 4 pF and the lighter switches the refresh deck stayed within 1 LSB at every corner
+and code that we ran (worst -0.93 LSB at 0x00 at ff_hot), but the codes bench at ss_cold failed.
+With the plate on vss a move of vcm_hold reaches out 2.4 times over, and the hold op-amp's input
+pair kicks vcm_hold as hsum moves in a swap. vcm_hold recovered only with its own time constant, so
+out read two cycles after a swap carried a history-dependent error. At trim 8, out was 2.2 mV above
+dac_out for 0x7F and 1.0 mV below it for 0x80, the search ended at trim 3, and dnl_mid read
++0.441 LSB and code_error -0.663 LSB, against +0.201 and 0.366 in the CI run before
+(`signoff sim signoff/gelcycledac.toml codes --corner ss_cold --samples 0`, schematic). A filter
+must be slow for the track kick and fast for the read after a swap, so it was dropped for the held
+reference above.

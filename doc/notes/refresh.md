@@ -75,5 +75,9 @@ So out moves by up to about 15 LSB for some 20 ns in the track cycle of the firs
 change of out by the full range (a new code, or the first load after start-up), one conversion
 after that change has settled. It is not droop and not the refresh step. The charge comes from the
 tracking cap and goes through the shared vcm pin, so the fix lies in how vcm reaches the hold
-op-amp (a reference of its own, or a filter between the pin and its input) and is not made here.
-The refresh bench starts its window at the swap and does not see this cycle.
+op-amp.
+
+The refresh bench now reads over the whole refresh. Its refresh is the first one after out came up
+from its power-up level to 0xFF, so its track cycle shows this kick. The hold's reference is now cut
+off from the pin and held while the idle cap tracks (doc/notes/hold_swap.md), which took the kick
+from +4.7 LSB to +0.3 LSB at ff_hot in that cycle.
