@@ -372,7 +372,8 @@ named a minimum switch, which it found too slow:
      - serious
      - A 2u switch (1.4 kohm at ss_cold, 0.5 kohm at ff_hot, 8 ns or less with 5.4 pF) and 4 pF,
        which halves the opening step of the 2 pF trial. hsum stays within
-       141 mV of vcm at tt and 143 mV at ff_hot.
+       141, 147 and 143 mV of vcm at tt, ss_cold and ff_hot (CI run of
+       c52f0fb).
      - ``macro`` (own row ``hold_excursion``)
    * - R33
      - The 1u/2u full gate, about 5 kohm near midscale at ss, 1.08 V,

@@ -28,35 +28,38 @@ principle of a cyclic DAC).
 
 Every figure below comes from the schematic (transistors with estimated junction areas and wire
 loads). No block is drawn yet, and the model is not built yet. scripts/results_table.py wrote the
-table from spec/values.csv and spec/table.md of the whole sign-off run that CI makes, in the one
-timed `.ci/run` of doc/notes/cpu.md (commit 5c7ec21, SIGNOFF OPEN). Each cell is the worst value at
+table from spec/values.csv and spec/table.md of the whole sign-off run in one `.ci/run` of commit
+c52f0fb in a clean clone with an empty HOME. That run ended SIGNOFF FAIL, because offset_attenuation
+read 1.00503 against at most 1.005, and that row now stands in signoff/pending. The run shared the
+machine with other simulations, so its CPU time is not recorded, and doc/notes/cpu.md keeps the
+earlier timed run (commit 5c7ec21). Each cell is the worst value at
 that corner, rows with `_ends` are the worst of -40 C and 85 C at that corner, and rows over mismatch
 give the range of their statistic. A row that is not met stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| dnl_mid | -0.5 to 0.5 LSB | 0.0397 | 0.2006 | 0.0513 | met on the schematic |
+| dnl_mid | -0.5 to 0.5 LSB | 0.0569 | 0.0696 | 0.0681 | met on the schematic |
 | trim_yield | at least 0.95  |  | 1 (mean of 100 samples) |  | met on the schematic |
-| code_error | -1.0 to 1.0 LSB | 0.2152 | 0.1925 | 0.3655 | met on the schematic |
+| code_error | -1.0 to 1.0 LSB | 0.0712 | -0.1598 | 0.0809 | met on the schematic |
 | inl_model | -0.75 to 0.75 LSB |  |  |  | not measured |
 | inl_model_stretch | -0.5 to 0.5 LSB |  |  |  | not measured (stretch) |
 | model_agreement | -0.5 to 0.5 LSB |  |  |  | not measured |
-| ugb_phase1 | at least 55 MHz | 145.6 | 107 | 153.6 | met on the schematic |
-| ugb_phase2 | at least 55 MHz | 104.6 | 76.13 | 118.8 | met on the schematic |
-| ugb_reset | at least 55 MHz | 144.8 | 106.6 | 152.5 | met on the schematic |
-| pm_phase1 | at least 60 deg | 95.61 | 103.7 | 91.99 | met on the schematic |
-| pm_phase2 | at least 60 deg | 84.53 | 96.19 | 77.75 | met on the schematic |
-| pm_reset | at least 60 deg | 78.17 | 91.77 | 74.44 | met on the schematic |
-| th_pm_hold | at least 60 deg | 68.68 | 66.97 | 67.62 | met on the schematic |
+| ugb_phase1 | at least 55 MHz | 145.3 | 106.8 | 153.4 | met on the schematic |
+| ugb_phase2 | at least 55 MHz | 107.1 | 79.8 | 119.5 | met on the schematic |
+| ugb_reset | at least 55 MHz | 144.6 | 106.5 | 152.4 | met on the schematic |
+| pm_phase1 | at least 60 deg | 95.83 | 103.8 | 92.18 | met on the schematic |
+| pm_phase2 | at least 60 deg | 84.84 | 96.51 | 78.07 | met on the schematic |
+| pm_reset | at least 60 deg | 78.46 | 92.01 | 74.7 | met on the schematic |
+| th_pm_hold | at least 60 deg | 73.79 | 65.55 | 73.73 | met on the schematic |
 | bias_startup | at most 2.0 us | 0.003438 | 0.008094 | 0.001032 | met on the schematic |
-| supply_current | at most 700 uA | 476.3 |  |  | met on the schematic |
-| function_typical | -2.0 to 2.0 LSB | -0.08446 |  |  | met on the schematic |
-| function_corners | -2.0 to 2.0 LSB | -0.08446 | -0.2408 | -0.1339 | met on the schematic |
-| climb_ff | -1.0 to 1.0 LSB | -0.03381 |  |  | met on the schematic |
-| first_cycle_01 | -2.0 to 2.0 LSB | 0.2563 |  |  | met on the schematic |
-| final_01 | -0.5 to 0.5 LSB | -0.003819 |  |  | met on the schematic |
-| offset_attenuation | 0.9 to 1.005  | 0.9963 |  |  | met on the schematic |
-| zero_error | -8 to 8 mV | -4.671 to 4.765 (3sigma of 100 samples) |  |  | met on the schematic (stretch) |
+| supply_current | at most 700 uA | 476.2 |  |  | met on the schematic |
+| function_typical | -2.0 to 2.0 LSB | 0.3192 |  |  | met on the schematic |
+| function_corners | -2.0 to 2.0 LSB | 0.3192 | 0.1637 | 0.2397 | met on the schematic |
+| climb_ff | -1.0 to 1.0 LSB | -0.03249 |  |  | met on the schematic |
+| first_cycle_01 | -2.0 to 2.0 LSB | 0.2572 |  |  | met on the schematic |
+| final_01 | -0.5 to 0.5 LSB | -0.003648 |  |  | met on the schematic |
+| offset_attenuation | 0.9 to 1.005  | 1.00503 |  |  | missed on the schematic |
+| zero_error | -8 to 8 mV | -4.668 to 4.739 (3sigma of 100 samples) |  |  | met on the schematic (stretch) |
 | logic_bench | at most 0  |  |  |  | not measured |
 | logic_unknown | at most 0  |  |  |  | not measured |
 | flow_setup | at least 0 ns |  |  |  | not measured |
@@ -67,25 +70,27 @@ give the range of their statistic. A row that is not met stands in signoff/pendi
 | nonoverlap_gap | 1 to 4 ns | 2.217 | 2.561 | 2.049 | met on the schematic |
 | early_lead | at least 0.5 ns | 1.017 | 1.07 | 1.001 | met on the schematic |
 | gate_edge | at most 0.5 ns | 0.1444 | 0.2199 | 0.1102 | met on the schematic |
-| hold_excursion | at most 150 mV | 129.1 | 139.2 | 130.4 | met on the schematic |
-| th_pm_hold_ends | at least 60 deg | 68.55 | 66.97 | 67.62 | met on the schematic |
-| pm_phase1_ends | at least 60 deg | 94.29 | 102.1 | 85.8 | met on the schematic |
-| pm_phase2_ends | at least 60 deg | 84.13 | 93.69 | 72.03 | met on the schematic |
-| pm_reset_ends | at least 60 deg | 74.8 | 91.23 | 62.14 | met on the schematic |
-| ugb_phase1_ends | at least 55 MHz | 129.9 | 89.33 | 153.6 | met on the schematic |
-| ugb_phase2_ends | at least 55 MHz | 95.39 | 66.07 | 118.8 | met on the schematic |
-| ugb_reset_ends | at least 55 MHz | 129.1 | 88.97 | 152.5 | met on the schematic |
-| refresh_step | -1.0 to 1.0 LSB | 4.679 | -1.778 | 6.625 | missed on the schematic (later runs, see below) |
+| hold_excursion | at most 150 mV | 140.9 | 146.8 | 143 | met on the schematic |
+| th_pm_hold_ends | at least 60 deg | 73.42 | 65.55 | 73.73 | met on the schematic |
+| pm_phase1_ends | at least 60 deg | 94.54 | 102.3 | 86.1 | met on the schematic |
+| pm_phase2_ends | at least 60 deg | 84.46 | 93.99 | 72.37 | met on the schematic |
+| pm_reset_ends | at least 60 deg | 75.14 | 91.44 | 62.53 | met on the schematic |
+| ugb_phase1_ends | at least 55 MHz | 129.7 | 89.22 | 153.4 | met on the schematic |
+| ugb_phase2_ends | at least 55 MHz | 98.11 | 68.85 | 119.5 | met on the schematic |
+| ugb_reset_ends | at least 55 MHz | 129 | 88.91 | 152.4 | met on the schematic |
+| refresh_step | -1.0 to 1.0 LSB | -0.5714 | -0.7248 | -0.524 | met on the schematic |
 
 The technique's three checks hold on the whole macro at tt: 0xFF climbs to 255/256 of full scale
 (climb_ff), 0x01 gives half of full scale after its first cycle (first_cycle_01) and one LSB at the
-end (final_01), and an offset injected by moving vcm by 10 mV reappears once at the output
-(offset_attenuation). The held output is within 0.25 LSB of ideal at every corner
+end (final_01). An offset injected by moving vcm by 10 mV reappears at the output 1.00503 times
+over (offset_attenuation), just past the 1.005 allowed, since the hold's reference became a held
+node. The held output is within 0.32 LSB of ideal at every corner
 (function_corners).
 
 The hold op-amp has its own compensation, and hsum carries 1.4 pF to the hold's reference, so the
-hold loop keeps 61.9 deg or more in both its hold and its soft state at the corners and crossings,
-and hsum stays within 150 mV of vcm through full-scale swaps. While the idle hold cap tracks, the
+hold loop keeps 65.5 deg or more in both its hold and its soft state at the three corners and 61.9 deg
+or more at the crossings (doc/notes/crossings.md), and hsum stays within 147 mV of vcm through
+full-scale swaps. While the idle hold cap tracks, the
 hold's reference is cut off from the vcm pin and held, so the tracking charge that the pin takes no
 longer reaches out, and the hold switches are small enough that a refresh of an unchanged code
 moves out by less than 1 LSB (refresh_step, doc/notes/hold_swap.md). The settling of out at ss_cold
@@ -94,7 +99,8 @@ trim_yield rests on the ratio bench, whose prediction differs from the codes ben
 (doc/notes/ratio_vs_codes.md). The crossings of the specification's ranges are in
 doc/notes/crossings.md.
 
-The plot below is dac_out, out and busy of the macro bench at tt in that CI run, on the schematic.
+The plot below is dac_out, out and busy of the macro bench at tt in the timed run of commit 5c7ec21,
+before the hold changes above, on the schematic.
 The first swap takes out from its power-up level to 0xFF, and busy stays high across the two
 back-to-back conversions.
 

@@ -337,7 +337,8 @@ The refresh bench converts 0xFF twice from power-up and reads out over the whole
 cycle and its swap, so its track cycle is also the first track after out came up from 0.23 V.
 Schematic, with the held reference and the switch sizes above. The 0xFF rows are
 `signoff sim signoff/gelcycledac.toml refresh --corner C --samples 0`, the others plain ngspice runs
-of the same deck with the code parameter changed.
+of the same deck with the code parameter changed. The clean-clone CI run of commit c52f0fb printed
+the same three 0xFF figures.
 
 | Corner | Code | refresh_step_lsb |
 |---|---|---|
