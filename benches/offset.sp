@@ -49,8 +49,10 @@ xtrim2_drv trim2 low_s vdd_drv 0 sg13g2_buf_1
 xtrim3_drv trim3 high_s vdd_drv 0 sg13g2_buf_1
 
 * TOLERANCE
-* As in the macro bench, reltol=1e-3 halves the CPU time (doc/notes/time_step.md).
-.options reltol=1e-3
+* ratio resolves 10 uV of out. At reltol=1e-3 it read 0.003 high and moved by up to 0.009 with a
+* tracking PMOS width, and at 5e-4 it read 1.010. 3e-4 with a 2 ns step stays within 0.0013 of
+* 1e-4 and 3e-5 (doc/notes/time_step.md).
+.options reltol=3e-4
 
 * MACRO AND OUTPUT LOAD
 xdut clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3
@@ -63,7 +65,7 @@ rload out mid 100k
 save v(out) v(busy)
 let period = period_cs
 let tstop = 28*period
-tran 1n $&tstop 0 1n uic
+tran 2n $&tstop 0 2n uic
 
 * HELD OUTPUTS
 * out two cycles after each busy fall. busy falls at edge 14 and, after the second load, at edge 26.

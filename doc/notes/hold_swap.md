@@ -371,3 +371,27 @@ dac_out for 0x7F and 1.0 mV below it for 0x80, the search ended at trim 3, and d
 (`signoff sim signoff/gelcycledac.toml codes --corner ss_cold --samples 0`, schematic). A filter
 must be slow for the track kick and fast for the read after a swap, so it was dropped for the held
 reference above.
+
+## Offset attenuation after the held reference
+
+The first clean-clone CI run with the held reference (commit c52f0fb) read offset_attenuation
+1.00503 at tt against at most 1.005, where it had read 0.9963 before. We ran the offset deck that
+`signoff sim signoff/gelcycledac.toml offset --corner tt --samples 0` wrote, in plain ngspice, with
+the cells changed in the run's copy, on the schematic, at the bench's reltol=1e-3 of that time.
+
+- vcm_hold sits 0.42 mV below vcm through each track phase, from the reference switch's channel
+  charge as it opens. A half-size dummy NMOS on vcm_hold, turned on by an inverter as the switch
+  turns off, took that step to 0.4 uV, but ratio read 1.00771. The step is the same in both
+  conversions, so it does not enter ratio, and the dummy was not kept.
+- The hsum capacitor stores the hold op-amp's input error of the last hold, so we split it into
+  1.4 pF on each hold capacitor's top plate to vcm_hold, reset with its cap on each track. The
+  hold then held the wrong value (ratio 8.98). In the first track cycle vcm_hold read 54 mV below
+  vcm, and out after the swap 77 mV below vcm_hold. We read this as the idle top plate, floating
+  between holds, jumping when trke closes while vcm_hold is cut off from the pin, with the
+  capacitor keeping the step; this was not traced further. Not kept.
+- The tracking tgate's widths moved ratio by up to 0.009 with no order in the widths (doc/notes/
+  time_step.md), and a PMOS of 6 or 8 um put refresh_step at -1.54 and -2.63 LSB at ff_hot.
+
+These runs showed that at reltol=1e-3 the figure follows the solver: the committed circuit reads
+1.0016 at reltol=3e-4, 1.00294 at 1e-4 and 1.00205 at 3e-5. The offset bench now runs at 3e-4 with
+a 2 ns step, and the circuit is unchanged.

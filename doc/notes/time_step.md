@@ -1,8 +1,9 @@
 # Time step and solver of the conversion benches
 
 Every simulation runs with `reltol=1e-4 method=gear klu` ([spice] in signoff/gelcycledac.toml). The
-macro and offset benches cap the transient step at 1 ns and start the transient with every node at
-0 V (uic), as the unpowered macro does, and run at reltol=1e-3 (last section). ratio, zero and codes
+macro and offset benches start the transient with every node at 0 V (uic), as the unpowered macro
+does. The macro bench caps the step at 1 ns and runs at reltol=1e-3, the offset bench caps it at
+2 ns and runs at reltol=3e-4 (last two sections). ratio, zero and codes
 start from an operating point inside a reset (bench_stimulus.md), and zero runs at reltol=5e-4,
 trtol=14 and a 2 ns step. We chose the 1 ns step from the midscale DNL after trim that the ratio
 bench gave at tt without mismatch, in its earlier form on gcdac_analog. Each line below is one
@@ -95,3 +96,30 @@ wrote, on the schematic.
 
 Every figure moved by 0.011 LSB or less, against limits of 0.5 LSB and more, so both benches set
 reltol=1e-3 in their decks, which overrides the configuration's option line.
+
+## Offset bench at reltol=3e-4
+
+The offset bench's ratio is the shift of out over a 10 mV shift of vcm, so 10 uV of out is 0.001 of
+ratio, against a limit 0.005 above 1. At reltol=1e-3 ngspice accepts a Newton step when a node moves
+by less than 1e-3 of its value, 0.3 mV at 0.3 V, and the macro bench's check above (0.011 LSB, 26 uV)
+is already half of what ratio can spare. The first clean-clone CI run with the held hold reference
+read 1.00503 at tt. We ran the deck that `signoff sim signoff/gelcycledac.toml offset --corner tt
+--samples 0` wrote for that circuit in plain ngspice with only the option line and the step
+changed, on the schematic. CPU is user time, two or three runs sharing eight cores.
+
+| reltol | Maximum step | ratio | CPU |
+|---|---|---|---|
+| 1e-3 | 1 ns | 1.00503 | not timed here (7.9 min in the CI run of 5c7ec21) |
+| 5e-4 | 1 ns | 1.01019 | 611 s |
+| 5e-4 | 2 ns | 1.01029 | 590 s |
+| 3e-4 | 1 ns | 1.00159 | 895 s |
+| 3e-4 | 2 ns | 1.00160 | 698 s |
+| 1e-4 | 1 ns | 1.00294 | not timed (18 min of wall time with four runs) |
+| 3e-5 | 1 ns | 1.00205 | 1,627 s |
+
+At reltol=1e-3 the same deck also read 1.00361, 1.00344, 0.99247 and 0.99638 with the tracking
+tgate's PMOS at 5, 6, 8 and 12 um, and 1.00844 and 1.01000 with its NMOS at 4 and 8 um, with no
+order in the widths, so at that tolerance the figure follows the solver more than the circuit.
+From 3e-4 down the three readings lie within 0.0013 of each other, so the bench runs at reltol=3e-4
+with a 2 ns step. The jump at 5e-4 was not traced further.
+
