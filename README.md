@@ -29,10 +29,8 @@ principle of a cyclic DAC).
 Every figure below comes from the schematic (transistors with estimated junction areas and wire
 loads). No block is drawn yet, and the model is not built yet. scripts/results_table.py wrote the
 table from spec/values.csv and spec/table.md of the whole sign-off run in one `.ci/run` of commit
-c52f0fb in a clean clone with an empty HOME. That run ended SIGNOFF FAIL, because offset_attenuation
-read 1.00503 against at most 1.005, and that row now stands in signoff/pending. The run shared the
-machine with other simulations, so its CPU time is not recorded, and doc/notes/cpu.md keeps the
-earlier timed run (commit 5c7ec21). Each cell is the worst value at
+2a35d7f in a clean clone with an empty HOME, the timed run of doc/notes/cpu.md, which ended
+SIGNOFF OPEN. Each cell is the worst value at
 that corner, rows with `_ends` are the worst of -40 C and 85 C at that corner, and rows over mismatch
 give the range of their statistic. A row that is not met stands in signoff/pending with its reason.
 
@@ -58,7 +56,7 @@ give the range of their statistic. A row that is not met stands in signoff/pendi
 | climb_ff | -1.0 to 1.0 LSB | -0.03249 |  |  | met on the schematic |
 | first_cycle_01 | -2.0 to 2.0 LSB | 0.2572 |  |  | met on the schematic |
 | final_01 | -0.5 to 0.5 LSB | -0.003648 |  |  | met on the schematic |
-| offset_attenuation | 0.9 to 1.005  | 1.00503 |  |  | missed on the schematic |
+| offset_attenuation | 0.9 to 1.005  | 1.002 |  |  | met on the schematic |
 | zero_error | -8 to 8 mV | -4.668 to 4.739 (3sigma of 100 samples) |  |  | met on the schematic (stretch) |
 | logic_bench | at most 0  |  |  |  | not measured |
 | logic_unknown | at most 0  |  |  |  | not measured |
@@ -82,9 +80,10 @@ give the range of their statistic. A row that is not met stands in signoff/pendi
 
 The technique's three checks hold on the whole macro at tt: 0xFF climbs to 255/256 of full scale
 (climb_ff), 0x01 gives half of full scale after its first cycle (first_cycle_01) and one LSB at the
-end (final_01). An offset injected by moving vcm by 10 mV reappears at the output 1.00503 times
-over (offset_attenuation), just past the 1.005 allowed, since the hold's reference became a held
-node. The held output is within 0.32 LSB of ideal at every corner
+end (final_01). An offset injected by moving vcm by 10 mV reappears at the output 1.0016 times
+over (offset_attenuation). The offset bench runs at a tighter solver tolerance than the macro
+bench, because at reltol=1e-3 this ratio moved by up to 0.009 with the solver alone
+(doc/notes/time_step.md). The held output is within 0.32 LSB of ideal at every corner
 (function_corners).
 
 The hold op-amp has its own compensation, and hsum carries 1.4 pF to the hold's reference, so the
