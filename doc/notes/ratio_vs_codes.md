@@ -66,3 +66,16 @@ tt, +0.006 LSB at ss_cold and +0.047 LSB at ff_hot in the search decks, where th
 would have ended at 8 as well. On the ratio bench it moves tt and ff_hot from trim 8 (+0.195 and
 +0.260 LSB) to trim 9 (-0.067 and -0.004 LSB). In the previous whole run on gcdac_analog the threshold
 at zero ended at trim 7 at ss_cold with +0.262 LSB, while trim 8 gave -0.008 LSB.
+
+## With the held hold reference (commit 2a35d7f)
+
+ratio from `signoff sim signoff/gelcycledac.toml ratio --corner C --samples 0`, codes from the
+timed clean-clone CI run of doc/notes/cpu.md, both on the schematic.
+
+| Corner | ratio: trim code, DNL after trim | codes: dnl_mid | Difference |
+|---|---|---|---|
+| tt | 9, -0.067 | +0.057 | 0.124 |
+| ss_cold | 8, -0.037 | +0.070 | 0.107 |
+| ff_hot | 9, -0.001 | +0.068 | 0.069 |
+
+The agreement of 0.05 LSB is missed at every corner, and the row stays open.
