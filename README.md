@@ -98,8 +98,8 @@ trim_yield rests on the ratio bench, whose prediction differs from the codes ben
 (doc/notes/ratio_vs_codes.md). The crossings of the specification's ranges are in
 doc/notes/crossings.md.
 
-The plot below is dac_out, out and busy of the macro bench at tt in the timed run of commit 5c7ec21,
-before the hold changes above, on the schematic.
+The plot below is dac_out, out and busy of the macro bench at tt, written by `make conversion` in a
+fresh clone of commit 2a35d7f with an empty HOME, on the schematic.
 The first swap takes out from its power-up level to 0xFF, and busy stays high across the two
 back-to-back conversions.
 
