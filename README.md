@@ -132,7 +132,7 @@ Two commands do the whole set-up on a fresh machine with the tools listed below:
 
 | Command | What it does |
 |---|---|
-| `make conversion` | Synthesises the sequencer, runs the macro bench at tt (gcdac_top with its sequencer as transistors, codes 0xFF then 0x01), prints its figures and writes build/conversion_tt.png with dac_out, out and busy. It draws the plot whatever a row does, and stops only when the simulation leaves no waveform. It takes about 8 minutes on one core. |
+| `make conversion` | Synthesises the sequencer, runs the macro bench at tt (gcdac_top with its sequencer as transistors, codes 0xFF then 0x01), prints its figures and writes build/conversion_tt.png with dac_out, out and busy. It draws the plot whatever a row does, and stops only when the simulation leaves no waveform. Its macro run took 8 minutes 19 s on one core in a fresh clone of 2a35d7f, and the first call also installs matplotlib. |
 | `make test` | Builds everything from source, runs the unit tests of the measurement code and the sequencer's Icarus bench, then `signoff run` on every configuration in signoff/, and prints signoff/pending. |
 
 `make test` is what CI runs (.ci/run installs its packages first). Its CPU time and wall time are in
