@@ -49,9 +49,9 @@ xtrim2_drv trim2 low_s vdd_drv 0 sg13g2_buf_1
 xtrim3_drv trim3 high_s vdd_drv 0 sg13g2_buf_1
 
 * TOLERANCE
-* ratio resolves 10 uV of out. At reltol=1e-3 it read 0.003 high and moved by up to 0.009 with a
-* tracking PMOS width, and at 5e-4 it read 1.010. 3e-4 with a 2 ns step stays within 0.0013 of
-* 1e-4 and 3e-5 (doc/notes/time_step.md).
+* ratio resolves 10 uV of out. At reltol=1e-3 it read about 0.003 high and spread over 0.013 with
+* the tracking PMOS width, in no order, and at 5e-4 it read 1.010. 3e-4 with a 2 ns step stays
+* within 0.0013 of 1e-4 and 3e-5 (doc/notes/time_step.md).
 .options reltol=3e-4
 
 * MACRO AND OUTPUT LOAD

@@ -388,7 +388,7 @@ named a minimum switch, which it found too slow:
    * - R34
      - The offset bench ran at reltol=1e-3, whose Newton tolerance at 0.3 V
        is 0.3 mV, while ratio resolves 10 uV of out. Its figure read 0.003
-       high on the committed circuit and jumped by up to 0.009 between hold
+       high on the committed circuit and spread over 0.013 between hold
        switch sizes, so the held reference's miss of 1.005 (1.00503) was a
        reading of the tolerance.
      - serious

@@ -82,8 +82,8 @@ The technique's three checks hold on the whole macro at tt: 0xFF climbs to 255/2
 (climb_ff), 0x01 gives half of full scale after its first cycle (first_cycle_01) and one LSB at the
 end (final_01). An offset injected by moving vcm by 10 mV reappears at the output 1.0016 times
 over (offset_attenuation). The offset bench runs at a tighter solver tolerance than the macro
-bench, because at reltol=1e-3 this ratio moved by up to 0.009 with the solver alone
-(doc/notes/time_step.md). The held output is within 0.32 LSB of ideal at every corner
+bench, because at reltol=1e-3 this ratio spread over 0.013 between tracking-switch widths, in no
+order of the widths (doc/notes/time_step.md). The held output is within 0.32 LSB of ideal at every corner
 (function_corners).
 
 The hold op-amp has its own compensation, and hsum carries 1.4 pF to the hold's reference, so the

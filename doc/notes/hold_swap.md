@@ -389,7 +389,7 @@ the cells changed in the run's copy, on the schematic, at the bench's reltol=1e-
   vcm, and out after the swap 77 mV below vcm_hold. We read this as the idle top plate, floating
   between holds, jumping when trke closes while vcm_hold is cut off from the pin, with the
   capacitor keeping the step; this was not traced further. Not kept.
-- The tracking tgate's widths moved ratio by up to 0.009 with no order in the widths (doc/notes/
+- The tracking tgate's widths spread ratio over 0.018 with no order in the widths (doc/notes/
   time_step.md), and a PMOS of 6 or 8 um put refresh_step at -1.54 and -2.63 LSB at ff_hot.
 
 These runs showed that at reltol=1e-3 the figure follows the solver: the committed circuit reads
