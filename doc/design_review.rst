@@ -387,10 +387,10 @@ named a minimum switch, which it found too slow:
      - ``th_loop`` (doc/notes/hold_swap.md)
    * - R34
      - The offset bench ran at reltol=1e-3, whose Newton tolerance at 0.3 V
-       is 0.3 mV, while ratio resolves 10 uV of out. Its figure read 0.003
-       high on the committed circuit and spread over 0.013 between hold
-       switch sizes, so the held reference's miss of 1.005 (1.00503) was a
-       reading of the tolerance.
+       is 0.3 mV, while ratio resolves 10 uV of out. Its figure read about 0.003
+       high on the committed circuit and spread over 0.018 between tracking
+       switch widths, so its 1.00503 against 1.005 lay inside the
+       tolerance's scatter.
      - serious
      - reltol=3e-4 with a 2 ns step in the offset deck: 1.0016, against
        1.00294 at 1e-4 and 1.00205 at 3e-5 on the same deck (plain ngspice

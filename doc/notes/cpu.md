@@ -14,7 +14,7 @@ clean clone with an empty HOME, with /usr/bin/time, on an 8-core machine.
 | Verdict | SIGNOFF OPEN, exit 0 |
 
 That is 128 CPU minutes against the 150 allowed now, and 72 minutes are left for the drawn core, the
-model and the flow within the 200 allowed then. On a 2-core machine the same work needs about 64
+model and the flow within the 200 allowed then. On a 2-core machine the same work would need about 64
 minutes of wall time, within a CI run's 120 minutes. The longest single runs are the offset bench
 (13.4 minutes), the macro bench at ss_cold (8.4 minutes) and the codes bench at ss_cold (7.4 minutes
 of wall time in its two jobs, bench_stimulus.md), against 15 allowed. The offset run is the one close
@@ -44,11 +44,12 @@ jobs at once (codes) used more CPU than their wall time.
 ## Since the run of 5c7ec21
 
 The timed run before this one (commit 5c7ec21) took 5,742 s of user CPU (95.7 minutes) in 14 minutes
-15 s on the same machine. Two changes came after it: the hold gained its held reference and lighter
+15 s on an 8-core machine. Two changes came after it: the hold gained its held reference and lighter
 switches (doc/notes/hold_swap.md), and the offset bench went from reltol=1e-3 to 3e-4 with a 2 ns
 step, so that its ratio resolves 10 uV (doc/notes/time_step.md), which took it from 7.9 to 13.4
-minutes. ratio, zero, codes and macro also took 22 to 48% longer each. We did not trace that part
-further; the hold cell that all of them run now has its reference switch, gate and 4 pF capacitor.
+minutes. The sums of ratio, zero and codes also grew by 25 to 47%, and of macro by 12%. We did not
+trace that part further; the hold cell that all of them run now has its reference switch, gate and
+4 pF capacitor.
 
 ## What made it fit
 
@@ -59,5 +60,5 @@ they saved:
   point inside a reset instead of a supply ramp (bench_stimulus.md).
 - The macro bench runs two conversions (25 cycles instead of 59) and the offset bench 28 cycles
   instead of 31, both at reltol=1e-3, which moved their figures by 0.011 LSB or less
-  (time_step.md). The offset bench went back to 3e-4 later, because its ratio needs 10 uV.
+  (time_step.md). The offset bench moved to 3e-4 later, because its ratio needs 10 uV.
 - The opamp and array benches feed no row and moved to benches/design.toml.

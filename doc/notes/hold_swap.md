@@ -383,7 +383,8 @@ the cells changed in the run's copy, on the schematic, at the bench's reltol=1e-
   charge as it opens. A half-size dummy NMOS on vcm_hold, turned on by an inverter as the switch
   turns off, took that step to 0.4 uV, but ratio read 1.00771. The step is the same in both
   conversions, so it does not enter ratio, and the dummy was not kept.
-- The hsum capacitor stores the hold op-amp's input error of the last hold, so we split it into
+- We took the hsum capacitor to store the hold op-amp's input error of the last hold (not shown
+  by a run), so we split it into
   1.4 pF on each hold capacitor's top plate to vcm_hold, reset with its cap on each track. The
   hold then held the wrong value (ratio 8.98). In the first track cycle vcm_hold read 54 mV below
   vcm, and out after the swap 77 mV below vcm_hold. We read this as the idle top plate, floating
