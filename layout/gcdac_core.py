@@ -50,7 +50,8 @@ class Drawing:
         if key not in self.variants:
             declaration = self.library.layout().pcell_declaration(device)
             self.variants[key] = self.layout.add_pcell_variant(
-                self.library, declaration.id(), {k: str(v) for k, v in parameters.items()})
+                self.library, declaration.id(),
+                {k: v if isinstance(v, int) else str(v) for k, v in parameters.items()})
         return self.variants[key]
 
     def place(self, device, x, y, rotation=0, mirror=False, **parameters):
