@@ -31,7 +31,8 @@ STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMeta
 
 
 def um(value):
-    return int(round(value * 1000))
+    """um to database units on the kit's 5 nm grid."""
+    return 5 * int(round(value * 200))
 
 
 class Drawing:
@@ -65,7 +66,7 @@ class Drawing:
         """The boxes of one layer inside a PCell variant, in um from its origin."""
         index = self.variant(device, **parameters)
         region = db.Region(self.layout.cell(index).begin_shapes_rec(self.layout.layer(*layer)))
-        return [box.to_dtype(self.layout.dbu) for box in region.merged().each()]
+        return [shape.bbox().to_dtype(self.layout.dbu) for shape in region.merged().each()]
 
     def box(self, layer, x1, y1, x2, y2):
         self.cell.shapes(self.layout.layer(*layer)).insert(
@@ -85,6 +86,82 @@ class Drawing:
         self.layout.write(path)
 
 
+# WIRING
+LEVELS = (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1)
+CUTS = (VIA1, VIA2, VIA3, VIA4, TOPVIA1)
+CUT_SIZE = (0.19, 0.19, 0.19, 0.19, 0.42)
+PAD = (0.4, 0.4, 0.4, 0.4, 0.62, 1.64)  # square landing on each level, big enough for its minimum area
+
+
+def stack(drawing, x, y, bottom, top):
+    """Vias from metal level `bottom` to `top` (1 = Metal1 ... 6 = TopMetal1) centred on (x, y) um."""
+    for level in range(bottom, top + 1):
+        pad = PAD[level - 1]
+        if level == 5 and top == 5 and bottom < 5:
+            pad = PAD[3]
+        drawing.box(LEVELS[level - 1], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+    for level in range(bottom, top):
+        half = CUT_SIZE[level - 1] / 2
+        drawing.box(CUTS[level - 1], x - half, y - half, x + half, y + half)
+
+
+def wire(drawing, layer, points, width):
+    """Manhattan path through (x, y) points, each segment a box of the given width."""
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        drawing.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+class Mos:
+    """A MOS PCell with vertical gates and its contact strips, in um."""
+
+    def __init__(self, drawing, device, x, y, w, l, fingers=1):
+        self.drawing = drawing
+        self.x, self.y = x, y
+        parameters = dict(w=w, l=l, ng=fingers)
+        drawing.place(device, x, y, **parameters)
+        self.strips = [(b.left + x, b.right + x) for b in sorted(
+            drawing.shape_boxes(device, METAL1, **parameters), key=lambda b: b.left)]
+        self.gates = [(b.left + x, b.right + x) for b in sorted(
+            drawing.shape_boxes(device, GATPOLY, **parameters), key=lambda b: b.left)]
+        strip = drawing.shape_boxes(device, METAL1, **parameters)[0]
+        self.bottom, self.top = strip.bottom + y, strip.top + y
+
+    def strip_x(self, index):
+        left, right = self.strips[index]
+        return (left + right) / 2
+
+    def contact(self, index, y):
+        """Via1 on contact strip `index` at height y, with its Metal1 landing."""
+        x = self.strip_x(index)
+        self.drawing.box(METAL1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.drawing.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.drawing.box(METAL2, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+        return x, y
+
+    def gate_contact(self, gates=None, above=True):
+        """Poly bar joining the given gate fingers beyond the active area, with one contact and a
+        Metal1 landing; returns the landing's centre."""
+        gates = self.gates if gates is None else [self.gates[i] for i in gates]
+        left, right = min(g[0] for g in gates), max(g[1] for g in gates)
+        centre = (left + right) / 2
+        if right - left < 0.3:
+            left, right = centre - 0.15, centre + 0.15
+        if above:
+            y1, y2 = self.top, self.top + 0.62
+            bar = (self.top + 0.32, self.top + 0.62)
+        else:
+            y1, y2 = self.bottom - 0.62, self.bottom
+            bar = (self.bottom - 0.62, self.bottom - 0.32)
+        for g in gates:
+            self.drawing.box(GATPOLY, g[0], y1, g[1], y2)
+        self.drawing.box(GATPOLY, left, bar[0], right, bar[1])
+        cy = (bar[0] + bar[1]) / 2
+        self.drawing.box(CONT, centre - 0.08, cy - 0.08, centre + 0.08, cy + 0.08)
+        self.drawing.box(METAL1, centre - 0.15, cy - 0.15, centre + 0.15, cy + 0.15)
+        return centre, cy
+
+
 # OP-AMP
 def draw_opamp(drawing, x0, y0):
     """gcdac_opamp at its default compensation, lower left corner at (x0, y0) um.
@@ -95,6 +172,393 @@ def draw_opamp(drawing, x0, y0):
 
 
 # ARRAY AND SWITCHES
+# Cs sits in the middle as one block of two columns, and Cf's two columns stand on either side
+# (B A A B), so both plates share one centroid. Each plate's large units are stacked in two rows with
+# a strip of small units between them. Every MIM's top plate faces the summing node.
+UNIT = 12.855       # 250 fF
+SMALL = 1.145       # 2 fF; the kit's 1.14 um unit is under the 1.30 um2 of MIM.f
+MIM_SPACE = 0.6
+TM_SPACE = 1.64
+RING = 2.0
+TM1_INSET = 0.125   # the PCell's top plate inside its MIM
+ISLAND = 0.3        # top metal beyond a small MIM, for the 1.64 um of TM1.a
+ROW1 = 27.785       # lower edge of the upper row of large units
+TRIM_ROWS = (14.67, 18.055, 21.44, 24.825)
+CS_SMALL_ROWS = (18.875, 20.62)
+VIA_Y = -1.29       # top plate vias below the lower row, clear of every MIM
+CS_LEFT = -13.155
+B_INNER = 21.95     # inner edge of each Cf block's top plate from the centre line
+DUMMY_INNER = 38.3  # inner MIM edge of the dummy columns
+
+
+def plate_via(drawing, x, y, hole_layer_region):
+    """TopVia1 from a top plate down to a Metal5 island cut out of the bottom plate below it."""
+    drawing.box(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    drawing.box(METAL5, x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+    hole_layer_region.append(db.DBox(x - 0.52, y - 0.52, x + 0.52, y + 0.52))
+    for level, cut in ((4, VIA4), (3, VIA3), (2, VIA2)):
+        drawing.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        drawing.box(LEVELS[level - 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def ring_vias(drawing, box):
+    """TopVia1s every micron along a top metal ring side, down to the plate below."""
+    x1, y1, x2, y2 = box
+    if x2 - x1 >= y2 - y1:
+        cy = (y1 + y2) / 2
+        x = x1 + 0.65
+        while x + 0.65 <= x2:
+            drawing.box(TOPVIA1, x - 0.21, cy - 0.21, x + 0.21, cy + 0.21)
+            x += 1.0
+    else:
+        cx = (x1 + x2) / 2
+        y = y1 + 0.65
+        while y + 0.65 <= y2:
+            drawing.box(TOPVIA1, cx - 0.21, y - 0.21, cx + 0.21, y + 0.21)
+            y += 1.0
+
+
+def bottom_plate(drawing, box, holes):
+    region = db.Region(db.DBox(*box).to_itype(0.001))
+    for hole in holes:
+        region -= db.Region(hole.to_itype(0.001))
+    drawing.cell.shapes(drawing.layout.layer(*METAL5)).insert(region)
+
+
+def draw_sampling_block(drawing):
+    """Cs: four large and eight small units under one top plate (ctop), ringed by cbot."""
+    right = CS_LEFT + 2 * UNIT + MIM_SPACE
+    for x in (CS_LEFT, CS_LEFT + UNIT + MIM_SPACE):
+        for y in (0.0, ROW1):
+            drawing.place("cmim", x, y, w=f"{UNIT}u", l=f"{UNIT}u")
+    pitch = SMALL + MIM_SPACE
+    start = -(3 * pitch + SMALL) / 2
+    for y in CS_SMALL_ROWS:
+        for k in range(4):
+            drawing.place("cmim", start + k * pitch, y, w=f"{SMALL}u", l=f"{SMALL}u")
+    plate = (CS_LEFT + TM1_INSET, VIA_Y - 0.63, right - TM1_INSET, ROW1 + UNIT - TM1_INSET)
+    drawing.box(TOPMETAL1, *plate)
+    holes = []
+    plate_via(drawing, 0.0, VIA_Y, holes)
+    inner = (plate[0] - TM_SPACE, plate[1] - TM_SPACE, plate[2] + TM_SPACE, plate[3] + TM_SPACE)
+    outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
+    sides = [(outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+             (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]
+    for side in sides:
+        drawing.box(TOPMETAL1, *side)
+        ring_vias(drawing, side)
+    bottom_plate(drawing, (outer[0] - 0.3, outer[1] - 0.3, outer[2] + 0.3, outer[3] + 0.3), holes)
+    return dict(ctop=(0.0, VIA_Y), plate=outer)
+
+
+def draw_feedback_block(drawing, side):
+    """One column of Cf (sum on a C-shaped top plate, dac_out below) with half of the trim units
+    nested in its open side. side is -1 for the left block and +1 for the right one, which is the
+    left one turned by 180 degrees about the array's centre, so every trim group keeps its centroid
+    there. Returns the trim pad of each group and the sum via."""
+    inner_mim = B_INNER - TM1_INSET
+    if side < 0:
+        left = -inner_mim - UNIT
+    else:
+        left = inner_mim
+    for y in (0.0, ROW1):
+        drawing.place("cmim", left, y, w=f"{UNIT}u", l=f"{UNIT}u")
+    plate_x = (left + TM1_INSET, left + UNIT - TM1_INSET)
+    drawing.box(TOPMETAL1, plate_x[0], VIA_Y - 0.63, plate_x[1], UNIT - TM1_INSET)
+    drawing.box(TOPMETAL1, plate_x[0], ROW1 + TM1_INSET, plate_x[1], ROW1 + UNIT - TM1_INSET)
+    if side < 0:
+        bar = (plate_x[1] - RING, UNIT - TM1_INSET, plate_x[1], ROW1 + TM1_INSET)
+    else:
+        bar = (plate_x[0], UNIT - TM1_INSET, plate_x[0] + RING, ROW1 + TM1_INSET)
+    drawing.box(TOPMETAL1, *bar)
+    holes = []
+    sum_x = round((left + UNIT / 2) / 0.005) * 0.005
+    plate_via(drawing, sum_x, VIA_Y, holes)
+
+    # trim units, group 3 nearest the lower row on the left and nearest the upper row on the right
+    pitch = SMALL + MIM_SPACE
+    groups = (3, 2, 1, 0) if side < 0 else (0, 1, 2, 3)
+    pads = {}
+    for row, group in zip(TRIM_ROWS, groups):
+        count = {3: 4, 2: 2, 1: 1, 0: 1}[group]
+        if side > 0 and group == 0:
+            continue  # the single unit of group 0 sits in the left block only
+        units = [left + 0.5 + k * pitch for k in range(count)]
+        if side > 0:
+            units = [left + UNIT - 0.5 - SMALL - k * pitch for k in range(count)]
+        for x in units:
+            drawing.place("cmim", x, row, w=f"{SMALL}u", l=f"{SMALL}u")
+        if side < 0:
+            pad_x = left - 1.29
+            island = (left - 1.92, row - ISLAND, max(units) + SMALL + ISLAND, row + SMALL + ISLAND)
+        else:
+            pad_x = left + UNIT + 1.29
+            island = (min(units) - ISLAND, row - ISLAND, left + UNIT + 1.92, row + SMALL + ISLAND)
+        drawing.box(TOPMETAL1, *island)
+        pad_y = round((row + SMALL / 2) / 0.005) * 0.005
+        drawing.box(TOPVIA1, pad_x - 0.21, pad_y - 0.21, pad_x + 0.21, pad_y + 0.21)
+        drawing.box(METAL5, pad_x - 0.31, pad_y - 0.31, pad_x + 0.31, pad_y + 0.31)
+        drawing.box(VIA4, pad_x - 0.095, pad_y - 0.095, pad_x + 0.095, pad_y + 0.095)
+        drawing.box(METAL4, pad_x - 0.2, pad_y - 0.2, pad_x + 0.2, pad_y + 0.2)
+        pads[group] = (pad_x, pad_y)
+
+    # dac_out ring on the three closed sides
+    hull = (plate_x[0], VIA_Y - 0.63, plate_x[1], ROW1 + UNIT - TM1_INSET)
+    inner = (hull[0] - TM_SPACE, hull[1] - TM_SPACE, hull[2] + TM_SPACE, hull[3] + TM_SPACE)
+    outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
+    if side < 0:
+        sides = [(inner[0], outer[1], outer[2], inner[1]), (inner[0], inner[3], outer[2], outer[3]),
+                 (inner[2], inner[1], outer[2], inner[3])]
+        plate_box = (left - MIM_SPACE, outer[1] - 0.3, outer[2] + 0.3, outer[3] + 0.3)
+    else:
+        sides = [(outer[0], outer[1], inner[2], inner[1]), (outer[0], inner[3], inner[2], outer[3]),
+                 (outer[0], inner[1], inner[0], inner[3])]
+        plate_box = (outer[0] - 0.3, outer[1] - 0.3, left + UNIT + MIM_SPACE, outer[3] + 0.3)
+    for box in sides:
+        drawing.box(TOPMETAL1, *box)
+        ring_vias(drawing, box)
+    bottom_plate(drawing, plate_box, holes)
+    return dict(trims=pads, sum=(sum_x, VIA_Y), plate=plate_box)
+
+
+
+# SWITCHES
+# The switches stand in one row below the lower dummy row. Source and drain nets run on Metal2
+# tracks above the row and gate nets on tracks below it, joined to the devices by Metal3 drops.
+UPPER = ("sum", "vss", "cbot", "vrefh", "vrefl", "vcm", "dac_out", "trimtop3", "trimtop2",
+         "trimtop1", "trimtop0", "trim0_n", "trim1_n", "trim2_n", "trim3_n", "vdd")
+LOWER = ("p1e", "p2e", "one", "one_b", "zero", "zero_b", "p2", "p2_b", "rste",
+         "trim0", "trim1", "trim2", "trim3", "trim0_n", "trim1_n", "trim2_n", "trim3_n")
+TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.3
+UPPER_TOP = -28.0
+ROW_TOP = UPPER_TOP - len(UPPER) * TRACK_PITCH - 0.6
+LOWER_TOP = ROW_TOP - 4.3
+GAP_ROW = -9.0      # lower edge of the Cs top plate switches between the plates and the dummy row
+
+
+class Tracks:
+    """Horizontal Metal2 tracks, each drawn over the span of the drops that reach it."""
+
+    def __init__(self, names, top):
+        self.y = {name: top - k * TRACK_PITCH for k, name in enumerate(names)}
+        self.span = {}
+
+    def drop(self, drawing, net, x, y):
+        """Metal3 from (x, y) to the track of `net`, with a Via2 there."""
+        ty = self.y[net]
+        wire(drawing, METAL3, [(x, y), (x, ty)], 0.2)
+        drawing.box(VIA2, x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+        for end in (y, ty):
+            drawing.box(METAL3, x - 0.15, end - 0.25, x + 0.15, end + 0.25)
+        low, high = self.span.get(net, (x, x))
+        self.span[net] = (min(low, x), max(high, x))
+
+    def extend(self, net, x):
+        low, high = self.span.get(net, (x, x))
+        self.span[net] = (min(low, x), max(high, x))
+
+    def draw(self, drawing):
+        for net, (low, high) in self.span.items():
+            ty = self.y[net]
+            drawing.box(METAL2, low - 0.3, ty - TRACK_WIDTH / 2, high + 0.3, ty + TRACK_WIDTH / 2)
+
+
+def hang(drawing, device, x, height, w, l, fingers=1):
+    """A MOS whose active area hangs from the row's top edge."""
+    return Mos(drawing, device, x, ROW_TOP - height, w, l, fingers)
+
+
+def connect(drawing, upper, lower, mos, terminals, gate_net):
+    """terminals: the net of each contact strip, up to the upper tracks; gate_net down below."""
+    for index, net in enumerate(terminals):
+        x, y = mos.contact(index, mos.top - 0.2)
+        drawing.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        upper.drop(drawing, net, x, y)
+    gx, gy = mos.gate_contact(above=False)
+    drawing.box(VIA1, gx - 0.095, gy - 0.095, gx + 0.095, gy + 0.095)
+    drawing.box(METAL2, gx - 0.15, gy - 0.25, gx + 0.15, gy + 0.25)
+    drawing.box(VIA2, gx - 0.095, gy - 0.095, gx + 0.095, gy + 0.095)
+    lower.drop(drawing, gate_net, gx, gy)
+
+
+def draw_top_plate_switches(drawing, upper, lower, ctop):
+    """p1e and p2e as one two-finger NMOS sharing its drain on ctop, right below the Cs via."""
+    x0, y0 = ctop
+    mos = Mos(drawing, "nmos", x0 - 0.73, GAP_ROW, "2u", "0.2u", 2)
+    middle = mos.strip_x(1)
+    x, y = mos.contact(1, GAP_ROW + 0.5)
+    drawing.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    wire(drawing, METAL3, [(middle, y), (x0, y0)], 0.2)
+    for index, net, side in ((0, "vrefl", -1), (2, "sum", 1)):
+        x, y = mos.contact(index, GAP_ROW + 0.5)
+        turn = x0 + side * 2.0
+        wire(drawing, METAL2, [(x, y), (turn, y)], 0.29)
+        drawing.box(VIA2, turn - 0.095, y - 0.095, turn + 0.095, y + 0.095)
+        upper.drop(drawing, net, turn, y)
+    for gate, net, above, side in ((0, "p1e", True, -1), (1, "p2e", False, 1)):
+        gx, gy = mos.gate_contact(gates=[gate], above=above)
+        drawing.box(VIA1, gx - 0.095, gy - 0.095, gx + 0.095, gy + 0.095)
+        turn = x0 + side * 3.0
+        wire(drawing, METAL2, [(gx, gy), (turn, gy)], 0.29)
+        drawing.box(VIA2, turn - 0.095, gy - 0.095, turn + 0.095, gy + 0.095)
+        lower.drop(drawing, net, turn, gy)
+
+
+def plate_drop(drawing, upper, net, x, y):
+    """A bottom plate down to its track: Metal5 to Metal3, then a Metal3 drop."""
+    stack(drawing, x, y, 3, 5)
+    upper.drop(drawing, net, x, y)
+
+
+def trim_drop(drawing, upper, net, pad, column):
+    """A trim island's Metal4 pad over to its Metal3 column and down to its track."""
+    x, y = pad
+    wire(drawing, METAL4, [(x, y), (column, y)], 0.4)
+    stack(drawing, column, y, 3, 4)
+    upper.drop(drawing, net, column, y)
+
+
+def substrate_tie(drawing, upper, x, y):
+    """A ptap on vss, its Metal3 drop going up to the vss track."""
+    drawing.place("ptap1", x - 0.5, y - 0.5, w="1u", l="1u")
+    stack(drawing, x, y, 1, 2)
+    drawing.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    upper.drop(drawing, "vss", x, y)
+
+
+def draw_switch_row(drawing, upper, lower):
+    """The output-side switches, the reset switch and the trim switches with their inverters.
+
+    Devices keep clear of the Metal3 columns that come down from the plates (x = +-2, +-3, -8,
+    +-33, +-37 to +-39.1), so that no drop runs beside a column of another net.
+    """
+
+    # TRIM SWITCHES
+    # Trim pins are static, so these never inject charge. Minimum size keeps the gate leakage of an
+    # on switch, which lands on sum, near 2 pA at ff_hot.
+    feeds = {}
+    for group in range(4):
+        x = -33.0 + 6.2 * group
+        on = hang(drawing, "nmos", x, 0.3, "0.15u", "0.13u")
+        connect(drawing, upper, lower, on, (f"trimtop{group}", "sum"), f"trim{group}")
+        off = hang(drawing, "nmos", x + 1.5, 0.3, "0.15u", "0.13u")
+        connect(drawing, upper, lower, off, (f"trimtop{group}", "vcm"), f"trim{group}_n")
+        inverter = hang(drawing, "nmos", x + 3.0, 0.3, "0.3u", "0.13u")
+        connect(drawing, upper, lower, inverter, (f"trim{group}_n", "vss"), f"trim{group}")
+        substrate_tie(drawing, upper, x + 4.8, ROW_TOP - 0.5)
+        feeds[f"trim{group}_n"] = x + 5.6
+
+    # RESET
+    # Its error is halved by each of the eight bit cycles that follow, so only leakage matters here.
+    reset = hang(drawing, "nmos", -7.0, 1.0, "1u", "0.2u")
+    connect(drawing, upper, lower, reset, ("sum", "dac_out"), "rste")
+
+    # OUTPUT-SIDE SWITCHES, NMOS HALVES
+    one_n = hang(drawing, "nmos", -5.0, 2.0, "2u", "0.3u")
+    connect(drawing, upper, lower, one_n, ("cbot", "vrefh"), "one")
+    substrate_tie(drawing, upper, 0.0, ROW_TOP - 0.5)
+    zero_n = hang(drawing, "nmos", 4.0, 3.0, "6u", "0.3u", 2)
+    connect(drawing, upper, lower, zero_n, ("cbot", "vrefl", "cbot"), "zero")
+    p2_n = hang(drawing, "nmos", 6.5, 3.0, "6u", "0.3u", 2)
+    connect(drawing, upper, lower, p2_n, ("cbot", "dac_out", "cbot"), "p2")
+
+    # PMOS HALVES AND INVERTERS, ONE NWELL ON VDD
+    well_left = 9.5
+    one_p = hang(drawing, "pmos", 11.0, 2.5, "10u", "0.3u", 4)
+    connect(drawing, upper, lower, one_p, ("cbot", "vrefh", "cbot", "vrefh", "cbot"), "one_b")
+    zero_p = hang(drawing, "pmos", 15.0, 2.0, "2u", "0.3u")
+    connect(drawing, upper, lower, zero_p, ("cbot", "vrefl"), "zero_b")
+    p2_p = hang(drawing, "pmos", 17.0, 3.0, "12u", "0.3u", 4)
+    connect(drawing, upper, lower, p2_p, ("cbot", "dac_out", "cbot", "dac_out", "cbot"), "p2_b")
+    for group in range(4):
+        inverter = hang(drawing, "pmos", 21.5 + 2.0 * group, 0.3, "0.3u", "0.13u")
+        connect(drawing, upper, lower, inverter, (f"trim{group}_n", "vdd"), f"trim{group}")
+    tap_x = 30.0
+    drawing.place("ntap1", tap_x - 0.5, ROW_TOP - 1.5, w="1u", l="1u")
+    stack(drawing, tap_x, ROW_TOP - 1.0, 1, 2)
+    drawing.box(VIA2, tap_x - 0.095, ROW_TOP - 1.095, tap_x + 0.095, ROW_TOP - 0.905)
+    upper.drop(drawing, "vdd", tap_x, ROW_TOP - 1.0)
+    drawing.box(NWELL, well_left, ROW_TOP - 3.5, tap_x + 1.0, ROW_TOP + 0.5)
+
+    # INVERTER OUTPUTS TO THE TOFF GATES
+    for net, feed_x in feeds.items():
+        upper.drop(drawing, net, feed_x, ROW_TOP + 0.2)
+        lower.drop(drawing, net, feed_x, ROW_TOP + 0.2)
+    return feeds
+
+
+def draw_array(drawing):
+    """The array, its switches and the dummy ring, wired to the tracks. Returns both track sets."""
+    upper = Tracks(UPPER, UPPER_TOP)
+    lower = Tracks(LOWER, LOWER_TOP)
+    sampling = draw_sampling_block(drawing)
+    blocks = [draw_feedback_block(drawing, side) for side in (-1, 1)]
+    tie = draw_dummies(drawing)
+
+    draw_top_plate_switches(drawing, upper, lower, sampling["ctop"])
+    substrate_tie(drawing, upper, -5.0, GAP_ROW + 0.5)
+    plate_drop(drawing, upper, "cbot", -8.0, sampling["plate"][1] - 0.1)
+    for side, block in zip((-1, 1), blocks):
+        x, y = block["sum"]
+        upper.drop(drawing, "sum", x, y)
+        plate_drop(drawing, upper, "dac_out", side * 33.0, block["plate"][1] + 0.3)
+        for group, pad in block["trims"].items():
+            trim_drop(drawing, upper, f"trimtop{group}", pad, side * (37.0 + 0.7 * (3 - group)))
+    plate_drop(drawing, upper, "vss", tie[0], tie[1])
+    draw_switch_row(drawing, upper, lower)
+    return upper, lower
+
+
+# DUMMY RING
+# Dummy units all round the plates, both plates of each on vss through a tab on its outer side.
+DUMMY_ROW_BOTTOM = -12.0  # upper MIM edge of the lower dummy row
+DUMMY_ROW_TOP = 46.6      # lower MIM edge of the upper dummy row
+DUMMY_OUTER = DUMMY_INNER + UNIT
+
+
+def dummy_unit(drawing, x, y, outward):
+    """A dummy unit whose top plate reaches its bottom plate through a tab on side `outward`."""
+    drawing.place("cmim", x, y, w=f"{UNIT}u", l=f"{UNIT}u")
+    dx, dy = outward
+    cx, cy = x + UNIT / 2, y + UNIT / 2
+    if dx:
+        edge = x + UNIT if dx > 0 else x
+        tab = (edge - dx * 1.0, cy - 0.82, edge + dx * 1.92, cy + 0.82)
+        via = (edge + dx * 1.29, cy)
+    else:
+        edge = y + UNIT if dy > 0 else y
+        tab = (cx - 0.82, edge - dy * 1.0, cx + 0.82, edge + dy * 1.92)
+        via = (cx, edge + dy * 1.29)
+    drawing.box(TOPMETAL1, *tab)
+    drawing.box(TOPVIA1, via[0] - 0.21, via[1] - 0.21, via[0] + 0.21, via[1] + 0.21)
+
+
+def draw_dummies(drawing):
+    """Returns a point on the ring's Metal5 for its vss tie."""
+    span = 2 * DUMMY_OUTER
+    count = 7
+    pitch = (span - UNIT) / (count - 1)
+    for k in range(count):
+        x = -DUMMY_OUTER + k * pitch
+        dummy_unit(drawing, x, DUMMY_ROW_TOP, (0, 1))
+        dummy_unit(drawing, x, DUMMY_ROW_BOTTOM - UNIT, (0, -1))
+    low, high = DUMMY_ROW_BOTTOM + 1.4, DUMMY_ROW_TOP - 1.4
+    column_pitch = (high - low - UNIT) / 3
+    for k in range(4):
+        y = low + k * column_pitch
+        dummy_unit(drawing, -DUMMY_OUTER, y, (-1, 0))
+        dummy_unit(drawing, DUMMY_INNER, y, (1, 0))
+    margin = MIM_SPACE
+    tab = 1.92 + 0.31
+    drawing.box(METAL5, -DUMMY_OUTER - margin, DUMMY_ROW_TOP - margin, DUMMY_OUTER + margin,
+                DUMMY_ROW_TOP + UNIT + tab)
+    drawing.box(METAL5, -DUMMY_OUTER - margin, DUMMY_ROW_BOTTOM - UNIT - tab, DUMMY_OUTER + margin,
+                DUMMY_ROW_BOTTOM + margin)
+    for sign in (-1, 1):
+        inner, outer = sign * (DUMMY_INNER - margin), sign * (DUMMY_OUTER + tab)
+        drawing.box(METAL5, min(inner, outer), DUMMY_ROW_BOTTOM, max(inner, outer), DUMMY_ROW_TOP)
+    return -DUMMY_OUTER + UNIT / 2, DUMMY_ROW_BOTTOM - UNIT - 1.29
 
 
 # CORE
