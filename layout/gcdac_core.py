@@ -85,12 +85,458 @@ class Drawing:
 
 
 # OP-AMP
+BAR_NEAR = 0.40  # poly bar clears the 0.18 um gate end of the other side's fingers
+BAR_FAR = 0.70
+TRACK = 0.30  # Metal2 track and Metal3 lane width
+PSD = (14, 0)
+
+
+class OpampPen:
+    """Boxes and via stacks in um from the op-amp's lower left corner."""
+
+    def __init__(self, drawing, x0, y0):
+        self.drawing = drawing
+        self.x0 = x0
+        self.y0 = y0
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.drawing.box(layer, self.x0 + x1, self.y0 + y1, self.x0 + x2, self.y0 + y2)
+
+    def place(self, device, x, y, **parameters):
+        return self.drawing.place(device, self.x0 + x, self.y0 + y, **parameters)
+
+    def shapes(self, device, layer, **parameters):
+        boxes = [shape.bbox() for shape in self.drawing.shape_boxes(device, layer, **parameters)]
+        return sorted(boxes, key=lambda b: (b.left, b.bottom))
+
+    def stack(self, bottom, top, x, y, columns=1, rows=1):
+        # Drawing.via hands the counts over as strings, which the via_stack PCell refuses.
+        key = ("via_stack", bottom, top, columns, rows)
+        if key not in self.drawing.variants:
+            declaration = self.drawing.library.layout().pcell_declaration("via_stack")
+            self.drawing.variants[key] = self.drawing.layout.add_pcell_variant(
+                self.drawing.library, declaration.id(),
+                {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows})
+        self.drawing.cell.insert(db.CellInstArray(
+            self.drawing.variants[key], db.Trans(0, False, um(self.x0 + x), um(self.y0 + y))))
+
+        # minimum area of the landing pads in between
+        inner = STACK[STACK.index(bottom) + 1:STACK.index(top)]
+        for name in inner:
+            if name == "Metal2":
+                self.box(METAL2, x - 0.29, y - 0.15, x + 0.29, y + 0.15)
+            elif name in ("Metal3", "Metal4"):
+                self.box(METAL3 if name == "Metal3" else METAL4, x - 0.15, y - 0.29, x + 0.15, y + 0.29)
+
+    def hline(self, layer, x1, x2, y, width=TRACK):
+        self.box(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+    def vline(self, layer, x, y1, y2, width=TRACK):
+        self.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+class FingerRow:
+    """One multi-finger PCell with its top at y=top.
+
+    gates holds a net per finger (None for a dummy at either end), strips a net per diffusion
+    strip, tracks the height of each net's Metal2 track above the diffusion, and sides the
+    side of each gate net's bar.
+    """
+
+    def __init__(self, pen, device, x, top, length, finger, gates, strips, tracks=None,
+                 sides=None, dummy_side="top", ties=()):
+        assert len(strips) == len(gates) + 1
+        self.pen = pen
+        self.length = length
+        parameters = {"w": f"{round(finger * len(gates), 4)}u", "l": f"{length}u", "ng": str(len(gates))}
+        activ = pen.shapes(device, ACTIV, **parameters)
+        height = max(b.top for b in activ) - min(b.bottom for b in activ)
+        self.x1 = x
+        self.top = top
+        self.bottom = top - height
+        pen.place(device, x, self.bottom, **parameters)
+        self.x2 = x + max(b.right for b in activ)
+        self.strips = [(x + b.left, x + b.right) for b in pen.shapes(device, METAL1, **parameters)]
+        self.gates = [(x + b.left, x + b.right) for b in pen.shapes(device, GATPOLY, **parameters)]
+        assert len(self.strips) == len(strips) and len(self.gates) == len(gates)
+        self.nets = strips
+        self.bars = {}
+        self.tracks = {}
+        sides = sides or {}
+
+        # gate bars
+        for net in dict.fromkeys(g for g in gates if g is not None):
+            indices = [i for i, g in enumerate(gates) if g == net]
+            self.bars[net] = self.gate_bar(indices, sides.get(net, "top"))
+
+        # dummies, gate and both strips tied to the supply on the outside
+        for i, net in enumerate(gates):
+            if net is None:
+                outer = 0 if i == 0 else len(strips) - 1
+                tied = [0, 1] if len(gates) == 1 else [outer]
+                self.dummy(i, tied, dummy_side)
+
+        # diodes, an end strip joined to its gate bar
+        for index in ties:
+            net = gates[0] if index == 0 else gates[-1]
+            self.tie(index, net)
+
+        # source and drain tracks
+        for net, offset in (tracks or {}).items():
+            y = self.bottom + offset
+            xs = [self.centre(i) for i, n in enumerate(strips) if n == net]
+            for xc in xs:
+                pen.stack("Metal1", "Metal2", xc, y)
+            pen.hline(METAL2, min(xs), max(xs), y)
+            self.tracks[net] = y
+
+    def centre(self, index):
+        return sum(self.strips[index]) / 2
+
+    def gate_centre(self, index):
+        return sum(self.gates[index]) / 2
+
+    def bar_y(self, side):
+        middle = (BAR_NEAR + BAR_FAR) / 2
+        return self.top + middle if side == "top" else self.bottom - middle
+
+    def gate_bar(self, indices, side):
+        pen = self.pen
+        half = max(self.length / 2, 0.15)
+        yc = self.bar_y(side)
+        edge = self.top if side == "top" else self.bottom
+        far = yc + (BAR_FAR - BAR_NEAR) / 2 if side == "top" else yc - (BAR_FAR - BAR_NEAR) / 2
+        first = self.gate_centre(indices[0])
+        last = self.gate_centre(indices[-1])
+        for i in indices:
+            pen.box(GATPOLY, self.gates[i][0], edge, self.gates[i][1], far)
+            xc = self.gate_centre(i)
+            pen.box(CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+        pen.box(GATPOLY, first - half, yc - 0.15, last + half, yc + 0.15)
+        x1, x2 = first - 0.13, last + 0.13
+        if x2 - x1 < 0.45:
+            x1, x2 = (x1 + x2) / 2 - 0.225, (x1 + x2) / 2 + 0.225
+        pen.box(METAL1, x1, yc - 0.105, x2, yc + 0.105)
+        return [x1, x2, yc, side]
+
+    def reach(self, index, y):
+        """Carry a strip's Metal1 from the diffusion's edge to height y."""
+        s1, s2 = self.strips[index]
+        if y > self.top:
+            self.pen.box(METAL1, s1, self.top - 0.1, s2, y)
+        else:
+            self.pen.box(METAL1, s1, y, s2, self.bottom + 0.1)
+
+    def dummy(self, index, tied, side):
+        pen = self.pen
+        half = max(self.length / 2, 0.15)
+        yc = self.bar_y(side)
+        edge = self.top if side == "top" else self.bottom
+        far = yc + (BAR_FAR - BAR_NEAR) / 2 if side == "top" else yc - (BAR_FAR - BAR_NEAR) / 2
+        xc = self.gate_centre(index)
+        pen.box(GATPOLY, self.gates[index][0], edge, self.gates[index][1], far)
+        pen.box(GATPOLY, xc - half, yc - 0.15, xc + half, yc + 0.15)
+        pen.box(CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+        xs = [xc - 0.13, xc + 0.13] + [x for i in tied for x in self.strips[i]]
+        pen.box(METAL1, min(xs), yc - 0.105, max(xs), yc + 0.105)
+        for i in tied:
+            self.reach(i, yc + 0.105 if side == "top" else yc - 0.105)
+
+    def tie(self, index, net):
+        x1, x2, yc, side = self.bars[net]
+        s1, s2 = self.strips[index]
+        self.bars[net] = [min(x1, s1), max(x2, s2), yc, side]
+        self.pen.box(METAL1, min(x1, s1), yc - 0.105, max(x2, s2), yc + 0.105)
+        self.reach(index, yc + 0.105 if side == "top" else yc - 0.105)
+
+    def supply(self, net, y):
+        """Carry every strip of one net to height y (a tap's Metal1)."""
+        for i, n in enumerate(self.nets):
+            if n == net:
+                self.reach(i, y)
+
+    def bar(self, net):
+        x1, x2, yc, side = self.bars[net]
+        return x1, x2, yc
+
+
+def interleave(pattern, drain_a, drain_b, supply):
+    """Gates and strips of two devices sharing their source, finger pairs in the order of pattern,
+    with a dummy at both ends."""
+    gates = [None]
+    strips = [supply, supply]
+    for device in pattern:
+        gates += [device, device]
+        strips += [drain_a if device == "a" else drain_b, supply]
+    gates.append(None)
+    strips.append(supply)
+    return gates, strips
+
+
 def draw_opamp(drawing, x0, y0):
     """gcdac_opamp at its default compensation, lower left corner at (x0, y0) um.
 
     Returns the pins as {name: (layer, x1, y1, x2, y2)} in um.
     """
-    raise NotImplementedError
+    pen = OpampPen(drawing, x0, y0)
+    width, height = 73.6, 46.6
+    nmos, pmos = "nmos", "pmos"
+
+    # RAILS AND TAPS
+    pen.box(METAL2, 0, 0, width, 2.0)
+    pen.box(METAL2, 0, height - 2.0, width, height)
+    pen.place("ptap1", 0.8, 0.5, w=f"{round(width - 1.6, 3)}u", l="1u")
+    pen.place("ntap1", 0.8, height - 1.7, w=f"{round(width - 1.6, 3)}u", l="1u")
+    for xc in [2.0 + 5.0 * i for i in range(int((width - 3.0) / 5.0) + 1)]:
+        pen.stack("Metal1", "Metal2", xc, 1.0, columns=4)
+        pen.stack("Metal1", "Metal2", xc, height - 1.2, columns=4)
+    vss_tap = 1.4
+    vdd_tap = height - 1.6
+
+    # WELLS
+    pen.box(NWELL, 0.4, 33.9, 45.4, height - 0.3)
+    pen.box(NWELL, 45.4, 38.0, width - 0.4, height - 0.3)
+    pen.box(NWELL, 0.5, 20.6, 41.5, 25.4)
+
+    # FOLDED CASCODE SINKS, xm3 (a) and xm4 (b) common-centroid
+    gates, strips = interleave("abba", "fold_n", "fold_p", "vss")
+    sinks = FingerRow(pen, nmos, 1.0, 10.4, 4, 7.4, ["vbn" if g else g for g in gates], strips,
+                      tracks={"fold_p": 5.9, "fold_n": 6.6}, dummy_side="top")
+    sinks.supply("vss", vss_tap)
+
+    # NMOS BIAS AND CASCODES
+    top2 = 17.0
+    xmsr = FingerRow(pen, nmos, 1.0, top2, 4, 0.23, ["vcn"], ["vss", "vcn_low"])
+    xmcr = FingerRow(pen, nmos, 6.4, top2, 0.5, 0.55, ["vcn"], ["vcn_low", "vcn"], ties=[1])
+    bias_n = FingerRow(pen, nmos, 14.0, top2, 4, 2.48, ["vbn", "vbn"], ["vbn", "vss", "vcp"], ties=[0])
+    xm3c = FingerRow(pen, nmos, 38.0, top2, 0.5, 4, ["vcn"], ["fold_n", "mirror"],
+                     tracks={"fold_n": 1.5, "mirror": 3.2})
+    xm4c = FingerRow(pen, nmos, 40.0, top2, 0.5, 4, ["vcn"], ["fold_p", "stage1"],
+                     tracks={"fold_p": 0.6, "stage1": 2.3})
+
+    # vcn_low between the triode device and the cascode copy
+    pen.box(METAL1, xmsr.strips[1][0], top2 - 0.26, xmcr.strips[0][1], top2 - 0.04)
+
+    # vss of the bias row under its devices to the sinks' dummy
+    y = 12.0
+    xmsr.reach(0, sinks.bar_y("top"))
+    bias_n.reach(1, y - 0.1)
+    pen.box(METAL1, xmsr.strips[0][0], y - 0.1, bias_n.strips[1][1], y + 0.1)
+
+    # vcn bars, one Metal2 line above the row
+    x1, _, yc = xmsr.bar("vcn")
+    pen.box(METAL1, x1, yc - 0.105, xmcr.bar("vcn")[1], yc + 0.105)
+    x1, _, yc = xm3c.bar("vcn")
+    pen.box(METAL1, x1, yc - 0.105, xm4c.bar("vcn")[1], yc + 0.105)
+    vcn_y = 18.3
+    for xc in (5.0, 39.5):
+        pen.stack("Metal1", "Metal2", xc, yc)
+        pen.vline(METAL2, xc, yc, vcn_y)
+    pen.hline(METAL2, 5.0, 39.5, vcn_y)
+
+    # INPUT PAIR, xm1 (a, gate inn) and xm2 (b, gate inp) common-centroid in the tail well
+    gates, strips = interleave("abbaabbaabba", "fold_n", "fold_p", "tail")
+    gates = [{"a": "inn", "b": "inp"}.get(g) for g in gates]
+    pair = FingerRow(pen, pmos, 2.8, 25.0, 1, 4, gates, strips,
+                     tracks={"tail": 0.7, "fold_p": 1.8, "fold_n": 2.9},
+                     sides={"inn": "top", "inp": "bottom"}, dummy_side="top")
+    for xt in (0.8, 40.2):
+        pen.place("ntap1", xt, 21.0, w="1u", l="4u")
+        pen.stack("Metal1", "Metal2", xt + 0.5, pair.tracks["tail"])
+    pen.hline(METAL2, 1.3, 40.7, pair.tracks["tail"])
+
+    # PMOS BIAS, xmt and xmb in one row on ibias
+    top1 = 43.9
+    bias_p = FingerRow(pen, pmos, 1.0, top1, 0.5, 5, ["ibias"] * 9,
+                       ["tail", "vdd"] * 4 + ["ibias", "vdd"],
+                       tracks={"tail": 1.0, "ibias": 2.0}, sides={"ibias": "bottom"})
+    bias_p.supply("vdd", vdd_tap)
+    xma = FingerRow(pen, pmos, 10.2, top1, 0.5, 1.5, ["ibias", "ibias"], ["vbn", "vdd", "vcn"],
+                    sides={"ibias": "bottom"})
+    xma.supply("vdd", vdd_tap)
+    xmptr = FingerRow(pen, pmos, 24.0, top1, 1, 0.6, ["vcp"], ["vdd", "vcp_high"], sides={"vcp": "bottom"})
+    xmptr.supply("vdd", vdd_tap)
+
+    # PMOS MIRROR, xm5 (a) and xm6 (b) interdigitated
+    gates, strips = interleave("abba", "top_n", "top_p", "vdd")
+    mirror = FingerRow(pen, pmos, 27.0, top1, 0.5, 3, ["mirror" if g else g for g in gates], strips,
+                       tracks={"top_n": 1.0, "top_p": 2.0}, sides={"mirror": "bottom"}, dummy_side="top")
+    mirror.supply("vdd", vdd_tap)
+
+    # PMOS CASCODES, xm5c and xm6c side by side between dummies
+    top3 = 38.3
+    xmpcr = FingerRow(pen, pmos, 24.0, top3, 0.5, 2.2, ["vcp"], ["vcp_high", "vcp"], ties=[1])
+    left = FingerRow(pen, pmos, 27.0, top3, 0.5, 4, [None], ["vdd", "vdd"])
+    xm5c = FingerRow(pen, pmos, 28.78, top3, 0.5, 4, ["vcp"] * 4, ["top_n", "mirror"] * 2 + ["top_n"],
+                     tracks={"mirror": 1.9, "top_n": 3.2})
+    xm6c = FingerRow(pen, pmos, 33.2, top3, 0.5, 4, ["vcp"] * 4, ["top_p", "stage1"] * 2 + ["top_p"],
+                     tracks={"stage1": 0.98, "top_p": 3.2})
+    right = FingerRow(pen, pmos, 37.62, top3, 0.5, 4, [None], ["vdd", "vdd"])
+    left.reach(0, vdd_tap)
+    right.reach(1, vdd_tap)
+    x1, _, yc = xm5c.bar("vcp")
+    pen.box(METAL1, x1, yc - 0.105, xm6c.bar("vcp")[1], yc + 0.105)
+    pen.box(PSD, left.x1 - 0.18, left.bottom - 0.3, right.x2 + 0.18, top3 + 0.3)  # one implant over the gaps
+
+    # OUTPUT STAGE
+    xm9 = FingerRow(pen, nmos, 50.0, 14.06, 2, 11.06, ["vbn"] * 8, ["vss", "out"] * 4 + ["vss"],
+                    tracks={"out": 9.5})
+    xm9.supply("vss", vss_tap)
+    xm8 = FingerRow(pen, pmos, 60.0, top1, 0.18, 5.4, ["stage1"] * 16, ["vdd", "out"] * 8 + ["vdd"],
+                    tracks={"out": 2.7}, sides={"stage1": "bottom"})
+    xm8.supply("vdd", vdd_tap)
+
+    # COMPENSATION
+    rz_x, rz_y = 46.6, 16.0
+    pen.place("rppd", rz_x, rz_y, w="1u", l="19u")
+    rz_top = rz_y + 19.28
+    rz_bottom = rz_y - 0.28
+    cap_x, cap_y = 50.2, 16.0
+    pen.place("cmim", cap_x, cap_y, w="21u", l="21u")
+
+    # zero, rz to the top plate
+    zx = rz_x + 0.5
+    pen.stack("Metal1", "TopMetal1", zx, rz_bottom)
+    pen.box(TOPMETAL1, zx - 0.82, rz_bottom - 0.82, cap_x + 2.5, cap_y + 2.5)
+
+    # out, bottom plate to the out lane
+    out_x = 72.6
+    pen.box(METAL5, cap_x + 21.0, 25.0, out_x + 0.4, 26.0)
+    pen.stack("Metal3", "Metal5", out_x, 25.5)
+
+    # ROUTING
+    def lane(x, y1, y2, width=TRACK):
+        pen.vline(METAL3, x, y1, y2, width)
+
+    def drop(bottom, x, y):
+        pen.stack(bottom, "Metal3", x, y)
+
+    # ibias: pin to the bias bar, the diode's drain and the xma bar
+    ibias_x = 3.0
+    _, _, yb = bias_p.bar("ibias")
+    lane(ibias_x, yb, height - TRACK / 2)
+    drop("Metal1", ibias_x, yb)
+    yt = bias_p.tracks["ibias"]
+    drop("Metal2", ibias_x, yt)
+    pen.hline(METAL2, ibias_x, 11.2, yt)
+    _, _, ya = xma.bar("ibias")
+    pen.vline(METAL2, 11.2, yt, ya)
+    pen.stack("Metal1", "Metal2", 11.2, ya)
+
+    # tail: input pair to xmt
+    lane(6.0, pair.tracks["tail"], bias_p.tracks["tail"])
+    drop("Metal2", 6.0, pair.tracks["tail"])
+    drop("Metal2", 6.0, bias_p.tracks["tail"])
+
+    # vbn: xma drain, diode, sinks, xm9
+    vbn_x = xma.centre(0)
+    y_top = xma.bottom + 0.75
+    _, _, ys = sinks.bar("vbn")
+    lane(vbn_x, ys, y_top)
+    drop("Metal1", vbn_x, y_top)
+    drop("Metal1", vbn_x, ys)
+    _, _, yd = bias_n.bar("vbn")
+    drop("Metal2", vbn_x, yd)
+    pen.hline(METAL2, vbn_x, 14.6, yd)
+    pen.stack("Metal1", "Metal2", 14.6, yd)
+    pen.hline(METAL2, vbn_x, 46.0, ys)
+    _, _, y9 = xm9.bar("vbn")
+    pen.vline(METAL2, 46.0, ys, y9)
+    pen.hline(METAL2, 46.0, 51.6, y9)
+    pen.stack("Metal1", "Metal2", 51.6, y9)
+
+    # vcn: xmab drain to the vcn line
+    vcn_x = xma.centre(2)
+    lane(vcn_x, vcn_y, xma.bottom + 0.75)
+    drop("Metal1", vcn_x, xma.bottom + 0.75)
+    drop("Metal2", vcn_x, vcn_y)
+
+    # vcp: xmnc drain to xmpcr, xmptr and the cascode bars
+    vcp_x = bias_n.centre(2)
+    y_low = bias_n.bottom + 1.0
+    _, _, yv = xmpcr.bar("vcp")
+    lane(vcp_x, y_low, yv)
+    drop("Metal1", vcp_x, y_low)
+    drop("Metal2", vcp_x, yv)
+    pen.hline(METAL2, vcp_x, 29.6, yv)
+    pen.stack("Metal1", "Metal2", 24.8, yv)
+    pen.stack("Metal1", "Metal2", 29.5, yv)
+    _, _, yp = xmptr.bar("vcp")
+    pen.vline(METAL2, 24.8, yv, yp)
+    pen.stack("Metal1", "Metal2", 24.8, yp)
+
+    # vcp_high
+    xh = xmptr.centre(1)
+    lane(xh, 37.0, xmptr.bottom + 0.3)
+    drop("Metal1", xh, xmptr.bottom + 0.3)
+    drop("Metal2", xh, 37.0)
+    pen.hline(METAL2, xmpcr.centre(0), xh, 37.0)
+    pen.stack("Metal1", "Metal2", xmpcr.centre(0), 37.0)
+
+    # fold_n and fold_p
+    for net, x, cascode in (("fold_n", 34.5, xm3c), ("fold_p", 32.5, xm4c)):
+        xs = [sinks.centre(i) for i, n in enumerate(sinks.nets) if n == net]
+        pen.hline(METAL2, min(xs), max(max(xs), x), sinks.tracks[net])
+        lane(x, sinks.tracks[net], pair.tracks[net])
+        drop("Metal2", x, sinks.tracks[net])
+        drop("Metal2", x, pair.tracks[net])
+        drop("Metal2", x, cascode.tracks[net])
+        pen.hline(METAL2, x, cascode.centre(0), cascode.tracks[net])
+
+    # top_n and top_p
+    for net, x, cascode in (("top_n", 29.0, xm5c), ("top_p", 33.8, xm6c)):
+        xs = [mirror.centre(i) for i, n in enumerate(mirror.nets) if n == net]
+        pen.hline(METAL2, min(min(xs), x), max(max(xs), x), mirror.tracks[net])
+        lane(x, cascode.tracks[net], mirror.tracks[net])
+        drop("Metal2", x, cascode.tracks[net])
+        drop("Metal2", x, mirror.tracks[net])
+
+    # mirror: xm3c drain, xm5c drain, mirror gates
+    mirror_x = 42.3
+    _, _, ym = mirror.bar("mirror")
+    lane(mirror_x, xm3c.tracks["mirror"], ym)
+    for y in (xm3c.tracks["mirror"], xm5c.tracks["mirror"], ym):
+        drop("Metal2", mirror_x, y)
+    pen.hline(METAL2, xm3c.centre(1), mirror_x, xm3c.tracks["mirror"])
+    pen.hline(METAL2, xm5c.centre(1), mirror_x, xm5c.tracks["mirror"])
+    pen.hline(METAL2, 34.5, mirror_x, ym)
+    pen.stack("Metal1", "Metal2", 34.5, ym)
+
+    # stage1: xm4c drain, xm6c drain, rz, xm8 gates
+    stage1_x = 44.3
+    _, _, y8 = xm8.bar("stage1")
+    lane(stage1_x, xm4c.tracks["stage1"], y8)
+    for y in (xm4c.tracks["stage1"], xm6c.tracks["stage1"], y8):
+        drop("Metal2", stage1_x, y)
+    pen.hline(METAL2, xm4c.centre(1), stage1_x, xm4c.tracks["stage1"])
+    pen.hline(METAL2, xm6c.centre(1), zx, xm6c.tracks["stage1"])
+    pen.stack("Metal1", "Metal2", zx, rz_top)
+    pen.hline(METAL2, stage1_x, 60.6, y8)
+    pen.stack("Metal1", "Metal2", 60.6, y8)
+
+    # out: xm9, xm8, bottom plate, pin
+    lane(out_x, xm9.tracks["out"], height - 0.25, width=0.5)
+    for row in (xm9, xm8):
+        pen.hline(METAL2, row.centre(1), out_x, row.tracks["out"])
+        drop("Metal2", out_x, row.tracks["out"])
+
+    # inputs, inn kept short and away from out and stage1
+    inp_x, inn_x = 16.0, 20.0
+    _, _, yi = pair.bar("inp")
+    lane(inp_x, yi, height - TRACK / 2)
+    drop("Metal1", inp_x, yi)
+    _, _, yn = pair.bar("inn")
+    lane(inn_x, yn, height - TRACK / 2)
+    drop("Metal1", inn_x, yn)
+
+    # PINS
+    pins = {}
+    for name, xc in (("ibias", ibias_x), ("inp", inp_x), ("inn", inn_x), ("out", out_x)):
+        pen.box(METAL3, xc - 0.5, height - 3.0, xc + 0.5, height)
+        pins[name] = (METAL3, x0 + xc - 0.5, y0 + height - 3.0, x0 + xc + 0.5, y0 + height)
+    pins["vdd"] = (METAL2, x0, y0 + height - 2.0, x0 + width, y0 + height)
+    pins["vss"] = (METAL2, x0, y0, x0 + width, y0 + 2.0)
+    return pins
 
 
 # ARRAY AND SWITCHES
