@@ -9,14 +9,15 @@ xcs3 ctop cbot cap_cmim w=12.855u l=12.855u
 xcs4 ctop cbot cap_cmim w=12.855u l=12.855u
 
 * fixed trim units on Cs, balancing trim code 8 on Cf
-xcsu1 ctop cbot cap_cmim w=1.14u l=1.14u
-xcsu2 ctop cbot cap_cmim w=1.14u l=1.14u
-xcsu3 ctop cbot cap_cmim w=1.14u l=1.14u
-xcsu4 ctop cbot cap_cmim w=1.14u l=1.14u
-xcsu5 ctop cbot cap_cmim w=1.14u l=1.14u
-xcsu6 ctop cbot cap_cmim w=1.14u l=1.14u
-xcsu7 ctop cbot cap_cmim w=1.14u l=1.14u
-xcsu8 ctop cbot cap_cmim w=1.14u l=1.14u
+* 1.145 um is the smallest unit with the 1.30 um2 of MIM area that the kit's rules ask for
+xcsu1 ctop cbot cap_cmim w=1.145u l=1.145u
+xcsu2 ctop cbot cap_cmim w=1.145u l=1.145u
+xcsu3 ctop cbot cap_cmim w=1.145u l=1.145u
+xcsu4 ctop cbot cap_cmim w=1.145u l=1.145u
+xcsu5 ctop cbot cap_cmim w=1.145u l=1.145u
+xcsu6 ctop cbot cap_cmim w=1.145u l=1.145u
+xcsu7 ctop cbot cap_cmim w=1.145u l=1.145u
+xcsu8 ctop cbot cap_cmim w=1.145u l=1.145u
 
 * FEEDBACK CAPACITOR CF
 xcf1 sum dac_out cap_cmim w=12.855u l=12.855u
@@ -27,8 +28,9 @@ xcf4 sum dac_out cap_cmim w=12.855u l=12.855u
 * CS TOP PLATE SWITCHES
 * p2e returns on opening the charge it took on closing. The charge p1e leaves on ctop stays, a fixed
 * +0.5 mV a cycle at tt, so p1e is only as wide as its phase 1 settling (38 ns at ss_cold) needs.
-xp1e ctop p1e vrefl vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 2.5 kohm at ss_cold, l=0.2u is the lowest resistance at 0.3 V there
-xp2e ctop p2e sum vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 2.5 kohm, about 1 fF on ctop when off
+* Drawn as one two-finger device whose shared drain is the only diffusion on ctop.
+xp1e ctop p1e vrefl vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.2p as=0.34p pd=1.4u ps=2.68u  ; 2.5 kohm at ss_cold, l=0.2u is the lowest resistance at 0.3 V there
+xp2e ctop p2e sum vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.2p as=0.34p pd=1.4u ps=2.68u   ; 2.5 kohm, about 1 fF on ctop when off
 
 * CS BOTTOM PLATE SWITCHES
 xone cbot vrefh one one_b vdd vss gcdac_tgate wn=2u wp=10u l=0.3u    ; settles at 0.9 V, where the PMOS carries it
@@ -53,44 +55,34 @@ xinvp3 trim3_n trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102
 * TRIM GROUP 0, ONE UNIT
 * Trim pins are static, so these switches never inject charge. Minimum size keeps the gate leakage of
 * an on switch, which lands on sum, near 2 pA at ff_hot (44 pA at w=0.3u l=0.2u).
-xcfu0a trimtop0 dac_out cap_cmim w=1.14u l=1.14u
+xcfu0a trimtop0 dac_out cap_cmim w=1.145u l=1.145u
 xton0 trimtop0 trim0 sum vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xtoff0 trimtop0 trim0_n vcm vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * TRIM GROUP 1, TWO UNITS
-xcfu1a trimtop1 dac_out cap_cmim w=1.14u l=1.14u
-xcfu1b trimtop1 dac_out cap_cmim w=1.14u l=1.14u
+xcfu1a trimtop1 dac_out cap_cmim w=1.145u l=1.145u
+xcfu1b trimtop1 dac_out cap_cmim w=1.145u l=1.145u
 xton1 trimtop1 trim1 sum vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xtoff1 trimtop1 trim1_n vcm vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * TRIM GROUP 2, FOUR UNITS
-xcfu2a trimtop2 dac_out cap_cmim w=1.14u l=1.14u
-xcfu2b trimtop2 dac_out cap_cmim w=1.14u l=1.14u
-xcfu2c trimtop2 dac_out cap_cmim w=1.14u l=1.14u
-xcfu2d trimtop2 dac_out cap_cmim w=1.14u l=1.14u
+xcfu2a trimtop2 dac_out cap_cmim w=1.145u l=1.145u
+xcfu2b trimtop2 dac_out cap_cmim w=1.145u l=1.145u
+xcfu2c trimtop2 dac_out cap_cmim w=1.145u l=1.145u
+xcfu2d trimtop2 dac_out cap_cmim w=1.145u l=1.145u
 xton2 trimtop2 trim2 sum vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xtoff2 trimtop2 trim2_n vcm vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * TRIM GROUP 3, EIGHT UNITS
-xcfu3a trimtop3 dac_out cap_cmim w=1.14u l=1.14u
-xcfu3b trimtop3 dac_out cap_cmim w=1.14u l=1.14u
-xcfu3c trimtop3 dac_out cap_cmim w=1.14u l=1.14u
-xcfu3d trimtop3 dac_out cap_cmim w=1.14u l=1.14u
-xcfu3e trimtop3 dac_out cap_cmim w=1.14u l=1.14u
-xcfu3f trimtop3 dac_out cap_cmim w=1.14u l=1.14u
-xcfu3g trimtop3 dac_out cap_cmim w=1.14u l=1.14u
-xcfu3h trimtop3 dac_out cap_cmim w=1.14u l=1.14u
+xcfu3a trimtop3 dac_out cap_cmim w=1.145u l=1.145u
+xcfu3b trimtop3 dac_out cap_cmim w=1.145u l=1.145u
+xcfu3c trimtop3 dac_out cap_cmim w=1.145u l=1.145u
+xcfu3d trimtop3 dac_out cap_cmim w=1.145u l=1.145u
+xcfu3e trimtop3 dac_out cap_cmim w=1.145u l=1.145u
+xcfu3f trimtop3 dac_out cap_cmim w=1.145u l=1.145u
+xcfu3g trimtop3 dac_out cap_cmim w=1.145u l=1.145u
+xcfu3h trimtop3 dac_out cap_cmim w=1.145u l=1.145u
 xton3 trimtop3 trim3 sum vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xtoff3 trimtop3 trim3_n vcm vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* MIM BOTTOM PLATES TO SUBSTRATE
-* Metal5 plate 0.6 um past the top plate, 7.1 aF/um2 plus 27.5 aF/um of edge, about 3 fF a large unit and 0.3 fF a small one
-xbp_cbot cbot vss cparasitic c=14.3f     ; four large units and eight small ones
-xbp_dac_out dac_out vss cparasitic c=16.4f  ; four large units and fifteen small ones
-
-* WIRE LOADS
-xw_ctop ctop vss cparasitic c=0.8f       ; Metal3 drops from the TopMetal1 strap to p1e and p2e, about 12 um
-xw_sum sum vss cparasitic c=3f           ; Cf strap, trim and reset switches, and the run to the op-amp input
-xw_cbot cbot vss cparasitic c=3f         ; Metal4 strap over the Cs units to the three tgates
-xw_dac_out dac_out vss cparasitic c=6f   ; Cf bottom plates, trim units, p2 and the reset switch inside the array
 .ends gcdac_array

@@ -148,11 +148,11 @@ class Mos:
         if right - left < 0.3:
             left, right = centre - 0.15, centre + 0.15
         if above:
-            y1, y2 = self.top, self.top + 0.62
-            bar = (self.top + 0.32, self.top + 0.62)
+            y1, y2 = self.top, self.top + 0.82
+            bar = (self.top + 0.52, self.top + 0.82)
         else:
-            y1, y2 = self.bottom - 0.62, self.bottom
-            bar = (self.bottom - 0.62, self.bottom - 0.32)
+            y1, y2 = self.bottom - 0.82, self.bottom
+            bar = (self.bottom - 0.82, self.bottom - 0.52)
         for g in gates:
             self.drawing.box(GATPOLY, g[0], y1, g[1], y2)
         self.drawing.box(GATPOLY, left, bar[0], right, bar[1])
@@ -771,7 +771,9 @@ def draw_feedback_block(drawing, side):
 # SWITCHES
 # The switches stand in one row below the lower dummy row. Source and drain nets run on Metal2
 # tracks above the row and gate nets on tracks below it, joined to the devices by Metal3 drops.
-UPPER = ("sum", "vss", "cbot", "vrefh", "vrefl", "vcm", "dac_out", "trimtop3", "trimtop2",
+# vss parts sum from the rest, and vcm parts dac_out from the trim top plates, whose coupling to
+# dac_out would add to Cf only while their group is on.
+UPPER = ("sum", "vss", "cbot", "vrefh", "vrefl", "dac_out", "vcm", "trimtop3", "trimtop2",
          "trimtop1", "trimtop0", "trim0_n", "trim1_n", "trim2_n", "trim3_n", "vdd")
 LOWER = ("p1e", "p2e", "one", "one_b", "zero", "zero_b", "p2", "p2_b", "rste",
          "trim0", "trim1", "trim2", "trim3", "trim0_n", "trim1_n", "trim2_n", "trim3_n")
@@ -835,6 +837,7 @@ def draw_top_plate_switches(drawing, upper, lower, ctop):
     middle = mos.strip_x(1)
     x, y = mos.contact(1, GAP_ROW + 0.5)
     drawing.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    drawing.box(METAL3, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
     wire(drawing, METAL3, [(middle, y), (x0, y0)], 0.2)
     for index, net, side in ((0, "vrefl", -1), (2, "sum", 1)):
         x, y = mos.contact(index, GAP_ROW + 0.5)
@@ -885,7 +888,7 @@ def draw_switch_row(drawing, upper, lower):
     # on switch, which lands on sum, near 2 pA at ff_hot.
     feeds = {}
     for group in range(4):
-        x = -33.0 + 6.2 * group
+        x = -34.0 + 6.2 * group
         on = hang(drawing, "nmos", x, 0.3, "0.15u", "0.13u")
         connect(drawing, upper, lower, on, (f"trimtop{group}", "sum"), f"trim{group}")
         off = hang(drawing, "nmos", x + 1.5, 0.3, "0.15u", "0.13u")
@@ -943,12 +946,12 @@ def draw_array(drawing):
     tie = draw_dummies(drawing)
 
     draw_top_plate_switches(drawing, upper, lower, sampling["ctop"])
-    substrate_tie(drawing, upper, -5.0, GAP_ROW + 0.5)
+    substrate_tie(drawing, upper, -6.0, GAP_ROW + 0.5)
     plate_drop(drawing, upper, "cbot", -8.0, sampling["plate"][1] - 0.1)
     for side, block in zip((-1, 1), blocks):
         x, y = block["sum"]
         upper.drop(drawing, "sum", x, y)
-        plate_drop(drawing, upper, "dac_out", side * 33.0, block["plate"][1] + 0.3)
+        plate_drop(drawing, upper, "dac_out", -18.8 if side < 0 else 21.0, block["plate"][1] + 0.3)
         for group, pad in block["trims"].items():
             trim_drop(drawing, upper, f"trimtop{group}", pad, side * (37.0 + 0.7 * (3 - group)))
     plate_drop(drawing, upper, "vss", tie[0], tie[1])
@@ -1008,8 +1011,64 @@ def draw_dummies(drawing):
 
 
 # CORE
+# The op-amp sits below the gate tracks. Its nets reach the tracks through Metal3 columns left of
+# the switch row, where no device stands. amp_out and dac_out stay apart in the core and are joined
+# at the level above, so that the loop bench can break the loop between them.
+OPAMP_X = -36.8
+OPAMP_TOP = LOWER_TOP - len(LOWER) * TRACK_PITCH - 1.5
+PIN_EDGE = -52.0
+LINK = {"sum": OPAMP_TOP + 1.2, "vcm": OPAMP_TOP + 0.5}
+COLUMN = {"sum": -40.0, "vcm": -41.0, "vdd": -42.0, "vss": -43.0}
+PORTS_UPPER = ("vrefh", "vrefl", "vcm", "vdd", "vss")
+
+
+def draw_core(drawing):
+    upper, lower = draw_array(drawing)
+    pins = draw_opamp(drawing, OPAMP_X, OPAMP_TOP - 46.6)
+    rails = {net: pins[net] for net in ("vdd", "vss")}
+
+    # OP-AMP INPUTS
+    for net, pin in (("sum", "inn"), ("vcm", "inp")):
+        _, x1, _, x2, top = pins[pin]
+        px = (x1 + x2) / 2
+        wire(drawing, METAL3, [(px, top - 0.5), (px, LINK[net])], 0.4)
+        drawing.box(VIA2, px - 0.095, LINK[net] - 0.095, px + 0.095, LINK[net] + 0.095)
+        wire(drawing, METAL2, [(px, LINK[net]), (COLUMN[net], LINK[net])], 0.3)
+        drawing.box(VIA2, COLUMN[net] - 0.095, LINK[net] - 0.095, COLUMN[net] + 0.095,
+                    LINK[net] + 0.095)
+        upper.drop(drawing, net, COLUMN[net], LINK[net])
+
+    # OP-AMP SUPPLIES
+    for net, (_, x1, y1, x2, y2) in rails.items():
+        rail_y = (y1 + y2) / 2
+        column = COLUMN[net]
+        drawing.box(METAL2, column - 0.3, y1, x1 + 0.5, y2)
+        drawing.box(VIA2, column - 0.095, rail_y - 0.095, column + 0.095, rail_y + 0.095)
+        upper.drop(drawing, net, column, rail_y)
+
+    # PORTS
+    for net in PORTS_UPPER:
+        upper.extend(net, PIN_EDGE)
+    for net in LOWER:
+        if not net.endswith("_n"):
+            lower.extend(net, PIN_EDGE)
+    upper.draw(drawing)
+    lower.draw(drawing)
+    for net in PORTS_UPPER:
+        drawing.label(METAL2, net, PIN_EDGE, upper.y[net])
+    for net in LOWER:
+        if not net.endswith("_n"):
+            drawing.label(METAL2, net, PIN_EDGE, lower.y[net])
+    drawing.label(METAL2, "sum", upper.span["sum"][1], upper.y["sum"])
+    drawing.label(METAL2, "dac_out", upper.span["dac_out"][1], upper.y["dac_out"])
+    for net, pin in (("ibias", "ibias"), ("amp_out", "out")):
+        _, x1, y1, x2, y2 = pins[pin]
+        drawing.label(METAL3, net, (x1 + x2) / 2, y2 - 0.5)
+
+
 def main(path):
     drawing = Drawing("gcdac_core")
+    draw_core(drawing)
     drawing.write(path)
 
 
