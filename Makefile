@@ -1,7 +1,9 @@
 PDK_ROOT ?= /opt/pdk
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all sequencer rtl-test gate-test unit-test signoff test conversion opamp array crossings startup-without-kick probe-check long-idle swap droop clean
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: all layout layout-png sequencer rtl-test gate-test unit-test signoff test conversion opamp array crossings startup-without-kick probe-check long-idle swap droop clean
 
 all: sequencer rtl-test
 
@@ -24,6 +26,16 @@ build/sequencer/gcdac_sequencer.spice: build/sequencer/gcdac_sequencer.v digital
 	  sed -E -e 's/code\.([0-7])/code\1/g' -e '/^\.SUBCKT/s/$$/ vdd vss/' -e '/^X/s/ ([^ ]+)$$/ vdd vss \1/' \
 	    build/sequencer/yosys.spice; } > $@
 
+# DRAWN CORE
+layout: build/gds/gcdac_core.gds
+
+build/gds/gcdac_core.gds: layout/gcdac_core.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/gcdac_core.py $@
+
+layout-png: build/gds/gcdac_core.gds
+	$(KLAYOUT_PYTHON) layout/gds_png.py $< doc/img/gcdac_core_layout.png
+
 # LOGIC BENCHES
 rtl-test:
 	mkdir -p build/rtl
@@ -41,7 +53,7 @@ unit-test:
 
 # SIGN-OFF
 # Every configuration in signoff/ runs whole. The verdict is the command's last line.
-signoff: sequencer
+signoff: sequencer layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -57,7 +69,7 @@ build/venv/bin/python:
 	python3 -m venv build/venv
 	build/venv/bin/pip install -q matplotlib
 
-conversion: sequencer build/venv/bin/python
+conversion: sequencer layout build/venv/bin/python
 	rm -f $(MACRO_RUN)/macro_wave.txt
 	-signoff sim signoff/gelcycledac.toml macro --corner tt --samples 0
 	test -s $(MACRO_RUN)/macro_wave.txt
@@ -70,17 +82,17 @@ CORNER ?= tt
 CROSSINGS = ss_hot ff_low_hot ff_cold ss_cold_bcs tt_wcs tt_bcs
 CROSSING_BENCHES = tgate clockgen startup dac_loop th_loop
 
-opamp array swap droop:
+opamp array swap droop: layout
 	signoff sim benches/design.toml $@ --corner $(CORNER) --samples 0
 
-crossings:
+crossings: layout
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/design.toml $$bench --corner $$corner --samples 0 | grep -v '^row '; \
 	done; done
 
 # The bias with its start-up pull-down held off: the decks of the startup bench, rerun with the gate
 # of xmst on vss.
-startup-without-kick:
+startup-without-kick: layout
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/gelcycledac.toml startup --corner $$corner --samples 0 > /dev/null; \
 	  run=build/signoff/gelcycledac.sim.startup/spec/startup/$$corner; \
@@ -96,7 +108,7 @@ probe-check:
 
 # HOLD HELD BY REFRESH
 # Out of CI, because 420 cycles on transistors take over an hour at ff_hot.
-long-idle:
+long-idle: layout
 	signoff sim benches/design.toml long_idle --corner ff_hot --samples 0
 
 clean:

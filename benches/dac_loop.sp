@@ -1,4 +1,5 @@
 DAC loop gain in phase 1, phase 2 and reset
+.include cells/gcdac_core.spice
 .include cells/gcdac_trackhold.spice
 
 * SUPPLIES AND REFERENCES
@@ -10,14 +11,14 @@ vcm vcm 0 {vcm}
 * BIAS
 xbias ib_dac ib_hold vdd 0 gcdac_bias
 
-* OP-AMP, PROBE AND ARRAY
-* The Tian probe breaks the loop between the op-amp output (ox) and dac_out.
-* Its DC level moves the op-amp output away from dac_out in reset (see below).
-xamp vcm sum ox ib_dac vdd 0 gcdac_opamp
+* CORE AND PROBE
+* The Tian probe breaks the loop between the op-amp output (ox, the core's amp_out) and dac_out,
+* which the core keeps apart for this. Its DC level moves the op-amp output away from dac_out in
+* reset (see below).
+xcore dac_out ox sum vrefh vrefl vcm ib_dac p1e one one_b zero zero_b p2e p2 p2_b rste
++ trim0 trim1 trim2 trim3 vdd 0 gcdac_core
 vt dac_out ox dc {sr*(vcm-level)} ac 0
 it 0 dac_out dc 0 ac 0
-xarr sum dac_out vrefh vrefl vcm p1e one one_b zero zero_b p2e p2 p2_b rste
-+ trim0 trim1 trim2 trim3 vdd 0 gcdac_array
 
 * TRACK-AND-HOLD
 * Cap a holds (top_a, full_a), cap b tracks dac_out in phase 2 (trke_b, trk_b). The hold amplifier has
@@ -77,7 +78,8 @@ rsv sdrv sum 100meg
 
 .options rshunt=1e9
 .nodeset v(dac_out)={level} v(ox)={level-sr*(vcm-level)} v(sum)={vcm}
-+ v(xamp.stage1)={vdd-0.5} v(xamp.mirror)={vdd-0.5} v(xamp.fold_p)=0.25 v(xamp.fold_n)=0.25 v(xamp.tail)={vcm+0.45}
++ v(xcore.xamp.stage1)={vdd-0.5} v(xcore.xamp.mirror)={vdd-0.5} v(xcore.xamp.fold_p)=0.25
++ v(xcore.xamp.fold_n)=0.25 v(xcore.xamp.tail)={vcm+0.45}
 
 .control
 save ox dac_out sum vt#branch

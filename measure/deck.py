@@ -200,8 +200,7 @@ def core_deck(corner, schedule, trims, reads, max_step, root, hold, out_start=No
 
     lines = [f"core and hold conversions at {corner.name}",
              f".include {corner.header}",
-             f".include {corner.netlist}",
-             f".include {os.path.join(root, 'cells', 'gcdac_core.spice')}"]
+             f".include {corner.netlist}"]
     if hold:
         lines.append(f".include {os.path.join(root, 'cells', 'gcdac_trackhold.spice')}")
     lines += ["",
@@ -229,7 +228,7 @@ def core_deck(corner, schedule, trims, reads, max_step, root, hold, out_start=No
     lines += ["",
               "* BIAS, DAC CORE AND HOLD",
               "xbias ib_dac ib_hold vdd 0 gcdac_bias",
-              f"xcore dac_out vrefh vrefl vcm ib_dac {pins(CORE_GATES)}",
+              f"xcore dac_out dac_out dac_sum vrefh vrefl vcm ib_dac {pins(CORE_GATES)}",
               f"+ {pins(('trim0', 'trim1', 'trim2', 'trim3'))} vdd 0 gcdac_core",
               "* dac_out route from the core to the hold, as in gcdac_analog",
               "xw_dac_out dac_out 0 cparasitic c=8f"]
