@@ -1,4 +1,4 @@
-Offset attenuation of the macro at code 0x00, vcm at 0.3 V and then 10 mV higher with vrefl fixed
+Offset attenuation of the macro at code 0x00, two copies with vcm at 0.3 V and 10 mV higher and vrefl fixed
 .include cells/gcdac_core.spice
 .include cells/gcdac_trackhold.spice
 .include cells/gcdac_analog.spice
@@ -12,26 +12,30 @@ Offset attenuation of the macro at code 0x00, vcm at 0.3 V and then 10 mV higher
 .csparam step_cs={step}
 
 * SUPPLY AND REFERENCES
-* vcm moves by step at edge 16, just after the first held output is read, and vrefl stays put.
+* Each copy has its own reference and vcm resistors, so neither loads the other. Copy low sits at vcm
+* and copy high at vcm+step, while vrefl stays put for both.
 * The supply ramps from 0 V, because the latches and the hold interlock have no unique operating point.
 * The transient starts with every node at 0 V (uic), as the unpowered macro does, and solves none.
 vdd vdd 0 pwl(0 0 100n {vdd})
 vdrv vdd_drv 0 pwl(0 0 100n {vdd})
 vrefh_src vrefh_s 0 {vrefh}
-rrefh vrefh_s vrefh 200
 vrefl_src vrefl_s 0 {vrefl}
-rrefl vrefl_s vrefl 200
-vcm_src vcm_s 0 pwl(0 {vcm} {16*period} {vcm} {16*period+10n} {vcm+step})
-rcm vcm_s vcm 200
+vcm_low_src vcm_low_s 0 {vcm}
+vcm_high_src vcm_high_s 0 {vcm+step}
+rrefh_low vrefh_s vrefh_low 200
+rrefl_low vrefl_s vrefl_low 200
+rcm_low vcm_low_s vcm_low 200
+rrefh_high vrefh_s vrefh_high 200
+rrefl_high vrefl_s vrefl_high 200
+rcm_high vcm_high_s vcm_high 200
 
-* CLOCK, RESET AND LOADS THROUGH KIT DRIVERS
-* Loads of 0x00 at edges 5 and 17. The second one aborts the refresh that started when the first
-* conversion ended, so the second conversion runs wholly at the new vcm.
+* CLOCK, RESET AND LOAD THROUGH KIT DRIVERS
+* One load of 0x00 at edge 5 drives both copies.
 vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
 xclk_drv clk clk_s vdd_drv 0 sg13g2_buf_4
 vrst rst_s 0 pwl(0 0 {1.25*period} 0 {1.25*period+0.2n} {vdd})
 xrst_drv rst_n rst_s vdd_drv 0 sg13g2_buf_1
-vload load_s 0 pulse(0 {vdd} {4.5*period+skew} 0.2n 0.2n {period-0.2n} {12*period} 2)
+vload load_s 0 pulse(0 {vdd} {4.5*period+skew} 0.2n 0.2n {period-0.2n} {12*period} 1)
 xload_drv load load_s vdd_drv 0 sg13g2_buf_1
 vlow low_s 0 0
 vhigh high_s 0 {vdd}
@@ -49,36 +53,42 @@ xtrim2_drv trim2 low_s vdd_drv 0 sg13g2_buf_1
 xtrim3_drv trim3 high_s vdd_drv 0 sg13g2_buf_1
 
 * TOLERANCE
-* ratio resolves 10 uV of out. At reltol=1e-3 it read about 0.003 high and spread over 0.013 with
-* the tracking PMOS width, in no order, and at 5e-4 it read 1.010. 3e-4 with a 2 ns step stays
-* within 0.0013 of 1e-4 and 3e-5 (doc/notes/time_step.md).
 .options reltol=3e-4
 
-* MACRO AND OUTPUT LOAD
-xdut clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3
-+ vrefh vrefl vcm out busy vdd 0 gcdac_top
-cload out 0 2p
+* MACROS AND OUTPUT LOADS
+xlow clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3
++ vrefh_low vrefl_low vcm_low out_low busy_low vdd 0 gcdac_top
+xhigh clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3
++ vrefh_high vrefl_high vcm_high out_high busy_high vdd 0 gcdac_top
 vmid mid 0 0.6
-rload out mid 100k
+cload_low out_low 0 2p
+rload_low out_low mid 100k
+cload_high out_high 0 2p
+rload_high out_high mid 100k
 
 .control
-save v(out) v(busy)
+save v(out_low) v(out_high) v(busy_low) v(busy_high)
 let period = period_cs
-let tstop = 28*period
+let tstop = 16.5*period
 tran 2n $&tstop 0 2n uic
 
 * HELD OUTPUTS
-* out two cycles after each busy fall. busy falls at edge 14 and, after the second load, at edge 26.
-* ratio is the shift of out over the shift of vcm.
-meas tran fall1 when v(busy)=$&vdd_cs/2 fall=1
-meas tran fall2 when v(busy)=$&vdd_cs/2 fall=2
-let t1 = fall1 + 2*period - 5n
-let t2 = fall2 + 2*period - 5n
-meas tran out_low find v(out) at=$&t1
-meas tran out_high find v(out) at=$&t2
-let ratio = (out_high - out_low)/step_cs
-let gap = (fall2 - fall1)/period
-if abs(gap - 12) gt 0.5
+* Both outputs are read at one time point, two cycles after busy of copy low falls at edge 14.
+* ratio is the difference of the outputs over the difference of the vcm pins.
+let fall_low = 0
+let fall_high = 0
+let out_vcm = 0
+let out_shifted = 1
+meas tran fall_low when v(busy_low)=$&vdd_cs/2 fall=1
+meas tran fall_high when v(busy_high)=$&vdd_cs/2 fall=1
+let t_read = fall_low + 2*period - 5n
+meas tran out_vcm find v(out_low) at=$&t_read
+meas tran out_shifted find v(out_high) at=$&t_read
+let ratio = (out_shifted - out_vcm)/step_cs
+if abs(fall_low/period - 14) gt 0.5
+  let ratio = 99
+end
+if abs(fall_high - fall_low) gt 1n
   let ratio = 99
 end
 echo "ratio = $&ratio"
