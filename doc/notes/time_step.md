@@ -3,7 +3,7 @@
 Every simulation runs with `reltol=1e-4 method=gear klu` ([spice] in signoff/gelcycledac.toml). The
 macro and offset benches start the transient with every node at 0 V (uic), as the unpowered macro
 does. The macro bench caps the step at 1 ns and runs at reltol=1e-3, the offset bench caps it at
-2 ns and runs at reltol=3e-4 (last two sections). ratio, zero and codes
+2 ns and runs at reltol=3e-4 (last three sections). ratio, zero and codes
 start from an operating point inside a reset (bench_stimulus.md), and zero runs at reltol=5e-4,
 trtol=14 and a 2 ns step. We chose the 1 ns step from the midscale DNL after trim that the ratio
 bench gave at tt without mismatch, in its earlier form on gcdac_analog. Each line below is one
@@ -97,15 +97,14 @@ wrote, on the schematic.
 Every figure moved by 0.011 LSB or less, against limits of 0.5 LSB and more, so both benches set
 reltol=1e-3 in their decks, which overrides the configuration's option line.
 
-## Offset bench at reltol=3e-4
+## Offset bench with one copy
 
 The offset bench's ratio is the shift of out over a 10 mV shift of vcm, so 10 uV of out is 0.001 of
-ratio, against a limit 0.005 above 1. At reltol=1e-3 ngspice accepts a Newton step when a node moves
-by less than 1e-3 of its value, 0.3 mV at 0.3 V, and the macro bench's check above (0.011 LSB, 26 uV)
-is already half of what ratio can spare. The first clean-clone CI run with the held hold reference
-read 1.00503 at tt. We ran the deck that `signoff sim signoff/gelcycledac.toml offset --corner tt
---samples 0` wrote for that circuit in plain ngspice with only the option line and the step
-changed, on the schematic. CPU is user time, two or three runs sharing eight cores.
+ratio, against a limit 0.005 above 1. The bench first ran one macro through two conversions of 0x00,
+the second after vcm had stepped by 10 mV. We ran the deck that `signoff sim
+signoff/gelcycledac.toml offset --corner tt --samples 0` wrote for that circuit in plain ngspice with
+only the option line and the step changed, on the schematic. CPU is user time, two or three runs
+sharing eight cores.
 
 | reltol | Maximum step | ratio | CPU |
 |---|---|---|---|
@@ -119,7 +118,43 @@ changed, on the schematic. CPU is user time, two or three runs sharing eight cor
 
 At reltol=1e-3 the same deck also read 1.00361, 1.00344, 0.99247 and 0.99638 with the tracking
 tgate's PMOS at 5, 6, 8 and 12 um, and 1.00844 and 1.01000 with its NMOS at 4 and 8 um, with no
-order in the widths, so at that tolerance the figure follows the solver more than the circuit.
-From 3e-4 down the three readings lie within 0.0013 of each other, so the bench runs at reltol=3e-4
-with a 2 ns step. The jump at 5e-4 was not traced further.
+order in the widths. The two conversions run at different time points, so each carries its own
+solver error of some tens of uV, and the difference does not settle as the tolerance tightens.
 
+## Offset bench with two copies
+
+The bench now runs two copies of gcdac_top in one deck. The same clock, reset, load, code and trim
+drivers feed both, and each copy has its own 200 ohm resistors to vrefh, vrefl and vcm. vcm is 0.3 V
+on one copy and 0.31 V on the other, vrefl is 0.3 V on both, and each converts 0x00 once. Both
+outputs are read at one time point, two cycles after busy of the 0.3 V copy falls, and ratio is
+their difference over 10 mV. The deck fails ratio (99) when busy does not fall near edge 14 or the
+two copies' busy falls differ by over 1 ns, and a failed read leaves ratio tens above 1. The two
+copies share every time point and every Newton iteration, so the solver error is nearly the same in
+both and largely cancels in the difference.
+
+Each line is one run of the deck that `signoff sim signoff/gelcycledac.toml offset --corner tt
+--samples 0` wrote at 993516e, on the schematic at tt. The 3e-4, 2 ns line is that `signoff sim` run,
+and the others are plain ngspice runs of its run.sp with only the option line or the tran line
+changed. out_vcm is the output of the 0.3 V copy. CPU is user time from /usr/bin/time, with at most two of these runs at
+once on eight shared cores.
+
+| reltol | Maximum step | out_vcm | ratio | CPU |
+|---|---|---|---|---|
+| 1e-3 | 2 ns | 300.1152 mV | 1.00303 | 297 s |
+| 3e-4 | 6 ns | 300.1586 mV | 1.00274 | 444 s |
+| 3e-4 | 2 ns | 300.1600 mV | 1.00274 | 430 s |
+| 3e-4 | 0.67 ns | 300.1477 mV | 1.00286 | 520 s |
+| 1e-4 | 2 ns | 300.1669 mV | 1.00290 | 582 s |
+| 3e-5 | 2 ns | 300.1748 mV | 1.00282 | 828 s |
+
+The bench runs at reltol=3e-4 with a 2 ns step. Three times tighter in tolerance (1e-4) moves ratio
+by 0.00016, a further three times (3e-5) leaves it 0.00008 from 3e-4, and three times tighter in
+step moves it by 0.00012. Three times looser in tolerance (1e-3) moves it by 0.00029. Over the same
+runs out_vcm alone spreads over 60 uV, which would be 0.006 of ratio, so the cancellation and not the
+tolerance holds the figure. The `signoff sim` run took 430 s of one core, against 15 minutes.
+The extracted core will appear in both copies, so its added cost counts twice.
+
+To show that the bench can fail, a scratch copy of that run's cells.spice gained 10 fF from ctop
+(inside gcdac_array) to vss, in both copies, and ran at the bench's setting in plain ngspice (398 s).
+ratio read 1.01256 against 1.00274, a rise of 0.00982, where 10 fF over the 1.007 pF of Cs gives 0.0099. That
+copy was not committed.
