@@ -135,8 +135,8 @@ both and largely cancels in the difference.
 Each line is one run of the deck that `signoff sim signoff/gelcycledac.toml offset --corner tt
 --samples 0` wrote at 993516e, on the schematic at tt. The 3e-4, 2 ns line is that `signoff sim` run,
 and the others are plain ngspice runs of its run.sp with only the option line or the tran line
-changed. out_vcm is the output of the 0.3 V copy. CPU is user time from /usr/bin/time, with at most two of these runs at
-once on eight shared cores.
+changed. out_vcm is the output of the 0.3 V copy. CPU is user time from /usr/bin/time, with at most
+two of these runs at once on eight shared cores.
 
 | reltol | Maximum step | out_vcm | ratio | CPU |
 |---|---|---|---|---|
@@ -156,5 +156,5 @@ The extracted core will appear in both copies, so its added cost counts twice.
 
 To show that the bench can fail, a scratch copy of that run's cells.spice gained 10 fF from ctop
 (inside gcdac_array) to vss, in both copies, and ran at the bench's setting in plain ngspice (398 s).
-ratio read 1.01256 against 1.00274, a rise of 0.00982, where 10 fF over the 1.007 pF of Cs gives 0.0099. That
-copy was not committed.
+ratio read 1.01256 against 1.00274, a rise of 0.00982, where 10 fF over the 1.007 pF of Cs gives
+0.0099. That copy was not committed.
