@@ -53,9 +53,10 @@ xtrim2_drv trim2 low_s vdd_drv 0 sg13g2_buf_1
 xtrim3_drv trim3 high_s vdd_drv 0 sg13g2_buf_1
 
 * TOLERANCE
-* Both copies share every time point and Newton step, so the solver error of each conversion largely drops out
-* of ratio. From reltol=3e-4 and a 2 ns step, 1e-4, 3e-5 and a 0.67 ns step move ratio by 0.0002 or
-* less, while the output of one copy alone moves by 27 uV, worth 0.0027 (doc/notes/time_step.md).
+* Both copies share every time point and Newton step, so the solver error of each conversion largely
+* drops out of ratio. From reltol=3e-4 and a 2 ns step, 1e-4, 3e-5 and a 0.67 ns step move ratio by
+* 0.0002 or less, while the output of one copy alone moves by 27 uV, worth 0.0027
+* (doc/notes/time_step.md).
 .options reltol=3e-4
 
 * MACROS AND OUTPUT LOADS
