@@ -7,8 +7,8 @@ Refresh of an unchanged code, out through the whole refresh and its swap
 .param half={period/2}
 .param skew=0.3n
 .param edge=0.2n
-* Of 0x00, 0x80 and 0xFF, 0xFF moves out the most
-.param code=255
+* The control loop below runs 0x00 and then 0xFF, the codes that move out the most
+.param code=0
 .csparam period_cs={1/fclk}
 .csparam lsb_cs={(vrefh-vrefl)/256}
 
@@ -93,6 +93,8 @@ rload out mid 100k
 * receiver sees between the read points. held_error_lsb is out two cycles after the refresh's swap
 * against dac_out at the end of its cycle 8. Each vector starts at a value far out of range, so a
 * measure that fails leaves a failing figure.
+* Both figures are printed once for each code, 0x00 first. ff_hot moves out most at 0x00 and ss_cold
+* at 0xFF, and alterparam with reset keeps one deck and one mismatch sample for both.
 .control
 save v(out) v(xdut.dac_out)
 let period = period_cs
@@ -101,27 +103,33 @@ let tfirst = 15*period - 5n
 let tend = 24*period
 let tdac = 22*period - 3n
 let tread = 24*period - 5n
-tran 1n $&tend 0 1n uic
+foreach value 0 255
+  alterparam code = $value
+  reset
+  tran 1n $&tend 0 1n uic
+  echo "code $value"
 
-let out_first = 1e3
-let out_top = 1e3
-let out_bottom = -1e3
-let out_held = 1e3
-let dac_end = -1e3
-meas tran out_first find v(out) at=$&tfirst
-meas tran out_top max v(out) from=$&tfirst to=$&tend
-meas tran out_bottom min v(out) from=$&tfirst to=$&tend
-meas tran out_held find v(out) at=$&tread
-meas tran dac_end find v(xdut.dac_out) at=$&tdac
+  let out_first = 1e3
+  let out_top = 1e3
+  let out_bottom = -1e3
+  let out_held = 1e3
+  let dac_end = -1e3
+  meas tran out_first find v(out) at=$&tfirst
+  meas tran out_top max v(out) from=$&tfirst to=$&tend
+  meas tran out_bottom min v(out) from=$&tfirst to=$&tend
+  meas tran out_held find v(out) at=$&tread
+  meas tran dac_end find v(xdut.dac_out) at=$&tdac
 
-let rise = (out_top - out_first)/lsb
-let fall = (out_bottom - out_first)/lsb
-let refresh_step = rise
-if abs(fall) > abs(rise)
-  let refresh_step = fall
+  let rise = (out_top - out_first)/lsb
+  let fall = (out_bottom - out_first)/lsb
+  let refresh_step = rise
+  if abs(fall) > abs(rise)
+    let refresh_step = fall
+  end
+  let held_error = (out_held - dac_end)/lsb
+  echo "refresh_step_lsb = $&refresh_step"
+  echo "held_error_lsb = $&held_error"
+  destroy all
 end
-let held_error = (out_held - dac_end)/lsb
-echo "refresh_step_lsb = $&refresh_step"
-echo "held_error_lsb = $&held_error"
 .endc
 .end
