@@ -220,6 +220,75 @@ end
 let bbm = lo(bbm, t_in - hi(hi(t_top, t_full), t_full_b))
 let soft_lag = lo(soft_lag, t_soft - t_in)
 
+* DELAYS OF THE COMMAND BENCHES
+* measure/deck.py times the switch gates from clk edges with these. start is clk (at the clock
+* generator's pin) to the early gates of the ending phase falling, on2e after a rising edge and on1e
+* after a falling one, averaged over cycles 2 to 10. latch is the normal phase-2 gates falling to the
+* outgoing top switch opening at each swap, pre the incoming soft switch opening to its full switch
+* closing a cycle after each swap, each averaged over the two swaps.
+let start_sum = 0
+let k = 2
+while k <= 10
+  let rise_at = period * (k + 0.5)
+  let fall_at = period * (k + 1)
+  let t_clk = -1
+  let t_gate = -1
+  meas tran t_clk when v(clk_buf)=$&half rise=1 td=$&rise_at
+  meas tran t_gate when on2e=$&half fall=1 td=$&rise_at
+  if t_clk < 0 or t_gate < 0
+    let misses = misses + 1
+  end
+  let start_sum = start_sum + t_gate - t_clk
+  let t_clk = -1
+  let t_gate = -1
+  meas tran t_clk when v(clk_buf)=$&half fall=1 td=$&fall_at
+  meas tran t_gate when on1e=$&half fall=1 td=$&fall_at
+  if t_clk < 0 or t_gate < 0
+    let misses = misses + 1
+  end
+  let start_sum = start_sum + t_gate - t_clk
+  let k = k + 1
+end
+let start_delay = start_sum / 18
+
+let t_normal = -1
+let t_top = -1
+let swap_at = period * 6.5
+meas tran t_normal when on2n=$&half fall=1 td=$&swap_at
+meas tran t_top when v(top_a)=$&half fall=1 td=$&swap_at
+if t_normal < 0 or t_top < 0
+  let misses = misses + 1
+end
+let latch = (t_top - t_normal) / 2
+let t_normal = -1
+let t_top = -1
+let swap_at = period * 9.5
+meas tran t_normal when on2n=$&half fall=1 td=$&swap_at
+meas tran t_top when v(top_b)=$&half fall=1 td=$&swap_at
+if t_normal < 0 or t_top < 0
+  let misses = misses + 1
+end
+let latch = latch + (t_top - t_normal) / 2
+
+let t_soft = -1
+let t_full = -1
+let after_at = period * 7.5
+meas tran t_soft when v(soft_b)=$&half fall=1 td=$&after_at
+meas tran t_full when v(full_b)=$&half rise=1 td=$&after_at
+if t_soft < 0 or t_full < 0
+  let misses = misses + 1
+end
+let pre = (t_full - t_soft) / 2
+let t_soft = -1
+let t_full = -1
+let after_at = period * 10.5
+meas tran t_soft when v(soft_a)=$&half fall=1 td=$&after_at
+meas tran t_full when v(full_a)=$&half rise=1 td=$&after_at
+if t_soft < 0 or t_full < 0
+  let misses = misses + 1
+end
+let pre = pre + (t_full - t_soft) / 2
+
 * SUPPLY CURRENT
 * Eight whole cycles with two cap swaps.
 let from_at = period * 2.5
@@ -258,6 +327,9 @@ if misses > 0
   let i_avg = 1
   let bbm = 0
   let soft_lag = 0
+  let start_delay = -1
+  let latch = -1
+  let pre = -1
 end
 let gap_ns = gap * 1e9
 let lead_ns = lead * 1e9
@@ -272,6 +344,12 @@ echo "idd_ua = $&idd_ua"
 echo "violations = $&violations"
 echo "bbm_ns = $&bbm_ns"
 echo "soft_lag_ns = $&soft_lag_ns"
+let start_ns = start_delay * 1e9
+let latch_ns = latch * 1e9
+let pre_ns = pre * 1e9
+echo "start_ns = $&start_ns"
+echo "latch_ns = $&latch_ns"
+echo "pre_ns = $&pre_ns"
 .endc
 
 .end
