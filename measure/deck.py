@@ -31,16 +31,16 @@ class Corner:
 
 
 # CONTROL TIMING
-# Delays in ns after a clk edge, as the clock generator makes them. gap, lead, bbm and soft_lag
-# are the figures of the clockgen bench (benches/clockgen.sp, schematic) and full_lag is the mean
-# of its two swaps in doc/notes/hold_swap.md. That bench does not measure start (clk edge to the
-# first gate), latch (phase 2 open to the sel latch reaching the top gates) or pre (soft opening to
-# full closing, one inverter), so these are set by hand. Gate edges are those of the sg13g2_inv_1
-# drivers, 0.04 to 0.145 ns at tt against at most 0.144 ns in the clockgen bench.
+# Delays in ns after a clk edge, as the clock generator makes them. All but full_lag are the figures
+# of `signoff sim signoff/gelcycledac.toml clockgen --corner C --samples 0` at tt, ss_cold and ff_hot
+# (benches/clockgen.sp at commit a0ac408, schematic): start_ns, lead_ns, gap_ns, latch_ns, bbm_ns,
+# soft_lag_ns and pre_ns. start is the mean of rising and falling clk edges, which differ by about
+# 0.1 ns. full_lag is the mean of the two swaps in doc/notes/hold_swap.md. Gate edges are those of the
+# sg13g2_inv_1 drivers, 0.04 to 0.145 ns at tt against at most 0.144 ns in the clockgen bench.
 DELAYS = {
-    "tt": dict(start=1.0, lead=1.017, gap=2.217, latch=0.2, full_lag=1.01, bbm=0.912, soft_lag=1.137, pre=0.05),
-    "ss_cold": dict(start=1.0, lead=1.070, gap=2.561, latch=0.2, full_lag=1.13, bbm=1.129, soft_lag=1.421, pre=0.05),
-    "ff_hot": dict(start=1.0, lead=1.000, gap=2.049, latch=0.2, full_lag=0.935, bbm=0.811, soft_lag=0.998, pre=0.05),
+    "tt": dict(start=2.537, lead=1.017, gap=2.217, latch=0.720, full_lag=1.01, bbm=0.912, soft_lag=1.137, pre=0.066),
+    "ss_cold": dict(start=2.989, lead=1.070, gap=2.561, latch=1.183, full_lag=1.13, bbm=1.129, soft_lag=1.421, pre=0.120),
+    "ff_hot": dict(start=2.329, lead=1.001, gap=2.049, latch=0.509, full_lag=0.935, bbm=0.810, soft_lag=0.998, pre=0.037),
 }
 
 # One row per gate event: gate, cycles it happens in, level it sets, the clk edge it follows
