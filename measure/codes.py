@@ -3,7 +3,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from measure import trim as trim_search
-from measure.conversion import Schedule, error_lsb, midscale_dnl
+from measure.conversion import BenchError, Schedule, error_lsb, midscale_dnl
 from measure.deck import Corner, core_deck, read_run, run_bench, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -41,6 +41,19 @@ def midscale(corner, trim):
     return dnl
 
 
+def midscale_pair(codes, outs, dacs, vrefh, vrefl):
+    """Midscale DNL on out and on dac_out, from the same conversions."""
+    if not len(codes) == len(outs) == len(dacs):
+        raise BenchError("codes and readings differ in number")
+    out = dict(zip(codes, outs))
+    dac = dict(zip(codes, dacs))
+    for code in (0x7F, 0x80):
+        if code not in out:
+            raise BenchError(f"code {code:#04x} was not converted")
+    return (midscale_dnl(out[0x7F], out[0x80], vrefh, vrefl),
+            midscale_dnl(dac[0x7F], dac[0x80], vrefh, vrefl))
+
+
 def main():
     corner = Corner(os.environ)
     code, tried = trim_search.search(lambda trial: midscale(corner, trial))
@@ -49,13 +62,17 @@ def main():
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = [pool.submit(convert, corner, list(group), code, f"codes{i}")
                 for i, group in enumerate(groups)]
-        outputs = [v for job in jobs for v in job.result()[0]]
+        results = [job.result() for job in jobs]
+    outputs = [v for outs, _ in results for v in outs]
+    dacs = [v for _, dac in results for v in dac]
     measured = dict(zip(SIXTEEN, outputs))
+    dnl_out, dnl_dac = midscale_pair(SIXTEEN, outputs, dacs, corner.vrefh, corner.vrefl)
 
     print(f"trim_code = {code}")
     for _, dnl in tried:
         print(f"search_dnl_lsb = {dnl:.4f}")
-    print(f"dnl_mid_lsb = {midscale_dnl(measured[0x7F], measured[0x80], corner.vrefh, corner.vrefl):.4f}")
+    print(f"dnl_mid_lsb = {dnl_out:.4f}")
+    print(f"dnl_mid_dac_lsb = {dnl_dac:.4f}")
     for c in SIXTEEN:
         print(f"error_lsb = {error_lsb(measured[c], c, corner.vrefh, corner.vrefl):.4f}")
     with open(os.path.join(corner.folder, "codes.csv"), "w") as table:

@@ -1,7 +1,7 @@
 import os
 import unittest
 
-from measure import deck, ratio, ratio_post, trim
+from measure import codes, deck, ratio, ratio_post, trim
 from measure.conversion import (BenchError, Schedule, error_lsb, ideal_output, midscale_dnl,
                                 read_figures, worst)
 
@@ -40,6 +40,40 @@ class Arithmetic(unittest.TestCase):
         self.assertEqual(worst([0.7, -0.2]), 0.7)
         with self.assertRaises(BenchError):
             worst([])
+
+
+class MidscalePair(unittest.TestCase):
+    CODES = (0x00, 0x7F, 0x80, 0xFF)
+
+    def readings(self, out_step, dac_step):
+        ideal = [ideal_output(c, VREFH, VREFL) for c in self.CODES]
+        outs = ideal[:2] + [ideal[2] + out_step * LSB] + ideal[3:]
+        dacs = ideal[:1] + [ideal[1] - dac_step * LSB] + ideal[2:]
+        return outs, dacs
+
+    def test_out_and_dac_out_kept_apart(self):
+        outs, dacs = self.readings(-0.2, 0.15)
+        dnl_out, dnl_dac = codes.midscale_pair(self.CODES, outs, dacs, VREFH, VREFL)
+        self.assertAlmostEqual(dnl_out, -0.2, places=6)
+        self.assertAlmostEqual(dnl_dac, 0.15, places=6)
+        dnl_out, dnl_dac = codes.midscale_pair(self.CODES, dacs, outs, VREFH, VREFL)
+        self.assertAlmostEqual(dnl_out, 0.15, places=6)
+        self.assertAlmostEqual(dnl_dac, -0.2, places=6)
+
+    def test_codes_in_any_order(self):
+        outs, dacs = self.readings(0.3, -0.1)
+        order = (3, 2, 0, 1)
+        dnl_out, dnl_dac = codes.midscale_pair([self.CODES[i] for i in order], [outs[i] for i in order],
+                                               [dacs[i] for i in order], VREFH, VREFL)
+        self.assertAlmostEqual(dnl_out, 0.3, places=6)
+        self.assertAlmostEqual(dnl_dac, -0.1, places=6)
+
+    def test_missing_code_or_reading_fails(self):
+        outs, dacs = self.readings(0.0, 0.0)
+        with self.assertRaises(BenchError):
+            codes.midscale_pair((0x00, 0x7E, 0x80, 0xFF), outs, dacs, VREFH, VREFL)
+        with self.assertRaises(BenchError):
+            codes.midscale_pair(self.CODES, outs, dacs[:3], VREFH, VREFL)
 
 
 class LogReading(unittest.TestCase):
