@@ -92,7 +92,10 @@ or more at the crossings (doc/notes/crossings.md), and hsum stays within 147 mV 
 full-scale swaps. While the idle hold cap tracks, the
 hold's reference is cut off from the vcm pin and held, so the tracking charge that the pin takes no
 longer reaches out, and the hold switches are small enough that a refresh of an unchanged code
-moves out by less than 1 LSB (refresh_step, doc/notes/hold_swap.md). The settling of out at ss_cold
+moves out by less than 1 LSB (refresh_step, doc/notes/hold_swap.md). The table's refresh_step
+figures are for 0xFF alone. The bench now runs 0x00 and 0xFF, and 0x00 at ff_hot is the worst case
+there, +0.755 LSB (`signoff sim signoff/gelcycledac.toml refresh --corner ff_hot --samples 0`,
+commit 961ab14, schematic). The settling of out at ss_cold
 two cycles after a full-scale swap is still open (signoff/pending, doc/notes/hold_loop.md).
 trim_yield rests on the ratio bench, whose prediction differs from the codes bench
 (doc/notes/ratio_vs_codes.md). The crossings of the specification's ranges are in

@@ -353,6 +353,23 @@ Before this change the same bench read +4.68, -1.78 and +6.62 LSB at 0xFF. The l
 is the swap itself, within about 0.8 LSB. The codes bench at ss_cold, which reads out two cycles
 after each swap, gave dnl_mid +0.070 LSB and code_error -0.160 to +0.120 LSB with these sizes.
 
+0xFF alone left the worst code at ff_hot unjudged, so the bench now runs 0x00 and then 0xFF in one
+deck (alterparam and reset in its control loop) and prints refresh_step_lsb and held_error_lsb for
+each, and the row judges both. Schematic, `signoff sim signoff/gelcycledac.toml refresh --corner C
+--samples 0` with the bench of commit 961ab14:
+
+| Corner | 0x00 | 0xFF | held_error_lsb, 0x00 and 0xFF | CPU time |
+|---|---|---|---|---|
+| tt | +0.594 | -0.571 | +0.072, +0.033 | 3 min 38 s |
+| ss_cold | -0.428 | -0.725 | +0.029, +0.014 | 3 min 36 s |
+| ff_hot | +0.755 | -0.524 | +0.118, +0.062 | 3 min 48 s |
+
+At ss_cold the bench with 0xFF alone (commit 103d03e, same command) printed -0.724779, as the loop
+does for 0xFF, and at tt and ff_hot the 0xFF figures are those of the README's results table, so the
+loop converts the code it names. 0x00 at ff_hot, +0.755 LSB, is now the worst case that the row
+judges, 0.245 LSB inside the limit. 0x00 at tt reads +0.594 against +0.67 in the table above. That
+difference was not traced.
+
 ## A filtered reference, tried and not kept
 
 Before the held reference we tried a plain filter: the hold op-amp's non-inverting input on

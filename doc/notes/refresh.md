@@ -77,7 +77,8 @@ after that change has settled. It is not droop and not the refresh step. The cha
 tracking cap and goes through the shared vcm pin, so the fix lies in how vcm reaches the hold
 op-amp.
 
-The refresh bench now reads over the whole refresh. Its refresh is the first one after out came up
-from its power-up level to 0xFF, so its track cycle shows this kick. The hold's reference is now cut
-off from the pin and held while the idle cap tracks (doc/notes/hold_swap.md), which took the kick
-from +4.7 LSB to +0.3 LSB at ff_hot in that cycle.
+The refresh bench now reads over the whole refresh. It runs 0x00 and 0xFF, each from power-up, so
+its refresh is the first one after out came up from its power-up level to the code, and its track
+cycle shows this kick. The hold's reference is now cut off from the pin and held while the idle cap
+tracks (doc/notes/hold_swap.md), which took the kick from +4.7 LSB to +0.3 LSB at ff_hot in that
+cycle at 0xFF. The figures at both codes are in doc/notes/hold_swap.md.
