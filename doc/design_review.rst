@@ -131,16 +131,18 @@ run of this repository that covers the case, or the part of the work that will.
        0.486 V, ba 0.894 to 1.086 V), hsum steps +45 mV when the top plate
        joins it, and the refresh repeats this at 889 kHz.
      - serious
-     - The hold op-amp's own compensation and 1.4 pF from hsum to vcm divide
-       the step that the floating pair brings to hsum. Three changes of the
-       tracking switch (equal overlap, aligned gate edges, 100 fF on the
-       bottom plates) and the soft switch on the out side did not reach 1 LSB
-       (doc/notes/hold_swap.md). A swap order that brings the bottom plate
-       to out first on a refresh is planned there and not built. The droop
-       at ff_hot needs a refresh every conversion (doc/notes/refresh.md).
-     - ``refresh`` (own row ``refresh_step``), unmet. Over the whole refresh
-       out moves by up to +6.62 LSB at ff_hot, most of it in the refresh's
-       track cycle, and is listed in signoff/pending
+     - The outgoing top switch opens before the outgoing full switch, so
+       hsum is cut off at vcm. The hold op-amp's own compensation and
+       1.4 pF from hsum to the hold reference divide the step that the
+       floating pair brings to hsum. The hold reference is cut off from the
+       vcm pin and held while the idle cap tracks, and the tracking, full and
+       soft switches are as small as their jobs allow (doc/notes/hold_swap.md).
+       The bottom-plate-first order planned there was not needed and is not
+       built. The droop at ff_hot needs a refresh every conversion
+       (doc/notes/refresh.md).
+     - ``refresh`` (own row ``refresh_step``, 0x00 and 0xFF at every
+       corner), met on the schematic: +0.594 and -0.571 LSB at tt, -0.428
+       and -0.725 at ss_cold, +0.755 and -0.524 at ff_hot (R36)
    * - R15
      - In the soft state (feedback through 20 kohm and the incoming cap) the
        hold loop has 35.5 to 46.6 degrees of phase margin over the corners,
@@ -396,3 +398,76 @@ named a minimum switch, which it found too slow:
        1.00294 at 1e-4 and 1.00205 at 3e-5 on the same deck (plain ngspice
        runs of the deck that signoff sim wrote, schematic, tt).
      - ``offset`` (row ``offset_attenuation``, doc/notes/time_step.md)
+
+Review of the closed corners
+----------------------------
+
+A review of what was closed on the schematic (refresh_step, the codes bench and its stimulus, the
+pin table) ran the benches at codes and corners that they did not judge. Its findings and what
+became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - The refresh bench ran 0xFF only. At ff_hot 0x00 moved out by
+       +0.755 LSB against -0.524 for 0xFF (0x7F -0.680, 0x80 +0.572, 0xAA
+       -0.537), and at ss_cold 0xFF was the worst (-0.725, 0x00 -0.428), so
+       the worst case at ff_hot was not judged.
+     - moderate
+     - The refresh bench runs 0x00 and then 0xFF in one deck (alterparam
+       and reset) and prints refresh_step_lsb for each, 3.6 to 3.8 minutes
+       of one core per corner.
+     - ``refresh`` (row ``refresh_step`` judges both codes): +0.594 and
+       -0.571 LSB at tt, -0.428 and -0.725 at ss_cold, +0.755 and -0.524 at
+       ff_hot (commit 961ab14, schematic, doc/notes/hold_swap.md)
+   * - R37
+     - At ss_cold out's midscale step was 0.26 to 0.38 LSB smaller than
+       dac_out's and stayed so a whole hold later, because the tracking cap
+       does not finish following the last cycle's 0.3 V step of dac_out. At
+       trim 8 codes read -0.203 LSB on out and +0.141 on dac_out, and the
+       search took trim 7 (out +0.056, dac_out +0.399). At tt and ff_hot the
+       difference was 0.04 to 0.05 LSB.
+     - minor
+     - No change of the circuit. The trim reads out, the pin that a
+       production trim measures. codes prints dac_out's midscale DNL as
+       ``dnl_mid_dac_lsb`` beside out's. A tracking NMOS of 12u cut the
+       difference to 0.074 LSB at ss_cold but moved out by up to 1.92 LSB on
+       a refresh there, so the window and switches stay
+       (doc/notes/out_vs_dac_out.md).
+     - ``codes`` (``dnl_mid`` on out, ``dnl_mid_dac_lsb`` printed, no row):
+       +0.071 and +0.390 LSB at ss_cold at trim 7 (commit 15deb6f, schematic)
+   * - R38
+     - measure/deck.py timed the switch gates of codes, ratio and zero with
+       three delays set by hand, not measured: start (clk edge to the first
+       switch gate, 1.0 ns), latch (phase 2 open to the outgoing top gate,
+       0.2 ns) and pre (soft opening to full closing, 0.05 ns).
+     - moderate
+     - The clockgen bench prints ``start_ns``, ``latch_ns`` and ``pre_ns``,
+       each shown to move when one device of the cell was slowed in a
+       scratch copy. DELAYS carries the values at each corner: start 2.537,
+       2.989 and 2.329 ns, latch 0.720, 1.183 and 0.509 ns, pre 0.066, 0.120
+       and 0.037 ns at tt, ss_cold and ff_hot (doc/notes/clockgen.md).
+     - ``clockgen`` (figures, no row). DELAYS is typed from its run and must
+       be typed again when the clock generator changes. ``codes`` at tt with
+       the new timing: trim 8, dnl_mid +0.053 LSB, code_error -0.004 to
+       +0.093 LSB (commit 15deb6f, schematic)
+   * - R39
+     - README's Pins table gave out as valid 250 ns after the first busy
+       fall without its accuracy then, and said nothing of out before the
+       first swap. The swap bench showed 0.28 LSB of settling left at 245 ns
+       at ss_cold, and out sat near 0.23 V after a 0.88 V peak during the
+       supply ramp at tt.
+     - minor
+     - The Pins table gives out's error at 245 ns after full-scale swaps at
+       each corner and its level from power-up to the first swap, as
+       schematic figures with the runs that gave them.
+     - ``swap`` in benches/design.toml (outside CI) and the macro bench's
+       waveform. The settling at ss_cold stays in signoff/pending
+       (``hold_settling``).

@@ -174,7 +174,7 @@ $PDK_ROOT (default /opt/pdk). `make conversion` also installs matplotlib into bu
 | load | in | sampled on rising clk while busy is low or at the edge that ends cycle 8; held high, conversions repeat |
 | code[7:0] | in | latched when load is sampled |
 | trim[3:0] | in | static ratio trim, code 8 gives Cs = Cf, one step is about 0.26 LSB of midscale DNL |
-| out | out | held output into 2 pF in parallel with 100 kohm to 0.6 V, valid 250 ns after the first busy fall |
+| out | out | held output into 2 pF in parallel with 100 kohm to 0.6 V, valid 250 ns after the first busy fall. 245 ns after a swap from 0x00 to 0xFF out is 0.074, 0.145 and 0.070 LSB above the ideal level at tt, ss_cold and ff_hot, and it moves by a further 0.27, 0.28 and 0.40 LSB before the next swap 1.1 us later. 245 ns after the swap back to 0x00 it is -0.017, -0.124 and +0.049 LSB from ideal (schematic, `make swap CORNER=C` at commit 672e03f). Before the first swap out holds no code. At tt it peaks at 0.88 V 30 ns after the 100 ns supply ramp and sits at 0.23 to 0.26 V from 550 ns until the first swap (schematic, waveform of `signoff sim signoff/gelcycledac.toml macro --corner tt --samples 0` at commit a87522b) |
 | busy | out | high from the load edge to the edge that ends cycle 8 |
 
 Without a load the sequencer reconverts the latched code with busy low, so the hold capacitors are
