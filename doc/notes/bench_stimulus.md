@@ -23,12 +23,12 @@ an edit there.
 | full_lag (outgoing top off to outgoing full off) | 1.01 ns | 1.13 ns | 0.935 ns | hold_swap.md, mean of the two swaps |
 | bbm (outgoing full off to incoming top on) | 0.912 ns | 1.129 ns | 0.811 ns | clockgen bench, bbm_ns |
 | soft_lag (incoming top on to incoming soft on) | 1.137 ns | 1.421 ns | 0.998 ns | clockgen bench, soft_lag_ns |
-| start (clk edge to the first gate) | 1 ns | 1 ns | 1 ns | set by hand |
-| latch (end of phase 2 to the outgoing top gate) | 0.2 ns | 0.2 ns | 0.2 ns | set by hand |
-| pre (incoming soft off to incoming full on) | 0.05 ns | 0.05 ns | 0.05 ns | one inverter, set by hand |
+| start (clk edge to the first gate) | 2.537 ns | 2.989 ns | 2.329 ns | clockgen bench, start_ns |
+| latch (end of phase 2 to the outgoing top gate) | 0.720 ns | 1.183 ns | 0.509 ns | clockgen bench, latch_ns |
+| pre (incoming soft off to incoming full on) | 0.066 ns | 0.120 ns | 0.037 ns | clockgen bench, pre_ns |
 
-The clockgen bench does not measure the last three, and none of them changes a charge balance: start
-and latch move whole phases, and soft and full overlap through the 20 kohm resistor either way.
+The last three were set by hand (1, 0.2 and 0.05 ns) until the clockgen bench printed them (commit
+a0ac408, schematic, doc/notes/clockgen.md).
 
 The gate edges are those of the inverters into the real switch gates, with a 0.1 ns PWL edge into each
 inverter. In the zero deck at tt the 10 to 90% edges run from 0.04 ns (the small NMOS gates) to 0.145
