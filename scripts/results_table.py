@@ -1,4 +1,5 @@
 import csv
+import re
 import sys
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -24,6 +25,24 @@ def corner_of(where):
     return words[0].split("/")[0].split("_sample")[0]
 
 
+def source_of(bench, netlist, read=None):
+    """Where a row's figure comes from: the extracted core beside schematic blocks, the schematic,
+    or a layout alone. bench is the configuration's [[bench]] entry."""
+    if netlist == "layout":
+        return "extracted layout"
+    if netlist != "schematic":
+        raise ValueError(f"unknown netlist {netlist!r}")
+    if "cell" in bench:
+        cells = bench["cell"] if isinstance(bench["cell"], list) else [bench["cell"]]
+        holds = "gcdac_core" in cells
+    elif "deck" in bench:
+        with open(bench["deck"]) if read is None else read(bench["deck"]) as handle:
+            holds = re.search(r"\bgcdac_(core|analog|top)\b", handle.read()) is not None
+    else:
+        raise ValueError(f"bench {bench.get('name')!r} has neither cells nor a deck")
+    return "extracted core, other blocks schematic" if holds else "schematic"
+
+
 def read_status(table_md):
     """Worst value and status per row description, as the sign-off run wrote them."""
     status = {}
@@ -39,17 +58,20 @@ def main(values_csv, table_md, *configs):
     import tomllib
     status = read_status(table_md)
     specs = {}
+    benches = {}
     for config in configs:
         with open(config, "rb") as handle:
-            specs.update({s["name"]: s for s in tomllib.load(handle).get("spec", [])})
+            loaded = tomllib.load(handle)
+        specs.update({s["name"]: s for s in loaded.get("spec", [])})
+        benches.update({b["name"]: b for b in loaded.get("bench", [])})
     table = {}
     with open(values_csv) as handle:
         for row in csv.DictReader(handle):
             corner = corner_of(row["where"])
             table.setdefault(row["row"], {}).setdefault(corner, []).append(float(row["value"]))
             table[row["row"]]["netlist"] = row["netlist"]
-    print("| Row | Limit | " + " | ".join(CORNERS) + " | Status |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    print("| Row | Limit | " + " | ".join(CORNERS) + " | Status | Netlist |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
     for name, spec in specs.items():
         low, high = spec.get("min"), spec.get("max")
         limit = " to ".join(str(x) for x in (low, high) if x is not None)
@@ -66,7 +88,10 @@ def main(values_csv, table_md, *configs):
                 cells.append(f"{spread} ({spec['statistic']} of {spec.get('samples', '')} samples)")
             else:
                 cells.append(f"{worst(got, low, high):.4g}" if got else "")
-        print(f"| {name} | {limit} {spec.get('unit', '')} | " + " | ".join(cells) + f" | {verdict} |")
+        netlist = table.get(name, {}).get("netlist")
+        bench = benches.get(spec["figure"].split(".")[0])
+        source = source_of(bench, netlist) if netlist and bench else ""
+        print(f"| {name} | {limit} {spec.get('unit', '')} | " + " | ".join(cells) + f" | {verdict} | {source} |")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 import unittest
 
-from scripts.results_table import corner_of, worst
+import io
+
+from scripts.results_table import corner_of, source_of, worst
 
 
 class ResultsTable(unittest.TestCase):
@@ -22,3 +24,37 @@ class ResultsTable(unittest.TestCase):
     def test_empty_place_fails(self):
         with self.assertRaises(ValueError):
             corner_of("")
+
+
+class Source(unittest.TestCase):
+    def deck(self, text):
+        return lambda path: io.StringIO(text)
+
+    def test_command_bench_with_the_core(self):
+        bench = {"name": "codes", "cell": ["gcdac_bias", "gcdac_core"]}
+        self.assertEqual(source_of(bench, "schematic"), "extracted core, other blocks schematic")
+
+    def test_command_bench_without_the_core(self):
+        bench = {"name": "th", "cell": ["gcdac_opamp", "gcdac_holdarray"]}
+        self.assertEqual(source_of(bench, "schematic"), "schematic")
+
+    def test_deck_through_the_macro(self):
+        bench = {"name": "macro", "deck": "x.sp"}
+        read = self.deck("xdut clk rst_n gcdac_top\n")
+        self.assertEqual(source_of(bench, "schematic", read), "extracted core, other blocks schematic")
+
+    def test_deck_of_a_leaf(self):
+        bench = {"name": "tgate", "deck": "x.sp"}
+        read = self.deck("xsw a b en enb vdd 0 gcdac_tgate\nxcore_like gcdac_cores\n")
+        self.assertEqual(source_of(bench, "schematic", read), "schematic")
+
+    def test_layout_alone(self):
+        self.assertEqual(source_of({"name": "core_offset", "deck": "x.sp"}, "layout"), "extracted layout")
+
+    def test_unknown_netlist_fails(self):
+        with self.assertRaises(ValueError):
+            source_of({"name": "codes", "cell": ["gcdac_core"]}, "model")
+
+    def test_bench_without_cells_or_deck_fails(self):
+        with self.assertRaises(ValueError):
+            source_of({"name": "odd"}, "schematic")
