@@ -119,7 +119,8 @@ failed is listed in signoff/pending, which CI prints.
 | Bias | gcdac_bias | Beta multiplier in weak inversion with start-up, rppd resistor, two 10 uA sinks | 41 uA (opamp bench at the landing before this one, schematic) |
 | Op-amp | gcdac_opamp | PMOS-input folded cascode, PMOS second stage, MIM Miller capacitor and rppd nulling resistor as instance parameters | 228 uA each (opamp bench at the landing before this one, schematic) |
 | Switch | gcdac_tgate | Transmission gate, l = 0.3 um from the kit's threshold against length | |
-| Array | gcdac_array | Cs and Cf of four 250 fF MIM units each, 8 fixed and 15 switched trim units on Cf, phase and reset switches | |
+| Array | gcdac_array | Cs and Cf of four 250 fF MIM units each, 8 fixed units of 1.145 um on Cs and 15 switched trim units on Cf, phase and reset switches | |
+| Core | gcdac_core | gcdac_opamp and gcdac_array, drawn as one cell by layout/gcdac_core.py with a ring of dummy units (doc/notes/floorplan.md). Every bench that holds it simulates its extraction. | |
 | Clock generator | gcdac_clockgen | Non-overlap core sensing the switch gates, early phases, five control latches, 31 switch drivers, 276 transistors | 5 uA (clockgen bench, schematic) |
 | Hold array | gcdac_holdarray | Ch_a and Ch_b, their switches, the 14 kohm rppd soft path, 1.4 pF from hsum to the hold reference, and the switch and 4 pF that hold that reference while a cap tracks | |
 | Track-and-hold | gcdac_trackhold | Wiring level: the second gcdac_opamp with its own 1.6 pF Miller capacitor and 6 kohm nulling resistor beside gcdac_holdarray | |
@@ -136,30 +137,44 @@ Two commands do the whole set-up on a fresh machine with the tools listed below:
 | Command | What it does |
 |---|---|
 | `make conversion` | Synthesises the sequencer, runs the macro bench at tt (gcdac_top with its sequencer as transistors, codes 0xFF then 0x01), prints its figures and writes build/conversion_tt.png with dac_out, out and busy. It draws the plot whatever a row does, and stops only when the simulation leaves no waveform. Its macro run took 8 minutes 19 s on one core in a fresh clone of 2a35d7f, and the first call also installs matplotlib. |
-| `make test` | Builds everything from source, runs the unit tests of the measurement code and the sequencer's Icarus bench, then `signoff run` on every configuration in signoff/, and prints signoff/pending. |
+| `make test` | Builds everything from source (the sequencer's netlist and the core's GDS), runs the unit tests of the measurement code and the sequencer's Icarus bench, then `signoff run` on every configuration in signoff/, and prints signoff/pending. |
 
 `make test` is what CI runs (.ci/run installs its packages first). Its CPU time and wall time are in
 doc/notes/cpu.md.
+
+`make layout` draws the core into build/gds/gcdac_core.gds, and `make layout-png` draws
+doc/img/gcdac_core_layout.png from it. signoff/gcdac_core.toml checks the drawn core alone: DRC in
+the kit's deck, LVS, extraction and its own row core_offset (the op-amp's systematic offset in
+reset, at most 0.3 mV). signoff/gelcycledac.toml lists the core as a leaf with its layout.
+
+![gcdac_core](doc/img/gcdac_core_layout.png)
+
+The production trim is a four-step successive search from code 8 on the sign of out's midscale
+step (measure/trim.py). A trial code is kept while the midscale DNL it gives stays above minus
+half a nominal step (0.13 LSB), not above zero. This is a design choice that centres the result
+within half a step of zero instead of leaving up to a whole step above it.
 
 Benches that feed no row and the crossing runs live in benches/design.toml, which CI does not run:
 `make opamp`, `make array`, `make swap`, `make droop` (each at `CORNER=tt` unless given),
 `make crossings`, `make long-idle`, `make startup-without-kick` and `make probe-check`.
 
 The project needs these tools on PATH: `signoff`, ngspice 45, Yosys with read_slang, Icarus
-Verilog 13 and python3. The IHP SG13G2 kit must be under
+Verilog 13 and python3, and a Python with the klayout module ($PYTHON_EXE, else python3) for the
+layout. The IHP SG13G2 kit must be under
 $PDK_ROOT (default /opt/pdk). `make conversion` also installs matplotlib into build/venv for its plot.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
+| layout/ | The klayout.db script that draws gcdac_core, and the one that draws its PNG. |
 | cells/ | One SPICE subcircuit per block. Leaf cells are listed in signoff/gelcycledac.toml, the wiring levels (gcdac_core, gcdac_trackhold, gcdac_analog, gcdac_top) are included by the benches. |
 | rtl/ | The sequencer and its self-checking Icarus bench. |
 | digital/ | Yosys script and the blackboxes of the kit's cells that let Yosys write build/sequencer/gcdac_sequencer.spice. |
 | benches/ | ngspice decks, one per bench, and benches/design.toml with the crossing corners and the benches outside CI. |
 | measure/ | The ratio, zero and codes command benches, their deck generator and their arithmetic. |
 | tests/ | Unit tests of measure/ with their inputs in tests/cases/, and the planted faults in tests/faults/. |
-| signoff/ | The sign-off configuration, the locked limits and the pending list. |
+| signoff/ | The sign-off configurations (the macro, and the drawn core alone), the locked limits and the pending list. |
 | doc/ | Design review table, design notes and failures met. |
 
 ## Pins
