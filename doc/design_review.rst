@@ -29,8 +29,10 @@ run of this repository that covers the case, or the part of the work that will.
      - serious
      - Trim moved to Cf with NMOS switches on the summing-node side, off units
        parked on vcm. The Cs top plate carries only its two NMOS switches.
-     - ``offset`` (``offset_attenuation``, vcm at 0.3 V and 0.31 V in one run).
-       Extracted stray of the top plate: not yet covered (layout).
+     - ``offset`` (``offset_attenuation``, two copies of the macro at vcm
+       0.3 V and 0.31 V, on the extracted core). Extracted stray of the top
+       plate: 1.06 fF of wiring beside Cs's own bottom plate
+       (doc/notes/floorplan.md).
    * - R3
      - The bit changed on falling clk while the phase 1 switches were still
        closing, so a bit switch could flip inside phase 1.
@@ -122,7 +124,11 @@ run of this repository that covers the case, or the part of the work that will.
      - serious
      - gcdac_core becomes a drawn cell with its own DRC, LVS and extraction,
        and ``codes`` runs on that extracted netlist.
-     - not yet covered (layout), listed in signoff/pending
+     - ``signoff run signoff/gcdac_core.toml`` (DRC, LVS of the whole core,
+       extraction, row ``core_offset``). Every bench of signoff/gelcycledac.toml
+       that holds the core (dac_loop, ratio, codes, zero, macro, offset,
+       refresh) simulates that extraction. sum to dac_out is 28.9 fF, most of
+       it the Cf rings, and is taken up by the trim (doc/notes/floorplan.md).
    * - R14
      - A hold swap with an unchanged code (two conversions of 0xFF, trim 8)
        moves out by -24.3 mV (10 LSB) 9.6 ns after the edge at tt, -20.6 mV
@@ -403,7 +409,8 @@ Review of the closed corners
 ----------------------------
 
 A review of what was closed on the schematic (refresh_step, the codes bench and its stimulus, the
-pin table) ran the benches at codes and corners that they did not judge. Its findings and what
+pin table, the offset bench's tolerance) ran the benches at codes and corners that they did not
+judge, and extracted single capacitor units drawn from the kit's PCells. Its findings and what
 became of them:
 
 .. list-table::
@@ -415,6 +422,19 @@ became of them:
      - Severity
      - Fix
      - Covered by
+   * - R35
+     - offset_attenuation read 1.00503 at reltol=1e-3, 1.01019 at 5e-4,
+       1.00159 at 3e-4, 1.00294 at 1e-4 and 1.00205 at 3e-5 on the same deck.
+       The bench ran at 3e-4, whose reading was the lowest, and the row's
+       0.0034 of margin lay inside the solver's scatter. Every fF of drawn
+       stray on ctop adds 0.001.
+     - serious
+     - Two copies of the macro in one deck, at vcm 0.3 V and 0.31 V, share
+       every time point, so the solver error cancels in their difference.
+       Three times tighter moves ratio by 0.00016 on the schematic. The drawn
+       ctop keeps 1.06 fF of wiring away from its own bottom plate.
+     - ``offset`` (row ``offset_attenuation``) on the extracted core: 1.00241
+       at tt, convergence sequence in doc/notes/time_step.md
    * - R36
      - The refresh bench ran 0xFF only. At ff_hot 0x00 moved out by
        +0.755 LSB against -0.524 for 0xFF (0x7F -0.680, 0x80 +0.572, 0xAA
@@ -471,3 +491,16 @@ became of them:
      - ``swap`` in benches/design.toml (outside CI) and the macro bench's
        waveform. The settling at ss_cold stays in signoff/pending
        (``hold_settling``).
+   * - R40
+     - Magic extracts a cap_cmim unit's own TopMetal1 edge fringe to the
+       substrate (1.80 fF for a 12.855 um unit), so Cs drawn as units
+       standing apart would put about 8.7 fF on ctop and read about 1.011.
+     - serious
+     - Cs is one block under one top plate, ringed by TopMetal1 on cbot over
+       an extended Metal5 bottom plate, with its small units inside. A single
+       unit so ringed reads 0.017 fF to the substrate in place of 1.68 fF.
+       p1e and p2e share one drain below a TopVia1 through a hole in the
+       bottom plate.
+     - ``signoff extract signoff/gcdac_core.toml gcdac_core``: ctop 0.60 fF to
+       vss and 0.46 fF to other nets (doc/notes/floorplan.md); ``offset`` on
+       the extracted core
