@@ -11,13 +11,18 @@ driven node. The hold capacitors Ch_a and Ch_b use the same large unit.
 | capacitor | w = l (um) | tt | ss_cold (wcs) | ff_hot (bcs) |
 |---|---|---|---|---|
 | large unit | 12.855 | 249.9 fF | 274.7 fF | 225.2 fF |
-| trim unit u | 1.14 | 2.132 fF | 2.327 fF | 1.937 fF |
+| trim unit u | 1.14 (now 1.145) | 2.132 fF | 2.327 fF | 1.937 fF |
 | Cs, four units and 8u | | 1016.8 fF | 1117.2 fF | 916.3 fF |
 | Cf at trim code 8 | | 1016.8 fF | 1117.2 fF | 916.3 fF |
 
-A trim step is u over Cf, 0.21% of the ratio.
+A trim step is u over Cf, 0.21% of the ratio. The small units are now 1.145 um, the smallest that
+the kit's MIM area rule allows (doc/notes/floorplan.md), which makes u about 0.9% larger. The
+figures of this note were taken with 1.14 um units.
 
 ## Parasitic estimates
+
+These estimates served the schematic until the core was drawn. The array's schematic no longer
+carries them, and the benches simulate the extracted core instead (doc/notes/floorplan.md).
 
 The MIM bottom plate is Metal5, taken 0.6 um past the top plate. With the kit's extraction figures
 for Metal5 to substrate (7.1 aF/um2 and 27.5 aF/um of edge) a large unit has about 3.0 fF and a trim
