@@ -158,3 +158,20 @@ To show that the bench can fail, a scratch copy of that run's cells.spice gained
 (inside gcdac_array) to vss, in both copies, and ran at the bench's setting in plain ngspice (398 s).
 ratio read 1.01256 against 1.00274, a rise of 0.00982, where 10 fF over the 1.007 pF of Cs gives
 0.0099. That copy was not committed.
+
+### On the extracted core
+
+With gcdac_core drawn, both copies hold its extraction. The 3e-4 line is `signoff sim
+signoff/gelcycledac.toml offset --corner tt --samples 0` at commit 424e84b, and the others are plain
+ngspice runs of its run.sp with only the option line changed, one or two at a time on shared cores.
+
+| reltol | Maximum step | ratio | CPU |
+|---|---|---|---|
+| 1e-3 | 2 ns | 1.00253 | 484 s |
+| 3e-4 | 2 ns | 1.00241 | 666 s |
+| 1e-4 | 2 ns | 1.00224 | 951 s |
+
+Three times tighter moves ratio by 0.00017 and three times looser by 0.00012, so the figure has
+converged at the bench's setting. It reads 0.0003 below the schematic's 1.00274. The drawn ctop
+carries about 0.26 fF more wiring than the schematic estimated but less drain diffusion, and Cs
+itself is 36 fF larger (doc/notes/floorplan.md). The run took 11.1 minutes of one core, against 25.
