@@ -1,4 +1,4 @@
-.subckt gcdac_opamp inp inn out ibias vdd vss miller_side=21u nulling_length=19u
+.subckt gcdac_opamp inp inn out ibias vdd vss miller_side=21u nulling_length=18u
 
 * BIAS
 xmb ibias ibias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  ; 10 uA from the bias sink, unit of the pmos mirrors
@@ -34,6 +34,6 @@ xm9 out vbn vss vss sg13_lv_nmos w=88.48u l=2u ng=8 ad=16.8112p as=20.1292p pd=9
 * COMPENSATION
 * Rz sits well above 1/gm of xm8, so its zero lies below the second pole and lifts the crossover
 * with the 1 to 2 pF loads of the DAC phases. The rppd tracks the reference resistor, so gm*Rz holds.
-xrz stage1 zero vss rppd w=1u l={nulling_length}  ; about 5 kohm at the default
+xrz stage1 zero vss rppd w=1u l={nulling_length}  ; about 4.7 kohm at the default, 18u for 60 deg in reset at ff and -40 C on the extracted core
 xcc zero out cap_cmim w={miller_side} l={miller_side}  ; 0.66 pF at the default, bottom plate on the low-impedance output
 .ends gcdac_opamp

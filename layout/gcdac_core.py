@@ -465,9 +465,11 @@ def draw_opamp(drawing, x0, y0):
     xm8.supply("vdd", vdd_tap)
 
     # COMPENSATION
-    rz_x, rz_y = 46.6, 16.0
-    pen.place("rppd", rz_x, rz_y, w="1u", l="19u")
-    rz_top = rz_y + 19.28
+    # The resistor keeps its upper terminal at y = 35.28, where stage1 meets it, whatever its length.
+    rz_length = 18.0
+    rz_x, rz_top = 46.6, 35.28
+    rz_y = rz_top - 0.28 - rz_length
+    pen.place("rppd", rz_x, rz_y, w="1u", l=f"{rz_length:g}u")
     rz_bottom = rz_y - 0.28
     cap_x, cap_y = 50.2, 16.0
     pen.place("cmim", cap_x, cap_y, w="21u", l="21u")

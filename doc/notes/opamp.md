@@ -64,3 +64,28 @@ machine, so its AC and slew figures were not rerun.
 | Voltage across the top pair (xm5) | 0.18 V | 0.12 V | 0.23 V |
 | First-stage output below vdd | 0.46 V | 0.53 V | 0.39 V |
 | Output stage current (xm9) | 161 uA | 105 uA | 222 uA |
+
+## Failure: phase margin in reset on the extracted core
+
+The first whole sign-off run with the drawn core (a clean clone of commit c2915d8) missed
+pm_reset_ends at ff, 1.32 V and -40 C: 59.04 deg against 60, where the schematic had given 62.5 deg.
+The drawn output and first-stage nets carry 27 fF and 12 fF of wiring (doc/notes/floorplan.md), which
+lowers the second pole, and in reset the loop has a feedback factor of 1, so it crosses highest.
+
+We reran the nine dac_loop decks of that run in plain ngspice with one device of the extracted
+netlist changed. At ff and -40 C a 22 um or 23 um Miller capacitor gave 61.1 or 63.0 deg, but it
+cuts the crossover everywhere, and ugb_phase2 at ss and 85 C had only 69 MHz against 55. A longer
+nulling resistor made it worse (21 um, 47.6 deg). A shorter one lifted the reset margin and cost
+less crossover:
+
+| Nulling rppd | Worst pm (reset, ff, -40 C) | Worst ugb (phase 2, ss, 85 C) |
+|---|---|---|
+| 19 um, as drawn then | 59.0 deg | 69.1 MHz |
+| 18 um | 64.6 deg | 63.2 MHz |
+| 17 um | 69.6 deg | 58.6 MHz |
+
+We took 18 um, which leaves about the same share of margin on both rows. The DAC op-amp's default
+nulling_length is 18u in the cell and in the layout. The hold op-amp keeps its own 22u. After the
+change `signoff sim signoff/gelcycledac.toml dac_loop` on the redrawn core read 64.6 deg and
+63.2 MHz as the worst values at the three corners and both temperature ends. The crossing corners of
+doc/notes/crossings.md were not run again with this change.
