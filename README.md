@@ -26,65 +26,70 @@ principle of a cyclic DAC).
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated junction areas and wire
-loads). No block is drawn yet, and the model is not built yet. scripts/results_table.py wrote the
+The DAC core is drawn (doc/notes/floorplan.md), and every bench that holds it simulates its
+extraction beside the schematics of the bias, the clock generator, the hold and the sequencer's cells
+(transistors with junction areas and estimated wire loads). The last column of the table says which
+netlist each row's figure comes from. The model is not built yet. scripts/results_table.py wrote the
 table from spec/values.csv and spec/table.md of the whole sign-off run in one `.ci/run` of commit
-2a35d7f in a clean clone with an empty HOME, the timed run of doc/notes/cpu.md, which ended
-SIGNOFF OPEN. Each cell is the worst value at
-that corner, rows with `_ends` are the worst of -40 C and 85 C at that corner, and rows over mismatch
-give the range of their statistic. A row that is not met stands in signoff/pending with its reason.
+4dfb767 in a clean clone with an empty HOME, the timed run of doc/notes/cpu.md, which ended SIGNOFF
+OPEN for the macro and SIGNOFF PASS for the core alone. Each cell is the worst value at that corner,
+rows with `_ends` are the worst of -40 C and 85 C at that corner, and rows over mismatch give the
+range of their statistic. signoff's status words say "on the schematic" whenever any block of the
+bench is a schematic. A row that is not met stands in signoff/pending with its reason.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| dnl_mid | -0.5 to 0.5 LSB | 0.0569 | 0.0696 | 0.0681 | met on the schematic |
-| trim_yield | at least 0.95  |  | 1 (mean of 100 samples) |  | met on the schematic |
-| code_error | -1.0 to 1.0 LSB | 0.0712 | -0.1598 | 0.0809 | met on the schematic |
-| inl_model | -0.75 to 0.75 LSB |  |  |  | not measured |
-| inl_model_stretch | -0.5 to 0.5 LSB |  |  |  | not measured (stretch) |
-| model_agreement | -0.5 to 0.5 LSB |  |  |  | not measured |
-| ugb_phase1 | at least 55 MHz | 145.3 | 106.8 | 153.4 | met on the schematic |
-| ugb_phase2 | at least 55 MHz | 107.1 | 79.8 | 119.5 | met on the schematic |
-| ugb_reset | at least 55 MHz | 144.6 | 106.5 | 152.4 | met on the schematic |
-| pm_phase1 | at least 60 deg | 95.83 | 103.8 | 92.18 | met on the schematic |
-| pm_phase2 | at least 60 deg | 84.84 | 96.51 | 78.07 | met on the schematic |
-| pm_reset | at least 60 deg | 78.46 | 92.01 | 74.7 | met on the schematic |
-| th_pm_hold | at least 60 deg | 73.79 | 65.55 | 73.73 | met on the schematic |
-| bias_startup | at most 2.0 us | 0.003438 | 0.008094 | 0.001032 | met on the schematic |
-| supply_current | at most 700 uA | 476.2 |  |  | met on the schematic |
-| function_typical | -2.0 to 2.0 LSB | 0.3192 |  |  | met on the schematic |
-| function_corners | -2.0 to 2.0 LSB | 0.3192 | 0.1637 | 0.2397 | met on the schematic |
-| climb_ff | -1.0 to 1.0 LSB | -0.03249 |  |  | met on the schematic |
-| first_cycle_01 | -2.0 to 2.0 LSB | 0.2572 |  |  | met on the schematic |
-| final_01 | -0.5 to 0.5 LSB | -0.003648 |  |  | met on the schematic |
-| offset_attenuation | 0.9 to 1.005  | 1.002 |  |  | met on the schematic |
-| zero_error | -8 to 8 mV | -4.668 to 4.739 (3sigma of 100 samples) |  |  | met on the schematic (stretch) |
-| logic_bench | at most 0  |  |  |  | not measured |
-| logic_unknown | at most 0  |  |  |  | not measured |
-| flow_setup | at least 0 ns |  |  |  | not measured |
-| flow_hold | at least 0 ns |  |  |  | not measured |
-| flow_drc | at most 0  |  |  |  | not measured |
-| switch_resistance | at most 4 kohm | 0.8052 | 2.355 | 0.5079 | met on the schematic |
-| control_order | at most 0  | 0 | 0 | 0 | met on the schematic |
-| nonoverlap_gap | 1 to 4 ns | 2.217 | 2.561 | 2.049 | met on the schematic |
-| early_lead | at least 0.5 ns | 1.017 | 1.07 | 1.001 | met on the schematic |
-| gate_edge | at most 0.5 ns | 0.1444 | 0.2199 | 0.1102 | met on the schematic |
-| hold_excursion | at most 150 mV | 140.9 | 146.8 | 143 | met on the schematic |
-| th_pm_hold_ends | at least 60 deg | 73.42 | 65.55 | 73.73 | met on the schematic |
-| pm_phase1_ends | at least 60 deg | 94.54 | 102.3 | 86.1 | met on the schematic |
-| pm_phase2_ends | at least 60 deg | 84.46 | 93.99 | 72.37 | met on the schematic |
-| pm_reset_ends | at least 60 deg | 75.14 | 91.44 | 62.53 | met on the schematic |
-| ugb_phase1_ends | at least 55 MHz | 129.7 | 89.22 | 153.4 | met on the schematic |
-| ugb_phase2_ends | at least 55 MHz | 98.11 | 68.85 | 119.5 | met on the schematic |
-| ugb_reset_ends | at least 55 MHz | 129 | 88.91 | 152.4 | met on the schematic |
-| refresh_step | -1.0 to 1.0 LSB | -0.5714 | -0.7248 | -0.524 | met on the schematic |
+| Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
+|---|---|---|---|---|---|---|
+| dnl_mid | -0.5 to 0.5 LSB | -0.0826 | 0.009 | -0.057 | met on the schematic | extracted core, other blocks schematic |
+| trim_yield | at least 0.95  |  | 1 (mean of 100 samples) |  | met on the schematic | extracted core, other blocks schematic |
+| code_error | -1.0 to 1.0 LSB | 0.1154 | 0.1034 | 0.1428 | met on the schematic | extracted core, other blocks schematic |
+| inl_model | -0.75 to 0.75 LSB |  |  |  | not measured |  |
+| inl_model_stretch | -0.5 to 0.5 LSB |  |  |  | not measured (stretch) |  |
+| model_agreement | -0.5 to 0.5 LSB |  |  |  | not measured |  |
+| ugb_phase1 | at least 55 MHz | 131 | 94.76 | 140.7 | met on the schematic | extracted core, other blocks schematic |
+| ugb_phase2 | at least 55 MHz | 97.76 | 72.58 | 111.2 | met on the schematic | extracted core, other blocks schematic |
+| ugb_reset | at least 55 MHz | 128.8 | 93.56 | 138.4 | met on the schematic | extracted core, other blocks schematic |
+| pm_phase1 | at least 60 deg | 97.05 | 103.7 | 92.06 | met on the schematic | extracted core, other blocks schematic |
+| pm_phase2 | at least 60 deg | 84.42 | 94.62 | 77.53 | met on the schematic | extracted core, other blocks schematic |
+| pm_reset | at least 60 deg | 79.88 | 92.65 | 74.15 | met on the schematic | extracted core, other blocks schematic |
+| th_pm_hold | at least 60 deg | 73.79 | 65.55 | 73.73 | met on the schematic | schematic |
+| bias_startup | at most 2.0 us | 0.003437 | 0.008094 | 0.001032 | met on the schematic | schematic |
+| supply_current | at most 700 uA | 476.9 |  |  | met on the schematic | extracted core, other blocks schematic |
+| function_typical | -2.0 to 2.0 LSB | 0.276 |  |  | met on the schematic | extracted core, other blocks schematic |
+| function_corners | -2.0 to 2.0 LSB | 0.276 | 0.1713 | 0.2235 | met on the schematic | extracted core, other blocks schematic |
+| climb_ff | -1.0 to 1.0 LSB | -0.01495 |  |  | met on the schematic | extracted core, other blocks schematic |
+| first_cycle_01 | -2.0 to 2.0 LSB | 0.3174 |  |  | met on the schematic | extracted core, other blocks schematic |
+| final_01 | -0.5 to 0.5 LSB | -0.001259 |  |  | met on the schematic | extracted core, other blocks schematic |
+| offset_attenuation | 0.9 to 1.005  | 1.002 |  |  | met on the schematic | extracted core, other blocks schematic |
+| zero_error | -8 to 8 mV | -3.123 to 4.009 (3sigma of 100 samples) |  |  | met on the schematic (stretch) | extracted core, other blocks schematic |
+| logic_bench | at most 0  |  |  |  | not measured |  |
+| logic_unknown | at most 0  |  |  |  | not measured |  |
+| flow_setup | at least 0 ns |  |  |  | not measured |  |
+| flow_hold | at least 0 ns |  |  |  | not measured |  |
+| flow_drc | at most 0  |  |  |  | not measured |  |
+| switch_resistance | at most 4 kohm | 0.8052 | 2.355 | 0.5079 | met on the schematic | schematic |
+| control_order | at most 0  | 0 | 0 | 0 | met on the schematic | schematic |
+| nonoverlap_gap | 1 to 4 ns | 2.217 | 2.561 | 2.049 | met on the schematic | schematic |
+| early_lead | at least 0.5 ns | 1.017 | 1.07 | 1.001 | met on the schematic | schematic |
+| gate_edge | at most 0.5 ns | 0.1444 | 0.2199 | 0.1102 | met on the schematic | schematic |
+| hold_excursion | at most 150 mV | 140.9 | 146.9 | 143 | met on the schematic | extracted core, other blocks schematic |
+| th_pm_hold_ends | at least 60 deg | 73.42 | 65.55 | 73.73 | met on the schematic | schematic |
+| pm_phase1_ends | at least 60 deg | 96.42 | 101.1 | 90.31 | met on the schematic | extracted core, other blocks schematic |
+| pm_phase2_ends | at least 60 deg | 83.99 | 91.43 | 74.75 | met on the schematic | extracted core, other blocks schematic |
+| pm_reset_ends | at least 60 deg | 77.76 | 90.65 | 64.61 | met on the schematic | extracted core, other blocks schematic |
+| ugb_phase1_ends | at least 55 MHz | 116.5 | 79.49 | 140.7 | met on the schematic | extracted core, other blocks schematic |
+| ugb_phase2_ends | at least 55 MHz | 89.65 | 63.2 | 111.2 | met on the schematic | extracted core, other blocks schematic |
+| ugb_reset_ends | at least 55 MHz | 114.6 | 78.66 | 138.4 | met on the schematic | extracted core, other blocks schematic |
+| refresh_step | -1.0 to 1.0 LSB | -0.6438 | -0.7726 | 0.7292 | met on the schematic | extracted core, other blocks schematic |
 
 The technique's three checks hold on the whole macro at tt: 0xFF climbs to 255/256 of full scale
 (climb_ff), 0x01 gives half of full scale after its first cycle (first_cycle_01) and one LSB at the
-end (final_01). An offset injected by moving vcm by 10 mV reappears at the output 1.0016 times
-over (offset_attenuation). The offset bench runs at a tighter solver tolerance than the macro
-bench, because at reltol=1e-3 this ratio spread over 0.013 between tracking-switch widths, in no
-order of the widths (doc/notes/time_step.md). The held output is within 0.32 LSB of ideal at every corner
-(function_corners).
+end (final_01). An offset injected by moving vcm by 10 mV reappears at the output 1.0024 times
+over (offset_attenuation). The offset bench runs two copies of the macro in one deck, at vcm 0.3 V
+and 0.31 V, so that the solver's error cancels in their difference, and a three times tighter
+tolerance moves the figure by 0.00017 on the extracted core (doc/notes/time_step.md). The held
+output is within 0.28 LSB of ideal at every corner (function_corners). The core alone keeps its
+op-amp's systematic offset at -0.026 to -0.034 mV (core_offset, signoff/gcdac_core.toml, extracted
+layout).
 
 The hold op-amp has its own compensation, and hsum carries 1.4 pF to the hold's reference, so the
 hold loop keeps 65.5 deg or more in both its hold and its soft state at the three corners and 61.9 deg
@@ -92,13 +97,13 @@ or more at the crossings (doc/notes/crossings.md), and hsum stays within 147 mV 
 full-scale swaps. While the idle hold cap tracks, the
 hold's reference is cut off from the vcm pin and held, so the tracking charge that the pin takes no
 longer reaches out, and the hold switches are small enough that a refresh of an unchanged code
-moves out by less than 1 LSB (refresh_step, doc/notes/hold_swap.md). The table's refresh_step
-figures are for 0xFF alone. The bench now runs 0x00 and 0xFF, and 0x00 at ff_hot is the worst case
-there, +0.755 LSB (`signoff sim signoff/gelcycledac.toml refresh --corner ff_hot --samples 0`,
-commit 961ab14, schematic). The settling of out at ss_cold
+moves out by less than 1 LSB (refresh_step, doc/notes/hold_swap.md). The refresh bench runs 0x00
+and 0xFF, and the table gives the worst of the two at each corner. The settling of out at ss_cold
 two cycles after a full-scale swap is still open (signoff/pending, doc/notes/hold_loop.md).
 trim_yield rests on the ratio bench, whose prediction differs from the codes bench
-(doc/notes/ratio_vs_codes.md). The crossings of the specification's ranges are in
+(doc/notes/ratio_vs_codes.md). At ss_cold out's midscale step is about 0.3 LSB smaller than
+dac_out's, because the tracking cap does not finish following the last cycle's step, and the trim
+reads out, the pin that a production trim measures (doc/notes/out_vs_dac_out.md). The crossings of the specification's ranges are in
 doc/notes/crossings.md.
 
 The plot below is dac_out, out and busy of the macro bench at tt, written by `make conversion` in a
@@ -125,7 +130,7 @@ failed is listed in signoff/pending, which CI prints.
 | Hold array | gcdac_holdarray | Ch_a and Ch_b, their switches, the 14 kohm rppd soft path, 1.4 pF from hsum to the hold reference, and the switch and 4 pF that hold that reference while a cap tracks | |
 | Track-and-hold | gcdac_trackhold | Wiring level: the second gcdac_opamp with its own 1.6 pF Miller capacitor and 6 kohm nulling resistor beside gcdac_holdarray | |
 | Sequencer | gcdac_sequencer | SystemVerilog, 50 sg13g2_stdcell cells after Yosys | 4 uA (plain ngspice run of the cells) |
-| Macro | gcdac_top | All of the above | 476 uA (macro bench in the CI run of doc/notes/cpu.md, schematic) |
+| Macro | gcdac_top | All of the above | 477 uA (macro bench in the CI run of doc/notes/cpu.md, extracted core, other blocks schematic) |
 
 The design notes in doc/notes give the sizing of each block and every failure met on the way,
 with its cause and fix.

@@ -76,9 +76,10 @@ capacitance only), summing every coupling of a net.
 | Trim top plates to dac_out, groups 0 to 3 | 0.61, 1.29, 1.77, 4.56 fF |
 
 The schematic estimated 0.8 fF of wiring on ctop and two drains of 0.34 um2, so the drawn net adds
-about 0.26 fF of wiring and has less diffusion. The offset ratio 1 + Cp/Cs then moves by about
-+0.0003 from wiring against the schematic, and the figure of the offset bench on the extracted
-core is in doc/notes/time_step.md. The ring and the top plate over the strip add 36 fF to Cs and
+about 0.26 fF of wiring (+0.0003 of offset ratio) and has 0.3 um2 less diffusion. The offset bench
+reads 1.00241 on the extracted core against 1.00274 on the schematic, both at tt and at the
+bench's converged setting (doc/notes/time_step.md), so the smaller drain and the 3.6% larger Cs
+outweigh the added wiring. The ring and the top plate over the strip add 36 fF to Cs and
 the Cf rings and the sum wiring 29 fF to Cf, so the balance shifts by about three trim units, which
 the trim search takes up (codes picks trim 9 at tt on the extracted core against 8 on the
 schematic).
