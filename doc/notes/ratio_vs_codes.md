@@ -85,6 +85,7 @@ The agreement of 0.05 LSB is missed at every corner, and the row stays open.
 With the core drawn the two benches differ more. Without mismatch the ratio bench predicts +0.085,
 +0.141 and +0.160 LSB at tt, ss_cold and ff_hot (`signoff sim signoff/gelcycledac.toml ratio
 --corner C --samples 0`, commit 4dfb767), while codes reads -0.083, +0.009 and -0.057 in the CI run
-of that commit. The difference grew from about 0.1 to 0.13 to 0.22 LSB. The row stays listed, and
-trim_yield still rests on the ratio bench, whose midscale DNL of +2.7 to +3.2 LSB at trim 0 and -1.9 to -2.1 LSB at trim 15 (same runs) leaves
-room for its error.
+of that commit. The differences are 0.17, 0.13 and 0.22 LSB, against 0.12, 0.11 and 0.07 on the
+schematic. The row stays listed, and trim_yield still rests on the ratio bench, whose midscale DNL
+of +2.7 to +3.2 LSB at trim 0 and -1.9 to -2.1 LSB at trim 15 (same runs) leaves room for its
+error.
