@@ -127,8 +127,11 @@ run of this repository that covers the case, or the part of the work that will.
      - ``signoff run signoff/gcdac_core.toml`` (DRC, LVS of the whole core,
        extraction, row ``core_offset``). Every bench of signoff/gelcycledac.toml
        that holds the core (dac_loop, ratio, codes, zero, macro, offset,
-       refresh) simulates that extraction. sum to dac_out is 28.9 fF, most of
-       it the Cf rings, and is taken up by the trim (doc/notes/floorplan.md).
+       refresh) simulates that extraction, in the clean-clone CI run of
+       4dfb767 (doc/notes/cpu.md): DRC and LVS clean, dnl_mid -0.083 to
+       +0.009 LSB and code_error within 0.143 LSB at the three corners. sum to
+       dac_out is 28.9 fF, most of it the Cf rings, and is taken up by the
+       trim (doc/notes/floorplan.md).
    * - R14
      - A hold swap with an unchanged code (two conversions of 0xFF, trim 8)
        moves out by -24.3 mV (10 LSB) 9.6 ns after the edge at tt, -20.6 mV
@@ -434,7 +437,8 @@ became of them:
        Three times tighter moves ratio by 0.00016 on the schematic. The drawn
        ctop keeps 1.06 fF of wiring away from its own bottom plate.
      - ``offset`` (row ``offset_attenuation``) on the extracted core: 1.00241
-       at tt, convergence sequence in doc/notes/time_step.md
+       at tt in the CI run of 4dfb767, convergence sequence in
+       doc/notes/time_step.md
    * - R36
      - The refresh bench ran 0xFF only. At ff_hot 0x00 moved out by
        +0.755 LSB against -0.524 for 0xFF (0x7F -0.680, 0x80 +0.572, 0xAA
