@@ -30,7 +30,7 @@ def main(wave, png, corner):
     upper.plot(time, [r[3] for r in rows], lw=1.2, label="out")
     upper.set_ylabel("V")
     upper.legend(loc="upper right", fontsize=8)
-    upper.set_title(f"gcdac_top, codes 0xFF and 0x01, {corner}, schematic", fontsize=9)
+    upper.set_title(f"gcdac_top, codes 0xFF and 0x01, {corner}, extracted core", fontsize=9)
     lower.plot(time, [r[5] for r in rows], lw=0.8, color="k")
     lower.set_ylabel("busy")
     lower.set_xlabel("time (us)")

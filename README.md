@@ -106,7 +106,7 @@ dac_out's, because the tracking cap does not finish following the last cycle's s
 reads out, the pin that a production trim measures (doc/notes/out_vs_dac_out.md). The crossings of the specification's ranges are in
 doc/notes/crossings.md.
 
-The plot below is dac_out, out and busy of the macro bench at tt, written by `make conversion` in a
+The plot below is dac_out, out and busy of the macro bench at tt, written by `make conversion` (its plot script retitled afterwards) in a
 fresh clone of commit 4dfb767 with an empty HOME, on the extracted core and the other blocks'
 schematics.
 The first swap takes out from its power-up level to 0xFF, and busy stays high across the two
