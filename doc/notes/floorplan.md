@@ -71,6 +71,7 @@ capacitance only), summing every coupling of a net.
 | ctop to anything else | 1.06 fF (vss 0.60, sum 0.20, vrefl 0.20, gates 0.06) |
 | Drain diffusion on ctop | 0.38 um2 (two halves of 0.19 um2) |
 | sum to dac_out (adds to Cf) | 28.9 fF |
+| sum to the switch gates | p2e 1.14 fF (its own switch), every other gate 0.03 to 0.19 fF |
 | sum, all | 84.6 fF |
 | dac_out, all | 92.7 fF |
 | Trim top plates to dac_out, groups 0 to 3 | 0.61, 1.29, 1.77, 4.56 fF |
@@ -109,6 +110,8 @@ schematic).
 - **Shorted trim nets.** The first switch row put trim switches under the Metal3 columns that come
   down from the trim islands, and two drops of different nets overlapped them. LVS found trimtop
   nets merged. Devices now keep clear of every column that comes down from the plates.
+- **Phase margin in reset.** The first whole sign-off run on the extracted core read 59.0 deg in
+  reset at ff and -40 C. The op-amp's nulling resistor is now 18 um (doc/notes/opamp.md).
 - **Unequal trim steps.** With the dac_out track next to the trim tracks and the dac_out drop beside
   the trim columns, trimtop3 had 12.5 fF to dac_out, so group 3 weighed about 28 fF against 16 fF
   for the others together. vcm now parts the tracks and the dac_out drops moved inward, which left
