@@ -61,8 +61,9 @@ core also brings out its summing node (sum), unconnected above.
 
 ## Extracted capacitance
 
-From `signoff extract signoff/gcdac_core.toml gcdac_core` (build/extracted/gcdac_core.spice, Magic,
-capacitance only), summing every coupling of a net.
+From the extraction of the layout of commit de6be9a (`signoff extract signoff/gcdac_core.toml
+gcdac_core`, Magic, capacitance only), summing every coupling of a net. The later 1 um shorter
+nulling resistor is inside the op-amp and moves none of the nets below.
 
 | Net | Figure |
 |---|---|
