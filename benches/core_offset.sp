@@ -31,8 +31,8 @@ vt1 trim1 0 0
 vt2 trim2 0 0
 vt3 trim3 0 {vdd}
 
-* offset_mv is dac_out minus vcm. An operating point that fails leaves no value, and the deck then
-* prints 99.
+* offset_mv is dac_out minus vcm. An operating point that fails leaves no dac_out, and the deck then
+* prints 99 (shown once with the operating point's iterations cut to two).
 .control
 let offset = 99
 op

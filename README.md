@@ -88,8 +88,8 @@ over (offset_attenuation). The offset bench runs two copies of the macro in one 
 and 0.31 V, so that the solver's error cancels in their difference, and a three times tighter
 tolerance moves the figure by 0.00017 on the extracted core (doc/notes/time_step.md). The held
 output is within 0.28 LSB of ideal at every corner (function_corners). The core alone keeps its
-op-amp's systematic offset at -0.026 to -0.034 mV (core_offset, signoff/gcdac_core.toml, extracted
-layout).
+op-amp's systematic offset at -0.026 to -0.034 mV over the three corners (core_offset, `signoff sim
+signoff/gcdac_core.toml core_offset` at commit a28f477, extracted layout).
 
 The hold op-amp has its own compensation, and hsum carries 1.4 pF to the hold's reference, so the
 hold loop keeps 65.5 deg or more in both its hold and its soft state at the three corners and 61.9 deg

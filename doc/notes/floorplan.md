@@ -80,18 +80,19 @@ nulling resistor is inside the op-amp and moves none of the nets below.
 The schematic estimated 0.8 fF of wiring on ctop and two drains of 0.34 um2, so the drawn net adds
 about 0.26 fF of wiring (+0.0003 of offset ratio) and has 0.3 um2 less diffusion. The offset bench
 reads 1.00241 on the extracted core against 1.00274 on the schematic, both at tt and at the
-bench's converged setting (doc/notes/time_step.md), so the smaller drain and the 3.6% larger Cs
-outweigh the added wiring. The ring and the top plate over the strip add 36 fF to Cs and
-the Cf rings and the sum wiring 29 fF to Cf, so the balance shifts by about three trim units, which
-the trim search takes up (codes picks trim 9 at tt on the extracted core against 8 on the
-schematic).
+bench's converged setting (doc/notes/time_step.md). The smaller drain and the 3.6% larger Cs
+account for part of that, and the rest was not traced. The ring and the top plate over the strip add 36 fF to Cs, and the Cf
+rings and the sum wiring 29 fF to Cf. Group 3's own 4.6 fF to dac_out, on at code 8, takes up most
+of that 7 fF, and the trim search ends one code above the schematic's (`signoff sim` of codes at tt
+picks trim 9 on the extracted core at commit b279075, against 8 on the schematic).
 
 ## Checks
 
 - `signoff run signoff/gcdac_core.toml` gives zero DRC errors in the kit's deck and an LVS match,
   and its core_offset row judges the extracted core's op-amp offset in reset (-0.026 mV at tt,
-  -0.030 mV at ss_cold, -0.034 mV at ff_hot, against 0.3 mV). With one 4 um finger of the inn-side
-  input device removed from the extracted netlist of that run, the same deck read -5.75 mV, so
+  -0.030 mV at ss_cold, -0.034 mV at ff_hot, against 0.3 mV, `signoff sim` at commits b279075 and
+  a28f477 alike). With one 4 um finger of the inn-side input device removed from the extracted
+  netlist of the tt run at b279075, the same deck read -5.75 mV, so
   the row can fail.
 - The planted fault tests/faults/trim_island_short.patch draws the left block's trim islands 2 um
   short of their vias. LVS reports the floating trim plates.
