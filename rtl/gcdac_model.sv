@@ -1,0 +1,130 @@
+// Real-number model of the macro: the sequencer RTL driving the cycle equation of the core and the hold.
+// soft is a keyword from IEEE 1800-2012 on, so the file is read with the 2009 keywords.
+`begin_keywords "1800-2009"
+`timescale 1ns / 1ps
+
+module gcdac_model (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       load,
+  input  logic [7:0] code,
+  input  logic [3:0] trim,
+  input  real        vrefh,
+  input  real        vrefl,
+  input  real        vcm,
+  output logic       busy,
+  output real        out
+);
+
+  // BLOCK FIGURES
+  // Charges are per unit of Cs, in volts. Each figure can be set by a plusarg of the same name; the
+  // defaults are the fit of the model bench at tt on the extracted core (doc/notes/model.md).
+  real cf_trim0           = 0.98938;  // Cf over Cs at trim code 0
+  real cf_trim15          = 1.00937;  // Cf over Cs at trim code 15
+  real gain               = 1882.0;   // DAC op-amp DC gain over the output range
+  real offset             = -32.0e-6; // DAC op-amp input offset, sum minus vcm at out = vcm
+  real pedestal           = 0.0;      // charge left on the summing node as p2e opens
+  real pedestal_slope     = 0.0;      // its change with dac_out's level, V/V
+  real reset_pedestal     = 0.0;      // further charge as rste opens
+  real settle_phase1      = 0.0;      // share of the previous level left on Cs at the end of phase 1
+  real settle_phase2      = 0.0;      // share of the previous level left on dac_out at the end of phase 2
+  real hold_gain          = 1882.0;   // hold op-amp DC gain
+  real hold_offset        = 0.0;      // hold op-amp input offset
+  real hold_pedestal      = 0.0;      // out minus the tracked level at vcm, beyond the offset
+  real hold_pedestal_slope = 0.0;     // its change with the tracked level, V/V
+  real hold_track_error   = 0.0;      // share of the last cycle's step of dac_out that out takes on too
+
+  initial begin
+    void'($value$plusargs("cf_trim0=%f", cf_trim0));
+    void'($value$plusargs("cf_trim15=%f", cf_trim15));
+    void'($value$plusargs("gain=%f", gain));
+    void'($value$plusargs("offset=%f", offset));
+    void'($value$plusargs("pedestal=%f", pedestal));
+    void'($value$plusargs("pedestal_slope=%f", pedestal_slope));
+    void'($value$plusargs("reset_pedestal=%f", reset_pedestal));
+    void'($value$plusargs("settle_phase1=%f", settle_phase1));
+    void'($value$plusargs("settle_phase2=%f", settle_phase2));
+    void'($value$plusargs("hold_gain=%f", hold_gain));
+    void'($value$plusargs("hold_offset=%f", hold_offset));
+    void'($value$plusargs("hold_pedestal=%f", hold_pedestal));
+    void'($value$plusargs("hold_pedestal_slope=%f", hold_pedestal_slope));
+    void'($value$plusargs("hold_track_error=%f", hold_track_error));
+  end
+
+  // SEQUENCER
+  logic dbit, rst_cyc, track, sel, soft;
+
+  gcdac_sequencer sequencer (.*);
+
+  // CYCLE EQUATION
+  // dac_out sits on vcm plus x. In phase 2 Cs joins Cf between the summing node and dac_out, and the
+  // summing node carries the op-amp's offset less x over its gain:
+  //   (Cf + Cs) (s(x) - x) = Cf (s(x_prev) - x_prev) + Cs (vrefl - vbit) + pedestal charge
+  //   s(x) = offset - x / gain
+  // so with f = Cf / Cs and g = 1 + 1 / gain
+  //   x = ((f + 1) offset - Cf charge - (vrefl - vbit) - pedestal) / ((f + 1) g)
+  real dac_out;                 // core output
+  real x, x_prev;               // dac_out less vcm, now and at the end of the cycle before
+  real cf_charge;               // Cf's charge on the summing node, per unit Cs
+  real ratio;                   // Cf over Cs at the trim code in use
+  real g;
+  real vbit;                    // level that Cs took in phase 1
+  real charge_in;               // charge that the switches left on the summing node
+  logic after_reset;
+  real tracked;                 // level on the tracking cap at the end of cycle 8
+  real tracked_x;               // dac_out less vcm at that time
+
+  initial begin
+    x = 0.0;
+    x_prev = 0.0;
+    cf_charge = 0.0;
+    after_reset = 1'b0;
+    tracked = 0.0;
+    tracked_x = 0.0;
+    dac_out = 0.0;
+    out = 0.0;
+  end
+
+  // phase 1: Cs takes the bit's reference from dac_out's level through its switch
+  always @(posedge clk) begin
+    real target;
+    target = dbit ? vrefh : vrefl;
+    vbit = target + (dac_out - target) * settle_phase1;
+  end
+
+  // phase 2: reset, or Cs shares its charge with Cf
+  always @(negedge clk) begin
+    g = 1.0 + 1.0 / gain;
+    ratio = cf_trim0 + (cf_trim15 - cf_trim0) * trim / 15.0;
+    x_prev = x;
+    if (rst_cyc === 1'b1) begin
+      x = offset / g;
+      cf_charge = 0.0;
+      after_reset = 1'b1;
+    end else if (rst_cyc === 1'b0) begin
+      charge_in = pedestal + pedestal_slope * x_prev + (after_reset ? reset_pedestal : 0.0);
+      x = ((ratio + 1.0) * offset - cf_charge - (vrefl - vbit) - charge_in) / ((ratio + 1.0) * g);
+      x = x + (x_prev - x) * settle_phase2;
+      cf_charge = ratio * (offset - g * x);
+      after_reset = 1'b0;
+    end else
+      x = 0.0 / 0.0;
+    dac_out = vcm + x;
+
+    // the idle hold cap follows dac_out in cycle 8
+    if (track === 1'b1) begin
+      tracked = dac_out + hold_track_error * (x - x_prev);
+      tracked_x = x;
+    end
+  end
+
+  // HOLD
+  // The swap at the end of cycle 8 flips the tracking cap around the hold op-amp, whose summing node
+  // sits at vcm plus its offset less (out - vcm) over its gain.
+  always @(posedge clk)
+    if (track === 1'b1)
+      out <= (tracked + hold_offset + vcm / hold_gain + hold_pedestal
+              + hold_pedestal_slope * tracked_x) / (1.0 + 1.0 / hold_gain);
+
+endmodule
+`end_keywords
