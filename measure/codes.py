@@ -2,9 +2,10 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from measure import model, model_fit
 from measure import trim as trim_search
-from measure.conversion import BenchError, Schedule, error_lsb, midscale_dnl
-from measure.deck import Corner, core_deck, read_run, run_bench, run_deck
+from measure.conversion import BenchError, error_lsb, lsb, midscale_dnl
+from measure.deck import Corner, run_bench
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -18,22 +19,17 @@ MAX_STEP = float(os.environ.get("GCDAC_MAX_STEP", "1e-9"))
 
 
 def convert(corner, codes, trim, stem):
-    """out two cycles after each swap, and dac_out at the end of each cycle 8."""
-    schedule = Schedule(corner.period)
-    firsts = [schedule.convert(code) for code in codes]
-    schedule.idle(2)
-    reads = [(f"out{i}", "out", schedule.out_read_time(first)) for i, first in enumerate(firsts)]
-    reads += [(f"dac{i}", "dac_out", schedule.dac_read_time(first, 8)) for i, first in enumerate(firsts)]
-    # cap a holds vrefl at t = 0
-    deck = core_deck(corner, schedule, [(0, trim)], reads, MAX_STEP, ROOT, hold=True,
-                     out_start=corner.vrefl)
-    values = read_run(run_deck(deck, corner.folder, stem), reads)
-    return ([values[f"out{i}"] for i in range(len(codes))],
-            [values[f"dac{i}"] for i in range(len(codes))])
+    """Records of each conversion: dac_out at the end of every cycle and out two cycles after
+    busy falls, with the settling reads of the model's fit."""
+    return model_fit.convert(corner, ROOT, codes, trim, stem, MAX_STEP)
 
 
-def midscale(corner, trim):
-    (v_7f, v_80), (d_7f, d_80) = convert(corner, [0x7F, 0x80], trim, f"search_trim{trim}")
+def midscale(corner, trim, runs, samples):
+    found, settled = convert(corner, [0x7F, 0x80], trim, f"search_trim{trim}")
+    runs += found
+    samples.update(settled)
+    v_7f, v_80 = (r["out"] for r in found)
+    d_7f, d_80 = (r["y"][-1] for r in found)
     dnl = midscale_dnl(v_7f, v_80, corner.vrefh, corner.vrefl)
     dnl_dac = midscale_dnl(d_7f, d_80, corner.vrefh, corner.vrefl)
     print(f"trim {trim}: out 0x7F {v_7f:.6f} V, 0x80 {v_80:.6f} V, dnl {dnl:+.3f} LSB;"
@@ -54,19 +50,38 @@ def midscale_pair(codes, outs, dacs, vrefh, vrefl):
             midscale_dnl(dac[0x7F], dac[0x80], vrefh, vrefl))
 
 
+def agreement(model_outputs, measured, corner):
+    """Model minus transistors at each code, in LSB."""
+    if len(model_outputs) != len(measured):
+        raise BenchError("model and transistors differ in number of codes")
+    return [(m - t) / lsb(corner.vrefh, corner.vrefl) for m, t in zip(model_outputs, measured)]
+
+
 def main():
     corner = Corner(os.environ)
-    code, tried = trim_search.search(lambda trial: midscale(corner, trial))
+    runs, samples = [], {}
+    with ThreadPoolExecutor(max_workers=1) as side:
+        opamps = side.submit(model_fit.measure_opamps, corner, ROOT)
+        code, tried = trim_search.search(lambda trial: midscale(corner, trial, runs, samples))
+        figures = opamps.result()
 
     groups = [SIXTEEN[i:i + CODES_PER_JOB] for i in range(0, len(SIXTEEN), CODES_PER_JOB)]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = [pool.submit(convert, corner, list(group), code, f"codes{i}")
                 for i, group in enumerate(groups)]
         results = [job.result() for job in jobs]
-    outputs = [v for outs, _ in results for v in outs]
-    dacs = [v for _, dac in results for v in dac]
+    found = [r for records, _ in results for r in records]
+    runs += found
+    outputs = [r["out"] for r in found]
+    dacs = [r["y"][-1] for r in found]
     measured = dict(zip(SIXTEEN, outputs))
     dnl_out, dnl_dac = midscale_pair(SIXTEEN, outputs, dacs, corner.vrefh, corner.vrefl)
+
+    # the model from this bench's own runs, at the trim the transistors took
+    figures = model_fit.fit_corner(corner, runs, figures, samples)
+    image = model.compile_model(corner.folder)
+    model_outputs = model.run_model(image, figures, corner, code, list(SIXTEEN), corner.folder, "model_sixteen")
+    agree = agreement(model_outputs, [measured[c] for c in SIXTEEN], corner)
 
     print(f"trim_code = {code}")
     for _, dnl in tried:
@@ -75,10 +90,13 @@ def main():
     print(f"dnl_mid_dac_lsb = {dnl_dac:.4f}")
     for c in SIXTEEN:
         print(f"error_lsb = {error_lsb(measured[c], c, corner.vrefh, corner.vrefl):.4f}")
+    for a in agree:
+        print(f"agree_lsb = {a:.4f}")
     with open(os.path.join(corner.folder, "codes.csv"), "w") as table:
-        table.write("code,out_v,error_lsb\n")
-        for c in SIXTEEN:
-            table.write(f"{c},{measured[c]:.6f},{error_lsb(measured[c], c, corner.vrefh, corner.vrefl):.4f}\n")
+        table.write("code,out_v,error_lsb,model_out_v,agree_lsb\n")
+        for c, m, a in zip(SIXTEEN, model_outputs, agree):
+            table.write(f"{c},{measured[c]:.6f},{error_lsb(measured[c], c, corner.vrefh, corner.vrefl):.4f},"
+                        f"{m:.6f},{a:.4f}\n")
     return 0
 
 

@@ -247,15 +247,26 @@ def core_deck(corner, schedule, trims, reads, max_step, root, hold, out_start=No
         lines += ["* The hold op-amp is left out. Its input and output nets sit on vcm, and the hold array",
                   "* loads dac_out through its open tracking switches.",
                   f"xholdarray vcm dac_out vcm vcm vcm_hold {pins(HOLD_GATES)} vdd 0 gcdac_holdarray"]
-    saves = sorted({node for _, node, _ in reads})
+    saves = sorted({saved(node) for _, node, _ in reads})
     lines += ["",
               ".control",
-              "save " + " ".join(f"v({node})" for node in saves),
+              "save " + " ".join(saves),
               f"tran {max_step:.4g} {schedule.stop_time():.6g} 0 {max_step:.4g}"]
     for name, node, time in reads:
-        lines.append(f"meas tran {name} find v({node}) at={time:.9g}")
+        lines.append(f"meas tran {name} find {probe(node)} at={time:.9g}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def probe(node):
+    """A node's voltage, or a source's current written as i(source)."""
+    return node if node.startswith("i(") else f"v({node})"
+
+
+def saved(node):
+    if node.startswith("i(") and node.endswith(")"):
+        return node[2:-1] + "#branch"
+    return f"v({node})"
 
 
 def run_deck(text, folder, stem):
