@@ -3,7 +3,7 @@ STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all layout layout-png sequencer rtl-test gate-test unit-test signoff test conversion opamp array crossings startup-without-kick probe-check long-idle swap droop clean
+.PHONY: all layout layout-png sequencer rtl-test gate-test logic unit-test signoff test conversion opamp array crossings startup-without-kick probe-check long-idle swap droop clean
 
 all: sequencer rtl-test
 
@@ -46,6 +46,10 @@ gate-test: build/sequencer/gcdac_sequencer.v
 	iverilog -g2012 -o build/sequencer/gate_tb.vvp rtl/gcdac_sequencer_tb.sv $< \
 	  $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 	vvp -n build/sequencer/gate_tb.vvp
+
+# The counts are figures for signoff, so the target passes whatever a bench that ran counted.
+logic:
+	python3 -m measure.logic build/logic
 
 # MEASUREMENT CODE
 unit-test:
@@ -112,4 +116,4 @@ long-idle: layout
 	signoff sim benches/design.toml long_idle --corner ff_hot --samples 0
 
 clean:
-	rm -rf build/sequencer build/rtl
+	rm -rf build/sequencer build/rtl build/logic
