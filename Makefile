@@ -3,7 +3,7 @@ STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all layout layout-png sequencer rtl-test gate-test unit-test signoff test conversion opamp array crossings startup-without-kick probe-check long-idle swap droop clean
+.PHONY: all layout layout-png sequencer flow rtl-test gate-test unit-test signoff test conversion opamp array crossings startup-without-kick probe-check long-idle swap droop clean
 
 all: sequencer rtl-test
 
@@ -25,6 +25,10 @@ build/sequencer/gcdac_sequencer.spice: build/sequencer/gcdac_sequencer.v digital
 	{ echo ".include $(STDCELL)/spice/sg13g2_stdcell.spice"; \
 	  sed -E -e 's/code\.([0-7])/code\1/g' -e '/^\.SUBCKT/s/$$/ vdd vss/' -e '/^X/s/ ([^ ]+)$$/ vdd vss \1/' \
 	    build/sequencer/yosys.spice; } > $@
+
+# SEQUENCER THROUGH THE OPENROAD FLOW
+flow:
+	python3 -m flow.run build/flow
 
 # DRAWN CORE
 layout: build/gds/gcdac_core.gds
