@@ -108,6 +108,8 @@ foreach k 1 2 3
     let loop_gain = (t_voltage*t_current-1)/(t_voltage+t_current+2)
     let tmag = mag(loop_gain)
     let tph = 180*cph(loop_gain)/pi
+    * frequency, |T| and its phase for the datasheet's loop plot
+    wrdata loop_$names[$k]_$lv tmag tph
     let beta = {$pv}.v(sum)/{$pv}.v(dac_out)
     let amag = mag(loop_gain/beta)
     meas ac fu when amag=1 fall=1

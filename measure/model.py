@@ -5,7 +5,7 @@ import sys
 
 from measure import model_fit
 from measure import trim as trim_search
-from measure.conversion import BITS, BenchError, error_lsb, lsb, midscale_dnl, worst
+from measure.conversion import BITS, BenchError, error_lsb, midscale_dnl, worst
 from measure.deck import Corner, run_bench
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -98,8 +98,6 @@ def main():
 
     for key in model_fit.MODEL_FIGURES:
         print(f"fit_{key} = {figures[key]:.6g}")
-    print(f"tau_phase1_ns = {figures['tau_p1_ns']:.4g}")
-    print(f"tau_phase2_ns = {figures['tau_p2_ns']:.4g}")
     print(f"trim_code = {code}")
     for _, dnl_tried in tried:
         print(f"search_dnl_lsb = {dnl_tried:.4f}")

@@ -9,10 +9,12 @@ from measure.deck import core_deck, read_run, run_deck
 TRIM_TOP = 15
 # Output levels at which the op-amps' DC transfer is read, above vcm
 LEVELS = (0.0, 0.2, 0.4, 0.6)
-# Reads of the settling in each phase, after the switch that starts it closes. Cs charges at a
-# nearly constant current for the first 5 ns of phase 1 at tt, so its reads start later.
-PHASE1_READS = (8e-9, 10e-9, 12e-9)
-PHASE2_READS = (5e-9, 10e-9, 15e-9)
+# SETTLING READS
+# Each phase's settling is read as the move over its last SETTLE_WINDOW at the rate it still has at
+# the end, against the step it makes. That bounds what is left for a time constant up to 7 ns, and
+# holds through the slewing and the ringing early in the phase, which no exponential fits.
+SETTLE_SPACING = 2e-9
+SETTLE_WINDOW = 5e-9
 
 
 # OP-AMP DC TRANSFER
@@ -123,19 +125,19 @@ def conversion_reads(schedule, corner, firsts, prefix):
         reads.append((f"{prefix}out{n}", "out", schedule.out_read_time(first)))
     delays = corner.delays
     closes = delays["start"] + delays["lead"] + delays["gap"] + delays["lead"]
+    opens = corner.period / 2 + delays["start"] + delays["lead"]
     codes = [code for code, _ in firsts]
     if 0x7F in codes:
+        # cycle 1 of 0x7F takes Cs from the reset level to vrefh, and dac_out from vcm to mid-scale
         first = firsts[codes.index(0x7F)][1]
-        # cycle 1 of 0x7F takes Cs from the reset level to vrefh
         t = schedule.edge(first + 1) + closes
-        for i, dt in enumerate(PHASE1_READS):
-            reads.append((f"{prefix}p1_{i}", "i(vrefh_src)", t + dt))
-    if 0x80 in codes:
-        first = firsts[codes.index(0x80)][1]
-        # cycle 8 of 0x80 moves dac_out from vrefl to mid-scale
-        t = schedule.edge(first + BITS) + schedule.period / 2 + closes
-        for i, dt in enumerate(PHASE2_READS):
-            reads.append((f"{prefix}p2_{i}", "dac_out", t + dt))
+        count = int((opens - closes) / SETTLE_SPACING)
+        for i in range(count):
+            reads.append((f"{prefix}p1_{i}", "i(vrefh_src)", t + (i + 0.5) * SETTLE_SPACING))
+        end = schedule.dac_read_time(first, 1)
+        reads += [(f"{prefix}p2_before", "dac_out", schedule.dac_read_time(first, 0)),
+                  (f"{prefix}p2_late", "dac_out", end - SETTLE_SPACING),
+                  (f"{prefix}p2_end", "dac_out", end)]
     return reads
 
 
@@ -160,38 +162,45 @@ def records(values, firsts, trim, prefix):
 
 
 def settling(values, prefix):
+    """Phase 1: the reference current through the phase. Phase 2: dac_out before the step, a
+    spacing before the end of the phase and at its end."""
     found = {}
-    for phase in ("p1", "p2"):
-        names = [f"{prefix}{phase}_{i}" for i in range(3)]
-        if all(n in values for n in names):
-            found[phase] = [values[n] for n in names]
+    currents = []
+    while f"{prefix}p1_{len(currents)}" in values:
+        currents.append(values[f"{prefix}p1_{len(currents)}"])
+    if currents:
+        found["p1"] = currents
+    names = [f"{prefix}p2_{n}" for n in ("before", "late", "end")]
+    if all(n in values for n in names):
+        found["p2"] = [values[n] for n in names]
     return found
 
 
-def time_constant(samples, spacing):
-    """Time constant of an exponential settling from three equally spaced samples."""
-    if len(samples) != 3 or spacing <= 0:
-        raise BenchError("three samples and a positive spacing are needed")
-    first = samples[0] - samples[1]
-    second = samples[1] - samples[2]
-    if first == 0 or second == 0 or first / second <= 1.0:
-        raise BenchError(f"samples {samples} do not settle exponentially")
-    return spacing / math.log(first / second)
+def phase1_share(currents, spacing, window):
+    """Charge still to come at the end of phase 1 over the charge of the whole phase."""
+    if len(currents) < 3 or spacing <= 0:
+        raise BenchError("three or more current samples and a positive spacing are needed")
+    charge = sum(currents) * spacing
+    if charge == 0:
+        raise BenchError("no charge taken in phase 1")
+    return currents[-1] * window / charge
+
+
+def phase2_share(before, late, end, spacing, window):
+    """Move still to come at the end of phase 2 over the step of the phase."""
+    step = end - before
+    if step == 0 or spacing <= 0:
+        raise BenchError("no step in phase 2")
+    return (end - late) / spacing * window / step
 
 
 def settle_shares(corner, samples):
-    """Share of the step left at the end of each phase, from its time constant and the time its
-    switches stay closed."""
-    delays = corner.delays
-    closed = corner.period / 2 - delays["gap"] - delays["lead"]
-    shares = {}
-    for phase, key, reads in (("p1", "settle_phase1", PHASE1_READS), ("p2", "settle_phase2", PHASE2_READS)):
+    """Share of the step left at the end of each phase."""
+    for phase in ("p1", "p2"):
         if phase not in samples:
             raise BenchError(f"no settling reads for {phase}")
-        tau = time_constant(samples[phase], reads[1] - reads[0])
-        shares[key] = math.exp(-closed / tau)
-        shares[f"tau_{phase}_ns"] = tau * 1e9
-    return shares
+    return dict(settle_phase1=phase1_share(samples["p1"], SETTLE_SPACING, SETTLE_WINDOW),
+                settle_phase2=phase2_share(*samples["p2"], SETTLE_SPACING, SETTLE_WINDOW))
 
 
 # FIT OF THE CYCLE EQUATION

@@ -74,23 +74,32 @@ class OpampFigures(unittest.TestCase):
 
 
 class Settling(unittest.TestCase):
-    def test_time_constant_known(self):
-        samples = [0.6 - 0.3 * math.exp(-t / 3e-9) for t in (5e-9, 10e-9, 15e-9)]
-        self.assertAlmostEqual(model_fit.time_constant(samples, 5e-9), 3e-9, delta=1e-15)
-        falling = [-1e-4 * math.exp(-t / 2e-9) for t in (8e-9, 10e-9, 12e-9)]
-        self.assertAlmostEqual(model_fit.time_constant(falling, 2e-9), 2e-9, delta=1e-15)
+    def test_phase1_known(self):
+        # 10 samples of 1 uA then 0.01 uA at the end: the last 5 ns at that rate over the charge
+        currents = [1e-6] * 9 + [1e-8]
+        share = model_fit.phase1_share(currents, 2e-9, 5e-9)
+        self.assertAlmostEqual(share, 1e-8 * 5e-9 / (9.01e-6 * 2e-9), delta=1e-12)
+        self.assertAlmostEqual(model_fit.phase1_share([-c for c in currents], 2e-9, 5e-9), share, delta=1e-12)
 
-    def test_growing_or_flat_fails(self):
+    def test_phase2_sign_follows_the_step(self):
+        rising = model_fit.phase2_share(0.3, 0.59998, 0.6, 2e-9, 5e-9)
+        self.assertAlmostEqual(rising, 0.00002 / 2e-9 * 5e-9 / 0.3, delta=1e-12)
+        falling = model_fit.phase2_share(0.9, 0.60002, 0.6, 2e-9, 5e-9)
+        self.assertAlmostEqual(falling, rising, delta=1e-12)
+        overshoot = model_fit.phase2_share(0.3, 0.60002, 0.6, 2e-9, 5e-9)
+        self.assertAlmostEqual(overshoot, -rising, delta=1e-12)
+
+    def test_no_step_or_charge_fails(self):
         with self.assertRaises(BenchError):
-            model_fit.time_constant([0.0, 0.1, 0.3], 5e-9)
+            model_fit.phase2_share(0.6, 0.6, 0.6, 2e-9, 5e-9)
         with self.assertRaises(BenchError):
-            model_fit.time_constant([0.2, 0.2, 0.2], 5e-9)
+            model_fit.phase1_share([0.0, 0.0, 0.0], 2e-9, 5e-9)
         with self.assertRaises(BenchError):
-            model_fit.time_constant([0.2, 0.1], 5e-9)
+            model_fit.phase1_share([1e-6], 2e-9, 5e-9)
 
     def test_shares_need_both_phases(self):
         with self.assertRaises(BenchError):
-            model_fit.settle_shares(CORNER, {"p2": [0.4, 0.5, 0.55]})
+            model_fit.settle_shares(CORNER, {"p2": [0.3, 0.59998, 0.6]})
 
 
 class Fit(unittest.TestCase):
