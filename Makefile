@@ -3,7 +3,7 @@ STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all layout layout-png sequencer flow rtl-test gate-test logic unit-test signoff test conversion opamp array crossings startup-without-kick probe-check long-idle swap droop clean
+.PHONY: all layout layout-png sequencer flow rtl-test gate-test logic unit-test signoff test conversion opamp array crossings startup-without-kick probe-check long-idle swap droop datasheet clean
 
 all: sequencer rtl-test
 
@@ -83,6 +83,17 @@ conversion: sequencer layout build/venv/bin/python
 	test -s $(MACRO_RUN)/macro_wave.txt
 	build/venv/bin/python scripts/plot_conversion.py $(MACRO_RUN)/macro_wave.txt build/conversion_tt.png tt
 	@echo "plot: build/conversion_tt.png"
+
+# DATASHEET
+# The figure table of doc/datasheet.md and its plots, from the folder of one whole sign-off run of
+# signoff/gelcycledac.toml. RUN_NAME names that run in the table.
+RUN ?= build/signoff/gelcycledac
+RUN_NAME ?=
+
+datasheet: build/venv/bin/python
+	test -n "$(RUN_NAME)" || { echo "give RUN_NAME, the run that made $(RUN)"; exit 1; }
+	test -s $(RUN)/spec/values.csv
+	build/venv/bin/python -m scripts.datasheet $(RUN) "$(RUN_NAME)" signoff/gelcycledac.toml
 
 # DESIGN BENCHES OUTSIDE CI
 # Benches that feed no row, and the crossings of the specification's ranges, from benches/design.toml.
