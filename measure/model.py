@@ -58,23 +58,25 @@ def run_model(image, figures, corner, trim, codes, folder, stem):
 
 
 # LINEARITY
-def inl_lsb(outputs):
-    """INL of each code against the line through the end points, in LSB of that line."""
+def end_point_step(outputs):
+    """LSB of the line through codes 0 and 255."""
     if len(outputs) != CODES:
-        raise BenchError(f"INL needs {CODES} outputs, got {len(outputs)}")
+        raise BenchError(f"linearity needs {CODES} outputs, got {len(outputs)}")
     step = (outputs[-1] - outputs[0]) / (CODES - 1)
     if step <= 0:
         raise BenchError("output does not rise from code 0 to code 255")
+    return step
+
+
+def inl_lsb(outputs):
+    """INL of each code against the line through the end points, in LSB of that line."""
+    step = end_point_step(outputs)
     return [(v - outputs[0]) / step - k for k, v in enumerate(outputs)]
 
 
 def dnl_lsb(outputs):
     """DNL of each step against the end-point LSB."""
-    if len(outputs) != CODES:
-        raise BenchError(f"DNL needs {CODES} outputs, got {len(outputs)}")
-    step = (outputs[-1] - outputs[0]) / (CODES - 1)
-    if step <= 0:
-        raise BenchError("output does not rise from code 0 to code 255")
+    step = end_point_step(outputs)
     return [(b - a) / step - 1.0 for a, b in zip(outputs, outputs[1:])]
 
 

@@ -59,14 +59,7 @@ def figure_rows(table, netlists, specs, benches, run):
         found = spread(spec, values)
         corners = ", ".join(c for c in CORNERS if c in values)
         bench = benches.get(spec["figure"].split(".")[0])
-        if bench and bench["name"] == "model":
-            source = "model, fitted to the extracted core"
-        elif bench and bench["name"] in ("logic", "flow"):
-            source = "RTL and model" if bench["name"] == "logic" else "routed sequencer (OpenROAD)"
-        elif name in netlists and bench:
-            source = source_of(bench, netlists[name])
-        else:
-            source = ""
+        source = source_of(bench, netlists[name], row=name) if name in netlists and bench else ""
         if found is None:
             cells = ["not measured", "", ""]
         else:
@@ -116,7 +109,7 @@ def printed(log, name):
     return [float(v) for v in found]
 
 
-def plots(run, table):
+def plots(run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -163,9 +156,10 @@ def plots(run, table):
     left.set_xlabel("midscale DNL after trim (LSB)")
     left.set_ylabel("samples")
     left.set_title(f"ratio bench, ss_cold, {len(after)} samples", fontsize=9)
-    zero = table.get("zero_error", {}).get("tt", [])
+    logs = sorted(glob.glob(os.path.join(run, "spec", "zero", "*", "command.log")))
+    zero = [v for log in logs for v in printed(log, "error_mv")]
     if not zero:
-        raise SystemExit("no zero_error samples in the run")
+        raise SystemExit("no zero bench samples in the run")
     right.hist(zero, bins=20)
     right.set_xlabel("zero-code error before trim (mV)")
     right.set_title(f"zero bench, tt, {len(zero)} samples", fontsize=9)
@@ -205,7 +199,7 @@ def main(run, name, *configs):
         benches.update({b["name"]: b for b in loaded.get("bench", [])})
     table, netlists = read_values(os.path.join(run, "spec", "values.csv"))
     write_table(figure_rows(table, netlists, specs, benches, name))
-    plots(run, table)
+    plots(run)
 
 
 if __name__ == "__main__":

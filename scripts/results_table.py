@@ -25,9 +25,22 @@ def corner_of(where):
     return words[0].split("/")[0].split("_sample")[0]
 
 
-def source_of(bench, netlist, read=None):
-    """Where a row's figure comes from: the extracted core beside schematic blocks, the schematic,
-    or a layout alone. bench is the configuration's [[bench]] entry."""
+# Command benches that simulate no netlist, and the model's rows, whose figures come from the model
+CONFIGURED = {"logic": "RTL and model in Icarus", "flow": "routed sequencer, OpenROAD flow"}
+MODEL_ROWS = {"inl_model": "model fitted to the extracted core",
+              "inl_model_stretch": "model fitted to the extracted core",
+              "model_agreement": "model minus extracted core"}
+
+
+def source_of(bench, netlist, read=None, row=None):
+    """Where a row's figure comes from: the model, the extracted core beside schematic blocks, the
+    schematic, a layout alone, or a bench of its own. bench is the configuration's [[bench]] entry."""
+    if row in MODEL_ROWS:
+        return MODEL_ROWS[row]
+    if netlist == "configured":
+        if bench.get("name") not in CONFIGURED:
+            raise ValueError(f"bench {bench.get('name')!r} simulates no netlist")
+        return CONFIGURED[bench["name"]]
     if netlist == "layout":
         return "extracted layout"
     if netlist != "schematic":
@@ -90,7 +103,7 @@ def main(values_csv, table_md, *configs):
                 cells.append(f"{worst(got, low, high):.4g}" if got else "")
         netlist = table.get(name, {}).get("netlist")
         bench = benches.get(spec["figure"].split(".")[0])
-        source = source_of(bench, netlist) if netlist and bench else ""
+        source = source_of(bench, netlist, row=name) if netlist and bench else ""
         print(f"| {name} | {limit} {spec.get('unit', '')} | " + " | ".join(cells) + f" | {verdict} | {source} |")
 
 

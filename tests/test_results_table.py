@@ -58,3 +58,13 @@ class Source(unittest.TestCase):
     def test_bench_without_cells_or_deck_fails(self):
         with self.assertRaises(ValueError):
             source_of({"name": "odd"}, "schematic")
+
+    def test_model_rows_and_benches_without_netlist(self):
+        self.assertEqual(source_of({"name": "model", "cell": ["gcdac_core"]}, "schematic", row="inl_model"),
+                         "model fitted to the extracted core")
+        self.assertEqual(source_of({"name": "codes", "cell": ["gcdac_core"]}, "schematic", row="model_agreement"),
+                         "model minus extracted core")
+        self.assertEqual(source_of({"name": "flow", "command": "x"}, "configured"), "routed sequencer, OpenROAD flow")
+        with self.assertRaises(ValueError):
+            source_of({"name": "odd", "command": "x"}, "configured")
+

@@ -29,10 +29,12 @@ principle of a cyclic DAC).
 The DAC core is drawn (doc/notes/floorplan.md), and every bench that holds it simulates its
 extraction beside the schematics of the bias, the clock generator, the hold and the sequencer's cells
 (transistors with junction areas and estimated wire loads). The last column of the table says which
-netlist each row's figure comes from. The model is not built yet. scripts/results_table.py wrote the
+netlist each row's figure comes from. doc/datasheet.md gives every figure with its minimum, typical
+and maximum over the corners, the netlist and run that made it, the trim, the timing and the curves.
+scripts/results_table.py wrote the
 table from spec/values.csv and spec/table.md of the whole sign-off run in one `.ci/run` of commit
-4dfb767 in a clean clone with an empty HOME, the timed run of doc/notes/cpu.md, which ended SIGNOFF
-OPEN for the macro and SIGNOFF PASS for the core alone. Each cell is the worst value at that corner,
+21e956d in a clean clone with an empty HOME, the timed run of doc/notes/cpu.md, which ended SIGNOFF
+PASS for the macro and for the core alone, with all four planted faults caught. Each cell is the worst value at that corner,
 rows with `_ends` are the worst of -40 C and 85 C at that corner, and rows over mismatch give the
 range of their statistic. signoff's status words say "on the schematic" whenever any block of the
 bench is a schematic. A row that is not met stands in signoff/pending with its reason.
@@ -42,9 +44,9 @@ bench is a schematic. A row that is not met stands in signoff/pending with its r
 | dnl_mid | -0.5 to 0.5 LSB | -0.0826 | 0.009 | -0.057 | met on the schematic | extracted core, other blocks schematic |
 | trim_yield | at least 0.95  |  | 1 (mean of 100 samples) |  | met on the schematic | extracted core, other blocks schematic |
 | code_error | -1.0 to 1.0 LSB | 0.1154 | 0.1034 | 0.1428 | met on the schematic | extracted core, other blocks schematic |
-| inl_model | -0.75 to 0.75 LSB |  |  |  | not measured |  |
-| inl_model_stretch | -0.5 to 0.5 LSB |  |  |  | not measured (stretch) |  |
-| model_agreement | -0.5 to 0.5 LSB |  |  |  | not measured |  |
+| inl_model | -0.75 to 0.75 LSB | -0.0561 | 0.0836 | -0.0404 | met on the schematic | model fitted to the extracted core |
+| inl_model_stretch | -0.5 to 0.5 LSB | -0.0561 | 0.0836 | -0.0404 | met on the schematic (stretch) | model fitted to the extracted core |
+| model_agreement | -0.5 to 0.5 LSB | -0.0642 |  |  | met on the schematic | model minus extracted core |
 | ugb_phase1 | at least 55 MHz | 131 | 94.76 | 140.7 | met on the schematic | extracted core, other blocks schematic |
 | ugb_phase2 | at least 55 MHz | 97.76 | 72.58 | 111.2 | met on the schematic | extracted core, other blocks schematic |
 | ugb_reset | at least 55 MHz | 128.8 | 93.56 | 138.4 | met on the schematic | extracted core, other blocks schematic |
@@ -61,11 +63,11 @@ bench is a schematic. A row that is not met stands in signoff/pending with its r
 | final_01 | -0.5 to 0.5 LSB | -0.001259 |  |  | met on the schematic | extracted core, other blocks schematic |
 | offset_attenuation | 0.9 to 1.005  | 1.002 |  |  | met on the schematic | extracted core, other blocks schematic |
 | zero_error | -8 to 8 mV | -3.123 to 4.009 (3sigma of 100 samples) |  |  | met on the schematic (stretch) | extracted core, other blocks schematic |
-| logic_bench | at most 0  |  |  |  | not measured |  |
-| logic_unknown | at most 0  |  |  |  | not measured |  |
-| flow_setup | at least 0 ns |  |  |  | not measured |  |
-| flow_hold | at least 0 ns |  |  |  | not measured |  |
-| flow_drc | at most 0  |  |  |  | not measured |  |
+| logic_bench | at most 0  | 0 |  |  | met | RTL and model in Icarus |
+| logic_unknown | at most 0  | 0 |  |  | met | RTL and model in Icarus |
+| flow_setup | at least 0 ns | 30.29 |  |  | met | routed sequencer, OpenROAD flow |
+| flow_hold | at least 0 ns | 0.1243 |  |  | met | routed sequencer, OpenROAD flow |
+| flow_drc | at most 0  | 0 |  |  | met | routed sequencer, OpenROAD flow |
 | switch_resistance | at most 4 kohm | 0.8052 | 2.355 | 0.5079 | met on the schematic | schematic |
 | control_order | at most 0  | 0 | 0 | 0 | met on the schematic | schematic |
 | nonoverlap_gap | 1 to 4 ns | 2.217 | 2.561 | 2.049 | met on the schematic | schematic |
@@ -106,9 +108,21 @@ dac_out's, because the tracking cap does not finish following the last cycle's s
 reads out, the pin that a production trim measures (doc/notes/out_vs_dac_out.md). The crossings of the specification's ranges are in
 doc/notes/crossings.md.
 
-The plot below is dac_out, out and busy of the macro bench at tt, written by `make conversion` (its plot script retitled afterwards) in a
-fresh clone of commit 4dfb767 with an empty HOME, on the extracted core and the other blocks'
-schematics.
+The real-number model (rtl/gcdac_model.sv, doc/notes/model.md) takes its capacitor ratio at both
+ends of the trim, both op-amps' gain and offset, the summing-node pedestals, the settling of each
+phase and the hold's offset, pedestal and last-step share from block runs on the extracted core at
+each corner. After its own trim search its INL over all 256 codes is within 0.084 LSB at every
+corner (inl_model), and at tt it lies within 0.064 LSB of the transistors at the sixteen codes of
+the codes bench (model_agreement). The logic bench runs the sequencer's RTL around the model with
+no failure and no unknown output after reset (doc/notes/sequencer.md), and the sequencer goes
+through the stock OpenROAD flow with 30.3 ns of setup slack, 0.12 ns of hold slack and no route
+violation (doc/notes/flow.md). signoff/pending still lists two of the project's own rows, the
+settling of out at ss_cold and the agreement of the ratio bench with the codes bench, each with its
+recorded attempts.
+
+The plot below is dac_out, out and busy of the macro bench at tt in the CI run of 21e956d, drawn
+by `make datasheet` with the plot script of `make conversion`, on the extracted core and the other
+blocks' schematics.
 The first swap takes out from its power-up level to 0xFF, and busy stays high across the two
 back-to-back conversions.
 
@@ -131,6 +145,7 @@ failed is listed in signoff/pending, which CI prints.
 | Hold array | gcdac_holdarray | Ch_a and Ch_b, their switches, the 14 kohm rppd soft path, 1.4 pF from hsum to the hold reference, and the switch and 4 pF that hold that reference while a cap tracks | |
 | Track-and-hold | gcdac_trackhold | Wiring level: the second gcdac_opamp with its own 1.6 pF Miller capacitor and 6 kohm nulling resistor beside gcdac_holdarray | |
 | Sequencer | gcdac_sequencer | SystemVerilog, 50 sg13g2_stdcell cells after Yosys | 4 uA (plain ngspice run of the cells) |
+| Model | gcdac_model | Real-number SystemVerilog of the macro around the sequencer's RTL, block figures fitted at each corner (doc/notes/model.md) | |
 | Macro | gcdac_top | All of the above | 477 uA (macro bench in the CI run of doc/notes/cpu.md, extracted core, other blocks schematic) |
 
 The design notes in doc/notes give the sizing of each block and every failure met on the way,
@@ -163,11 +178,15 @@ within half a step of zero instead of leaving up to a whole step above it.
 Benches that feed no row and the crossing runs live in benches/design.toml, which CI does not run:
 `make opamp`, `make array`, `make swap`, `make droop` (each at `CORNER=tt` unless given),
 `make crossings`, `make long-idle`, `make startup-without-kick` and `make probe-check`.
+`make logic` runs the logic bench around the model into build/logic, `make flow` takes the
+sequencer through the OpenROAD flow into build/flow, and `make datasheet RUN_NAME="..."` writes
+the datasheet's figure table and plots from the whole sign-off run in build/signoff/gelcycledac.
 
 The project needs these tools on PATH: `signoff`, ngspice 45, Yosys with read_slang, Icarus
 Verilog 13 and python3, and a Python with the klayout module ($PYTHON_EXE, else python3) for the
 layout. The IHP SG13G2 kit must be under
-$PDK_ROOT (default /opt/pdk). `make conversion` also installs matplotlib into build/venv for its plot.
+$PDK_ROOT (default /opt/pdk), and OpenROAD with its stock flow under $FLOW_HOME (default
+/opt/orfs/flow). `make conversion` also installs matplotlib into build/venv for its plot.
 
 ## Layout of the repository
 
@@ -175,13 +194,15 @@ $PDK_ROOT (default /opt/pdk). `make conversion` also installs matplotlib into bu
 |---|---|
 | layout/ | The klayout.db script that draws gcdac_core, and the one that draws its PNG. |
 | cells/ | One SPICE subcircuit per block. Leaf cells are listed in signoff/gelcycledac.toml, the wiring levels (gcdac_core, gcdac_trackhold, gcdac_analog, gcdac_top) are included by the benches. |
-| rtl/ | The sequencer and its self-checking Icarus bench. |
+| rtl/ | The sequencer, its self-checking Icarus bench, the real-number model of the macro, the logic bench around the model and the reset test. |
+| flow/ | The configuration, constraints and script that take the sequencer through the stock OpenROAD flow. |
 | digital/ | Yosys script and the blackboxes of the kit's cells that let Yosys write build/sequencer/gcdac_sequencer.spice. |
-| benches/ | ngspice decks, one per bench, and benches/design.toml with the crossing corners and the benches outside CI. |
-| measure/ | The ratio, zero and codes command benches, their deck generator and their arithmetic. |
-| tests/ | Unit tests of measure/ with their inputs in tests/cases/, and the planted faults in tests/faults/. |
+| benches/ | ngspice decks, one per bench, benches/design.toml with the crossing corners and the benches outside CI, and the Icarus driver that converts codes on the model. |
+| measure/ | The ratio, zero, codes, model and logic command benches, their deck generator, the model's fit and their arithmetic. |
+| scripts/ | The generators of the README's results table, the datasheet's figure table and plots, and the conversion plot. |
+| tests/ | Unit tests of measure/, flow/ and scripts/ with their inputs in tests/cases/, and the planted faults in tests/faults/. |
 | signoff/ | The sign-off configurations (the macro, and the drawn core alone), the locked limits and the pending list. |
-| doc/ | Design review table, design notes and failures met. |
+| doc/ | The datasheet, the design review table, design notes and failures met. |
 
 ## Pins
 

@@ -24,7 +24,7 @@ the other blocks' schematics, or the schematics alone.
 | rst_n | in | Asynchronous assert, released through a two-flop synchroniser. Hold it low 2 us after vdd reaches 1.08 V with clk running |
 | load | in | Sampled on rising clk while busy is low or at the edge that ends cycle 8. Held high, conversions follow back to back |
 | code[7:0] | in | Latched at the edge that takes load |
-| trim[3:0] | in | Static ratio trim. Code 8 gives Cs = Cf, and one step moves the midscale DNL by about 0.32 LSB |
+| trim[3:0] | in | Static ratio trim. Midscale DNL falls by about 0.32 LSB a step (model). Without mismatch the search ends at code 9 at tt and ff_hot and 8 at ss_cold (codes bench) |
 | out | out | Held output, 0.3 V (code 0x00) to 0.8977 V (0xFF), 1 LSB = 2.344 mV, into 2 pF in parallel with 100 kohm to 0.6 V |
 | busy | out | High from the load edge to the edge that ends cycle 8 |
 
@@ -72,9 +72,53 @@ whose DNL after trim is within 0.5 LSB.
 Min and Max are the extremes over the corners in the Corners column (for the `_ends` rows, over
 -40 C and 85 C at each corner). Typ is the worst value at tt. A row over mismatch gives the range of
 its statistic. A row that is not met stands in signoff/pending with its reason, and the README
-gives the rows' status.
+gives the rows' status. bias_startup counts from the end of the 1 ms supply ramp, so a bias that
+settles during the ramp reads negative.
 
 <!-- figures: written by scripts/datasheet.py -->
+| Row | Figure | Limit | Min | Typ (tt) | Max | Unit | Corners | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| dnl_mid | Midscale DNL (0x7F to 0x80) after trim, transistors | -0.5 to 0.5 | -0.0826 | -0.0826 | 0.009 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| trim_yield | Share of mismatch samples inside the trim range with midscale DNL after trim within 0.5 LSB, one-cycle ratio bench at trim 0 and 15 | at least 0.95 | 1 | mean of 100 samples | 1 |  | ss_cold | extracted core, other blocks schematic | CI run of 21e956d |
+| code_error | Error from ideal at the end of conversion after trim, sixteen codes, no mismatch | -1.0 to 1.0 | -0.0858 | 0.1154 | 0.1428 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| inl_model | INL over all 256 codes after trim, model with block parameters from this corner | -0.75 to 0.75 | -0.0561 | -0.0561 | 0.0836 | LSB | tt, ss_cold, ff_hot | model fitted to the extracted core | CI run of 21e956d |
+| inl_model_stretch (stretch) | INL over all 256 codes after trim, model (stretch) | -0.5 to 0.5 | -0.0561 | -0.0561 | 0.0836 | LSB | tt, ss_cold, ff_hot | model fitted to the extracted core | CI run of 21e956d |
+| model_agreement | Model minus transistors at the sixteen codes | -0.5 to 0.5 | -0.0642 | -0.0642 | 0.024 | LSB | tt | model minus extracted core | CI run of 21e956d |
+| ugb_phase1 | DAC op-amp unity-gain frequency, phase 1 loads | at least 55 | 94.76 | 131 | 143.3 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| ugb_phase2 | DAC op-amp unity-gain frequency, phase 2 loads with the tracking hold capacitor | at least 55 | 72.58 | 97.76 | 112.8 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| ugb_reset | DAC op-amp unity-gain frequency, reset loads | at least 55 | 93.56 | 128.8 | 140.8 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| pm_phase1 | DAC op-amp phase margin, phase 1 loads | at least 60 | 92.06 | 97.05 | 104.5 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| pm_phase2 | DAC op-amp phase margin, phase 2 loads with the tracking hold capacitor | at least 60 | 77.53 | 84.42 | 98.62 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| pm_reset | DAC op-amp phase margin, reset loads | at least 60 | 74.15 | 79.88 | 94.57 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| th_pm_hold | Track-and-hold op-amp phase margin in hold, with the output load | at least 60 | 65.55 | 73.79 | 102.1 | deg | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
+| bias_startup | Bias reference settled to 1% after the supply ramp, from zero current | at most 2.0 | -24.85 | 0.003437 | 0.008094 | us | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
+| supply_current | Average supply current over whole conversions, macro with sequencer | at most 700 | 476.9 | 476.9 | 476.9 | uA | tt | extracted core, other blocks schematic | CI run of 21e956d |
+| function_typical | Held output minus ideal, codes 0xFF and 0x01, default trim, macro with sequencer | -2.0 to 2.0 | -0.01402 | 0.276 | 0.276 | LSB | tt | extracted core, other blocks schematic | CI run of 21e956d |
+| function_corners | Held output minus ideal, codes 0xFF and 0x01, default trim, macro with sequencer | -2.0 to 2.0 | -0.05929 | 0.276 | 0.276 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| climb_ff | Code 0xFF, end of conversion minus 255/256 of full scale | -1.0 to 1.0 | -0.01495 | -0.01495 | -0.01495 | LSB | tt | extracted core, other blocks schematic | CI run of 21e956d |
+| first_cycle_01 | Code 0x01, output after the first cycle minus half of full scale | -2.0 to 2.0 | 0.3174 | 0.3174 | 0.3174 | LSB | tt | extracted core, other blocks schematic | CI run of 21e956d |
+| final_01 | Code 0x01, end of conversion minus one LSB | -0.5 to 0.5 | -0.001259 | -0.001259 | -0.001259 | LSB | tt | extracted core, other blocks schematic | CI run of 21e956d |
+| offset_attenuation | Code 0x00 output shift over an injected 10 mV op-amp offset | 0.9 to 1.005 | 1.002 | 1.002 | 1.002 |  | tt | extracted core, other blocks schematic | CI run of 21e956d |
+| zero_error (stretch) | Zero-code error before trim, mean plus and minus three sigma over mismatch | -8 to 8 | -3.123 | 3sigma of 100 samples | 4.009 | mV | tt | extracted core, other blocks schematic | CI run of 21e956d |
+| logic_bench | Self-checking sequencer bench around the model, and the reset test with unknown outputs | at most 0 | 0 | 0 | 0 |  | tt | RTL and model in Icarus | CI run of 21e956d |
+| logic_unknown | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 | 0 | 0 |  | tt | RTL and model in Icarus | CI run of 21e956d |
+| flow_setup | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 30.29 | 30.29 | 30.29 | ns | tt | routed sequencer, OpenROAD flow | CI run of 21e956d |
+| flow_hold | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1243 | 0.1243 | 0.1243 | ns | tt | routed sequencer, OpenROAD flow | CI run of 21e956d |
+| flow_drc | Detailed-route violations of the routed sequencer | at most 0 | 0 | 0 | 0 |  | tt | routed sequencer, OpenROAD flow | CI run of 21e956d |
+| switch_resistance | Worst on-resistance of the output-side transmission gate over 0.3 to 0.9 V | at most 4 | 0.5079 | 0.8052 | 2.355 | kohm | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
+| control_order | Controls that change while the phase they gate is high | at most 0 | 0 | 0 | 0 |  | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
+| nonoverlap_gap | Smallest gap between phase 1 and phase 2 switch gates | 1 to 4 | 2.049 | 2.217 | 2.561 | ns | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
+| early_lead | Lead of the summing-node switches over the output-side switches of the same phase | at least 0.5 | 1.001 | 1.017 | 1.07 | ns | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
+| gate_edge | Slowest 10 to 90% switch gate edge | at most 0.5 | 0.1102 | 0.1444 | 0.2199 | ns | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
+| hold_excursion | Hold op-amp input away from vcm through the swaps from power-up to 0xFF and to 0x01 | at most 150 | 123.1 | 140.9 | 146.9 | mV | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| th_pm_hold_ends | Hold op-amp phase margin in the hold and the soft state, corners at -40 and 85 C | at least 60 | 65.55 | 73.42 | 105.6 | deg | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
+| pm_phase1_ends | DAC op-amp phase margin, phase 1 loads, corners at -40 and 85 C | at least 60 | 90.31 | 96.42 | 104.5 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| pm_phase2_ends | DAC op-amp phase margin, phase 2 loads, corners at -40 and 85 C | at least 60 | 74.75 | 83.99 | 98.62 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| pm_reset_ends | DAC op-amp phase margin, reset loads, corners at -40 and 85 C | at least 60 | 64.61 | 77.76 | 94.57 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| ugb_phase1_ends | DAC op-amp unity-gain frequency with its phase 1 loads, corners at -40 and 85 C | at least 55 | 79.49 | 116.5 | 203 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| ugb_phase2_ends | DAC op-amp unity-gain frequency with its phase 2 loads, corners at -40 and 85 C | at least 55 | 63.2 | 89.65 | 152.8 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| ugb_reset_ends | DAC op-amp unity-gain frequency with its reset loads, corners at -40 and 85 C | at least 55 | 78.66 | 114.6 | 199 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| refresh_step | Largest movement of out during a refresh of an unchanged code | -1.0 to 1.0 | -0.7726 | -0.6438 | 0.7292 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
 <!-- end of figures -->
 
 The noise of the clocked circuit is not given: no .noise estimate was made.

@@ -8,44 +8,57 @@ clean clone with an empty HOME, with /usr/bin/time, on an 8-core machine.
 
 | Figure | Value |
 |---|---|
-| Commit | 4dfb767 |
-| User CPU | 5,898 s (98.3 minutes) |
-| System CPU | 34 s |
-| Wall time on 8 cores | 15 minutes 49 s |
-| Verdict | SIGNOFF PASS for signoff/gcdac_core.toml, SIGNOFF OPEN for signoff/gelcycledac.toml, exit 0 |
+| Commit | 21e956d |
+| User CPU | 7,360 s (122.7 minutes) |
+| System CPU | 58 s |
+| Wall time on 8 cores | 19 minutes 35 s |
+| Verdict | SIGNOFF PASS for signoff/gcdac_core.toml and for signoff/gelcycledac.toml, all planted faults caught, exit 0 |
 
-That is 99 CPU minutes against the 150 allowed now. This run already holds the extracted core in
-every bench that contains it and the core's own configuration, which took under a minute. On a
-2-core machine the same work would need about 50 minutes of wall time, within a CI run's 120
-minutes. The longest single runs are the offset bench (9.4 minutes, two copies of the macro), the
-refresh bench at one corner (6.1 minutes, 0x00 and 0xFF in one deck) and the macro bench (5.2
-minutes), against 15 allowed (25 for offset).
+That is 124 CPU minutes against the 200 allowed with the model, the logic bench and the flow. The
+run of 4dfb767 below took 99 CPU minutes, and the model bench, the model's fit inside the codes
+bench, the flow, the logic bench and the two new planted faults make most of the difference. On a
+2-core machine the same work would need about an hour of wall time, within a CI run's 120
+minutes. The longest single runs are the offset bench (9.5 minutes, two copies of the macro), codes
+at one corner (6.5 minutes, two ngspice jobs at once), the macro bench (5.9 minutes) and the
+refresh bench (5.6 minutes), against 15 allowed (25 for offset). The flow ran in 1.2 minutes of
+wall time with NUM_CORES at 8.
 
 Machines differ. The earlier runs below were timed on other 8-core machines of this workplace, and a
 review's clean-clone run of 7155b72 took 3,511 s of user CPU where the run of 2a35d7f below had taken
-7,622 s for nearly the same work, so figures from different sessions compare only roughly. The run
-of 4dfb767 was made on a quiet machine, with no other simulation running beside it.
+7,622 s for nearly the same work, so figures from different sessions compare only roughly. The runs
+of 4dfb767 and 21e956d were made on a quiet machine, with no other simulation running beside them.
 
 ## Per bench
 
-Each line sums the runs of one bench in the run of 4dfb767, from the time stamps of each run's
+Each line sums the runs of one bench in the run of 21e956d, from the time stamps of each run's
 files, so it is wall time per run with eight runs sharing eight cores. codes starts two ngspice jobs
-at once and used more CPU than its wall time.
+at once and model three, so they used more CPU than their wall time. The planted faults' runs
+(84 s of wall time for the macro's three) are not in the table.
 
 | Bench | Runs | Longest run | Sum of runs |
 |---|---|---|---|
-| refresh | 3 | 6.1 min | 18.0 min |
-| ratio | 100 | 0.3 min | 17.8 min |
-| zero | 100 | 0.2 min | 15.2 min |
-| macro | 3 | 5.2 min | 14.8 min |
-| codes | 3 | 4.8 min | 14.1 min |
-| offset | 1 | 9.4 min | 9.4 min |
-| dac_loop | 9 | 0.6 min | 4.4 min |
-| clockgen | 3 | 1.2 min | 3.4 min |
-| startup | 3 | 0.4 min | 1.0 min |
-| th_loop | 9 | 0.0 min | 0.2 min |
+| ratio | 100 | 0.4 min | 24.4 min |
+| codes | 3 | 6.5 min | 19.1 min |
+| zero | 100 | 0.2 min | 16.9 min |
+| refresh | 3 | 5.6 min | 16.3 min |
+| macro | 3 | 5.9 min | 16.3 min |
+| offset | 1 | 9.5 min | 9.5 min |
+| model | 3 | 1.7 min | 5.2 min |
+| dac_loop | 9 | 1.0 min | 5.2 min |
+| clockgen | 3 | 1.3 min | 3.7 min |
+| flow | 1 | 1.2 min | 1.2 min |
+| startup | 3 | 0.3 min | 0.9 min |
+| th_loop | 9 | 0.1 min | 0.3 min |
+| logic | 1 | 0.0 min | 0.0 min |
 | tgate | 3 | 0.0 min | 0.0 min |
-| all | 237 | | 98.4 min |
+| all | 242 | | 118.9 min |
+
+## Run of 4dfb767
+
+The run before the model, the logic bench and the flow took 5,898 s of user CPU (98.3 minutes) and
+34 s of system CPU in 15 minutes 49 s on the same kind of 8-core machine, SIGNOFF OPEN for the macro
+and SIGNOFF PASS for the core. Its longest runs were the offset bench (9.4 minutes), the refresh
+bench at one corner (6.1 minutes) and the macro bench (5.2 minutes).
 
 ## Run of 2a35d7f
 
