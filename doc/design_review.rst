@@ -68,6 +68,8 @@ run of this repository that covers the case, or the part of the work that will.
      - Reset and bits 1, 0, 0 give a, b and c at each trim code.
      - ``ratio`` (a, b and c printed at trim 0 and 15). Agreement with
        ``codes`` within 0.05 LSB is recorded in doc/notes/ratio_vs_codes.md.
+       The model fits the capacitor ratio, gain and pedestals separately at
+       each corner (``model``, doc/notes/model.md).
    * - R7
      - The reset switch across Cf holds up to 0.6 V for a conversion at
        ff_hot, and its leakage moves dac_out.
@@ -103,7 +105,8 @@ run of this repository that covers the case, or the part of the work that will.
      - Two-flop synchroniser, out valid 250 ns after the first busy fall, load
        during busy ignored, rst_n held 2 us after vdd reaches 1.08 V, start-up
        at 1 us and 1 ms ramps.
-     - rtl/gcdac_sequencer_tb.sv (``make rtl-test``), ``startup``
+     - rtl/gcdac_sequencer_tb.sv (``make rtl-test``), the logic bench and
+       reset test around the model (``logic``), ``startup``
    * - R12
      - After a single load nothing refreshes the hold capacitor. 10 pA of
        leakage on 1 pF moves out by 1 LSB in 0.23 ms, and a saturated hold
@@ -466,7 +469,9 @@ became of them:
        a refresh there, so the window and switches stay
        (doc/notes/out_vs_dac_out.md).
      - ``codes`` (``dnl_mid`` on out, ``dnl_mid_dac_lsb`` printed, no row):
-       +0.071 and +0.390 LSB at ss_cold at trim 7 (commit 15deb6f, schematic)
+       +0.071 and +0.390 LSB at ss_cold at trim 7 (commit 15deb6f, schematic).
+       The model's ``hold_track_error`` (-1.3e-3 at ss_cold against -1.7e-4
+       at tt, CI run of 21e956d, doc/notes/model.md)
    * - R38
      - measure/deck.py timed the switch gates of codes, ratio and zero with
        three delays set by hand, not measured: start (clk edge to the first

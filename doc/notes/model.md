@@ -63,18 +63,16 @@ that the Icarus model gives the same out as those equations within 10 nV.
 
 ## Figures
 
-`signoff sim signoff/gelcycledac.toml model --corner C --samples 0`, extracted core. tt and ss_cold
-ran with the code of commit 018ebaa. ff_hot ran before it, with settling shares read as fitted time
-constants, which changed nothing else in the fit.
+The model bench in the CI run of 21e956d (doc/notes/cpu.md), block runs on the extracted core.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cf_trim0, cf_trim15 | 0.97710, 1.01632 | 0.97694, 1.01521 | 0.97639, 1.01668 |
+| cf_trim0, cf_trim15 | 0.97710, 1.01632 | 0.97694, 1.01519 | 0.97642, 1.01670 |
 | gain | 12081 | 10844 | 9694 |
 | offset | -23.3 uV | -27.8 uV | -27.8 uV |
 | pedestal, pedestal_slope | -70.2 uV, 5.5e-5 | -46.1 uV, 1.3e-4 | -81.5 uV, 5.7e-5 |
 | reset_pedestal | -0.90 mV | -0.56 mV | -1.25 mV |
-| settle_phase1, settle_phase2 | 6.8e-7, 1.2e-5 | 7.8e-6, 1.8e-4 | |
+| settle_phase1, settle_phase2 | 6.8e-7, 1.2e-5 | 7.8e-6, 1.8e-4 | 2.4e-6, -1.4e-5 |
 | hold_gain, hold_offset | 10985, -21.9 uV | 9805, -25.5 uV | 8897, -26.7 uV |
 | hold_pedestal, hold_pedestal_slope | 89.9 uV, 2.1e-4 | 60.1 uV, 4.0e-4 | 199 uV, 1.1e-4 |
 | hold_track_error | -1.7e-4 | -1.33e-3 | -0.98e-4 |
@@ -82,15 +80,18 @@ constants, which changed nothing else in the fit.
 | midscale DNL after trim | -0.112 LSB | -0.024 LSB | -0.081 LSB |
 | inl_lsb (inl_model) | -0.056 LSB | +0.084 LSB | -0.040 LSB |
 
-The codes bench at tt (`signoff sim signoff/gelcycledac.toml codes --corner tt --samples 0`, commit
-6b4be0b) took trim 9 on the transistors, like the model, and gave agree_lsb from -0.064 to +0.024
-LSB over its sixteen codes.
+In the same run the codes bench took trim 9 on the transistors at tt, like the model, and gave
+agree_lsb from -0.064 to +0.024 LSB over its sixteen codes. It also prints agree_lsb at the other
+corners, where no row judges it: -0.062 to +0.110 LSB at ss_cold and -0.040 to +0.016 LSB at
+ff_hot. A negative settle_phase2 at ff_hot means that dac_out still falls back from a small
+overshoot at the end of phase 2.
 
 The defaults of rtl/gcdac_model.sv are the tt column.
 
 ## Tolerance
 
-The three decks of the tt run were run again at reltol=3.3e-5 in place of 1e-4 and fitted by the
+The three decks of a tt run of the model bench (`signoff sim ... model --corner tt --samples 0`, with
+the code of commit 018ebaa) were run again at reltol=3.3e-5 in place of 1e-4 and fitted by the
 same code. inl_lsb moved from -0.0561 to -0.0565 LSB, against 0.69 LSB of margin, and cf_trim0 by
 3e-6. agree_lsb was not rerun at the tighter tolerance.
 
