@@ -157,7 +157,7 @@ Two commands do the whole set-up on a fresh machine with the tools listed below:
 
 | Command | What it does |
 |---|---|
-| `make conversion` | Synthesises the sequencer, draws the core, runs the macro bench at tt (gcdac_top with its sequencer as transistors, codes 0xFF then 0x01), prints its figures and writes build/conversion_tt.png with dac_out, out and busy. It draws the plot whatever a row does, and stops only when the simulation leaves no waveform. The whole target took 6 minutes 7 s in a fresh clone of 4dfb767, and the first call also installs matplotlib. |
+| `make conversion` | Synthesises the sequencer, draws the core, runs the macro bench at tt (gcdac_top with its sequencer as transistors, codes 0xFF then 0x01), prints its figures and writes build/conversion_tt.png with dac_out, out and busy. It draws the plot whatever a row does, and stops only when the simulation leaves no waveform. The whole target took 5 minutes 38 s in a fresh clone of be8750f with an empty HOME, and the first call also installs matplotlib. |
 | `make test` | Builds everything from source (the sequencer's netlist and the core's GDS), runs the unit tests of the measurement code and the sequencer's Icarus bench, then `signoff run` on every configuration in signoff/, and prints signoff/pending. |
 
 `make test` is what CI runs (.ci/run installs its packages first). Its CPU time and wall time are in

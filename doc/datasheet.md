@@ -49,7 +49,9 @@ A conversion takes nine clk cycles. The rising edge that samples load high start
 reset cycle) and raises busy. The bits follow LSB first in cycles 1 to 8, and in cycle 8 the idle
 hold capacitor tracks dac_out. At the rising edge that ends cycle 8 busy falls and the two hold
 capacitors swap, so out moves to the new code. out is valid 250 ns after that edge (two cycles),
-and the figures of the table read it there.
+and the figures of the table read it there. At ss_cold out is still 0.28 LSB from the level it
+holds later 245 ns after a full-scale swap (swap bench, schematic, doc/notes/hold_loop.md), which
+signoff/pending lists as open.
 
 Without a new load the sequencer converts the latched code again, so a refresh runs every nine
 cycles (1.125 us) and out moves by less than the refresh_step row at each swap. A load during busy

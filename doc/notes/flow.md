@@ -64,6 +64,8 @@ minimum input delay of zero leaves the receiver's clock-to-output time as margin
 | Worst hold slack | 0.2962 ns | 0.1243 ns | 0.1243 ns | flow_hold met |
 | Route violations | | | 0 | flow_drc met |
 
+The flow bench in the CI run of 21e956d (doc/notes/cpu.md) printed the same three figures.
+
 The block is 92 cells on 1753 um2 of a 4442 um2 core (104.4 um square die), 19 of them flip-flops.
 The flow added 10 input and 6 output buffers, 10 hold buffers and 5 clock buffers. The worst setup
 path is the track flop to its output port at the slow corner, so setup slack is the output budget
