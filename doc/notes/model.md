@@ -93,7 +93,9 @@ The defaults of rtl/gcdac_model.sv are the tt column.
 The three decks of a tt run of the model bench (`signoff sim ... model --corner tt --samples 0`, with
 the code of commit 018ebaa) were run again at reltol=3.3e-5 in place of 1e-4 and fitted by the
 same code. inl_lsb moved from -0.0561 to -0.0565 LSB, against 0.69 LSB of margin, and cf_trim0 by
-3e-6. agree_lsb was not rerun at the tighter tolerance.
+3e-6. The nine decks of the codes bench at tt in the CI run of 21e956d, run again the same way and
+read by the same code (the search's trims kept), moved agree_lsb from -0.0642 to +0.0240 LSB to
+-0.0620 to +0.0212 LSB, against 0.44 LSB of margin, and error_lsb's worst from 0.1154 to 0.1168 LSB.
 
 ## Planted fault
 
