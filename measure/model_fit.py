@@ -117,7 +117,7 @@ def measure_opamps(corner, root):
 # CONVERSION RUNS
 def conversion_reads(schedule, corner, firsts, prefix):
     """dac_out at the end of every cycle and out two cycles after busy falls, for each conversion,
-    and the settling reads in the first conversions of 0x7F and 0x80."""
+    and the settling reads in cycle 1 of the first conversion of 0x7F."""
     reads = []
     for n, (code, first) in enumerate(firsts):
         for c in range(BITS + 1):

@@ -24,7 +24,7 @@ the other blocks' schematics, or the schematics alone.
 | rst_n | in | Asynchronous assert, released through a two-flop synchroniser. Hold it low 2 us after vdd reaches 1.08 V with clk running |
 | load | in | Sampled on rising clk while busy is low or at the edge that ends cycle 8. Held high, conversions follow back to back |
 | code[7:0] | in | Latched at the edge that takes load |
-| trim[3:0] | in | Static ratio trim. Midscale DNL falls by about 0.32 LSB a step (model). Without mismatch the search ends at code 9 at tt and ff_hot and 8 at ss_cold (codes bench) |
+| trim[3:0] | in | Static ratio trim. Midscale DNL falls by 0.32 to 0.33 LSB a step (model, CI run of 21e956d). Without mismatch the search ends at code 9 at tt and ff_hot and 8 at ss_cold (codes bench) |
 | out | out | Held output, 0.3 V (code 0x00) to 0.8977 V (0xFF), 1 LSB = 2.344 mV, into 2 pF in parallel with 100 kohm to 0.6 V |
 | busy | out | High from the load edge to the edge that ends cycle 8 |
 

@@ -242,8 +242,9 @@ the settling and noise-gain cost above. Every row of the macro bench is met at t
 - The macro bench has not been run at the crossings with the chosen hold.
 
 The compensation table above holds six variants beside the chosen one, each run at the nine corners
-and crossings. The three without a capacitor on hsum reach a soft crossover of 13 to 25 MHz, but
-without it the excursion stays far above 150 mV (333 mV at tt with the old compensation, 395 mV with
-compensation alone). With 0.5 pF and 1 pF on hsum the slowest soft crossover is already 7.9 and 6.0 MHz,
-below the 8 MHz that 0.1 LSB needs. No variant with a capacitor on hsum reached 8 MHz, and none
-without one kept the excursion within 150 mV, so the settling stays open.
+and crossings. The four without a capacitor on hsum keep the slowest soft crossover at 9.2 to 27.9
+MHz, but the excursion section above records that only the capacitor on hsum brought the excursion
+to 150 mV (333 mV at tt with the DAC's compensation, 395 mV with the hold's own compensation alone).
+With 0.5 pF and 1 pF on hsum the slowest soft crossover is already 7.9 and 6.0 MHz, below the 8 MHz
+that 0.1 LSB needs. No variant in the table with a capacitor on hsum reached 8 MHz, so the settling
+stays open.

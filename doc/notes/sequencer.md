@@ -17,7 +17,7 @@ The bench around the model (rtl/gcdac_model_tb.sv) drives gcdac_model, which hol
 
 After each rst_n assertion the six outputs must be low at once, out must keep its level and stay a number, and the first cycle 0 (or the held load) must come at the third rising edge after release.
 
-The model's defaults (the fit of the model bench at tt, doc/notes/model.md) put dac_out within 0.136 LSB and out within 0.169 LSB of ideal over the 256 codes at trim 8 (the model's equation evaluated in Python, as in tests/test_model.py). Before that fit the defaults held an op-amp gain of 1882 and gave 0.149 and 0.285 LSB. A wrong bit moves a level by 1 LSB or more, so 0.5 LSB separates the two with room for a refit of the figures. If a fitted set leaves out more than about 0.4 LSB from ideal at trim 8, the tolerance must be set again from that set's error. Every conversion starts with a reset cycle, so the model gives a code the same out after each refresh whatever its figures, and 0.01 LSB covers no more than rounding.
+The model's defaults (the fit of the model bench at tt, doc/notes/model.md) put dac_out within 0.137 LSB and out within 0.169 LSB of ideal over the 256 codes at trim 8 (the model's equation evaluated in Python, as in tests/test_model.py). Before that fit the defaults held an op-amp gain of 1882 and gave 0.149 and 0.285 LSB. A wrong bit moves a level by 1 LSB or more, so 0.5 LSB separates the two with room for a refit of the figures. If a fitted set leaves out more than about 0.4 LSB from ideal at trim 8, the tolerance must be set again from that set's error. Every conversion starts with a reset cycle, so the model gives a code the same out after each refresh whatever its figures, and 0.01 LSB covers no more than rounding.
 
 The reset test (rtl/gcdac_reset_tb.sv) counts unknown outputs, an X or Z on busy, dbit, rst_cyc, track, sel or soft and an out that is not a finite number. It looks at every clock edge, 1 ns after it and at every change of an output, from the first release through refreshes, single loads, a load held during busy, an abort, load held high over three conversions and a second reset asserted in cycle 4. code is unknown whenever load is low, and load is unknown in reset, so that an output that takes either at the wrong time shows up as unknown.
 
