@@ -3,10 +3,10 @@ GelCycleDAC clock generator timing and current
 .param tper={1/fclk}
 .param skew=0.4n
 .param tedge=0.1n
-.param tstop={tper*11.5+10n}
+.param tstop={tper*15+10n}
 .csparam vsup={vdd}
 .csparam period={1/fclk}
-.csparam tstop={tper*11.5+10n}
+.csparam tstop={tper*15+10n}
 
 * SUPPLIES
 * Both ramp up from 0 V and the transient starts with every node at 0 V (uic), so the
@@ -46,22 +46,35 @@ vtrack track_src 0 pwl(0 0
 + {tper*9.5+skew} {vdd} {tper*9.5+skew+tedge} 0)
 vsel sel_src 0 pwl(0 0
 + {tper*6.5+skew} 0 {tper*6.5+skew+tedge} {vdd}
-+ {tper*9.5+skew} {vdd} {tper*9.5+skew+tedge} 0)
++ {tper*9.5+skew} {vdd} {tper*9.5+skew+tedge} 0
++ {tper*14.5+skew} 0 {tper*14.5+skew+tedge} {vdd})
 vsoft soft_src 0 pwl(0 0
 + {tper*6.5+skew} 0 {tper*6.5+skew+tedge} {vdd}
 + {tper*7.5+skew} {vdd} {tper*7.5+skew+tedge} 0
 + {tper*9.5+skew} 0 {tper*9.5+skew+tedge} {vdd}
-+ {tper*10.5+skew} {vdd} {tper*10.5+skew+tedge} 0)
++ {tper*10.5+skew} {vdd} {tper*10.5+skew+tedge} 0
++ {tper*14.5+skew} 0 {tper*14.5+skew+tedge} {vdd})
 xbd dbit dbit_src vdd 0 sg13g2_buf_1
 xbr rst_cyc rst_src vdd 0 sg13g2_buf_1
 xbt track track_src vdd 0 sg13g2_buf_1
 xbs sel sel_src vdd 0 sg13g2_buf_1
 xbf soft soft_src vdd 0 sg13g2_buf_1
 
+* POWER-DOWN AND RELEASE
+* Running until cycle 11. pd rises inside cycle 11's phase 1 with drive falling a skew later, as the
+* sequencer's asynchronous set gives it, and falls at the start of cycle 12's phase 2. The wake-up's
+* first swap comes at the edge that starts cycle 14, where sel rises and drive rises with it. Cap a
+* held before Off, so its top and full switches must stay open from pd rising to the end.
+vpd pd_src 0 pwl(0 0 {tper*11.6} 0 {tper*11.6+tedge} {vdd} {tper*13} {vdd} {tper*13+tedge} 0)
+vdrive drive_src 0 pwl(0 {vdd} {tper*11.6+skew} {vdd} {tper*11.6+skew+tedge} 0
++ {tper*14.5+skew} 0 {tper*14.5+skew+tedge} {vdd})
+xbpd pd pd_src vdd 0 sg13g2_buf_1
+xbdr drive drive_src vdd 0 sg13g2_buf_1
+
 * DEVICE UNDER TEST
-xcg clk_buf dbit rst_cyc track sel soft p1e one one_b zero zero_b p2e p2 p2_b rste
+xcg clk_buf dbit rst_cyc track sel soft drive pd p1e one one_b zero zero_b p2e p2 p2_b rste
 + trke_a trk_a trk_a_b trke_b trk_b trk_b_b top_a top_b soft_a soft_a_b soft_b soft_b_b
-+ full_a full_a_b full_b full_b_b vdd_cg 0 gcdac_clockgen
++ full_a full_a_b full_b full_b_b en en_b hold_on hold_on_b vdd_cg 0 gcdac_clockgen
 
 * LOADS
 * Gate charge of each switch as sized in the array and the hold, plus 10 fF of wiring.
@@ -91,12 +104,17 @@ xl22 full_a 0 cparasitic c=25f
 xl23 full_a_b 0 cparasitic c=30f
 xl24 full_b 0 cparasitic c=25f
 xl25 full_b_b 0 cparasitic c=30f
+xl26 en 0 cparasitic c=12f
+xl27 en_b 0 cparasitic c=12f
+xl28 hold_on 0 cparasitic c=25f
+xl29 hold_on_b 0 cparasitic c=70f
 
 .control
 save v(clk_buf) i(vcg) v(p1e) v(one) v(one_b) v(zero) v(zero_b) v(p2e) v(p2) v(p2_b) v(rste)
 + v(trke_a) v(trk_a) v(trk_a_b) v(trke_b) v(trk_b) v(trk_b_b) v(top_a) v(top_b)
 + v(soft_a) v(soft_a_b) v(soft_b) v(soft_b_b) v(full_a) v(full_a_b) v(full_b) v(full_b_b)
 + v(xcg.n1) v(xcg.e2) v(xcg.n2) v(xcg.dbl) v(xcg.rcl) v(xcg.trl) v(xcg.sell)
++ v(en) v(en_b) v(hold_on) v(hold_on_b) v(pd)
 * A 0.2 ns step limit gives the figures of a 0.1 ns one within 0.5 %.
 tran 10p $&tstop 0 200p uic
 
@@ -316,6 +334,48 @@ let violations = violations + mean(abs(c[1, n - 1] - c[0, n - 2]) * ph[1, n - 1]
 let c = v(xcg.sell) gt half
 let violations = violations + mean(abs(c[1, n - 1] - c[0, n - 2]) * ph[1, n - 1]) * (n - 1)
 
+* OFF STATE AND RELEASE
+* From 5 ns after pd rises until it falls, every NMOS switch gate, hold_on and en must stay below
+* 10 % of vdd and every PMOS gate, hold_on_b and en_b above 90 %, whatever clk does. From pd rising
+* to the end, cap a (the cap that held before Off) must never see its top or full switch close, and
+* after the first swap cap b's top switch must close. Each output that breaks this counts once.
+let off_errors = 0
+let off_from = period * 11.6 + 5n
+let off_to = period * 13
+foreach node p1e one zero p2e p2 rste trke_a trk_a trke_b trk_b top_a top_b soft_a soft_b full_a full_b hold_on en
+  let peak = 1
+  meas tran peak max v($node) from=$&off_from to=$&off_to
+  if peak > low
+    let off_errors = off_errors + 1
+    echo "$node on in Off"
+  end
+end
+foreach node one_b zero_b p2_b trk_a_b trk_b_b soft_a_b soft_b_b full_a_b full_b_b hold_on_b en_b
+  let dip = 0
+  meas tran dip min v($node) from=$&off_from to=$&off_to
+  if dip < high
+    let off_errors = off_errors + 1
+    echo "$node on in Off"
+  end
+end
+let off_start = period * 11.6 + 5n
+let end_at = tstop - 1n
+foreach node top_a full_a
+  let peak = 1
+  meas tran peak max v($node) from=$&off_start to=$&end_at
+  if peak > low
+    let off_errors = off_errors + 1
+    echo "$node closed after Off"
+  end
+end
+let peak = 0
+let swap_at = period * 14.5
+meas tran peak max v(top_b) from=$&swap_at to=$&end_at
+if peak < high
+  let off_errors = off_errors + 1
+  echo "top_b open after the first swap"
+end
+
 * FIGURES
 * A missed measure leaves a figure that fails every bound.
 if misses > 0
@@ -330,6 +390,7 @@ if misses > 0
   let start_delay = -1
   let latch = -1
   let pre = -1
+  let off_errors = 99
 end
 let gap_ns = gap * 1e9
 let lead_ns = lead * 1e9
@@ -350,6 +411,7 @@ let pre_ns = pre * 1e9
 echo "start_ns = $&start_ns"
 echo "latch_ns = $&latch_ns"
 echo "pre_ns = $&pre_ns"
+echo "off_errors = $&off_errors"
 .endc
 
 .end

@@ -9,14 +9,14 @@ vrl vrefl 0 {vrefl}
 vcm vcm 0 {vcm}
 
 * BIAS
-xbias ib_dac ib_hold vdd 0 gcdac_bias
+xbias ib_dac ib_hold 0 vdd 0 gcdac_bias
 
 * CORE AND PROBE
 * The Tian probe breaks the loop between the op-amp output (ox, the core's amp_out) and dac_out,
 * which the core keeps apart for this. Its DC level moves the op-amp output away from dac_out in
 * reset (see below).
 xcore dac_out ox sum vrefh vrefl vcm ib_dac p1e one one_b zero zero_b p2e p2 p2_b rste
-+ trim0 trim1 trim2 trim3 vdd 0 gcdac_core
++ trim0 trim1 trim2 trim3 vdd 0 vdd 0 gcdac_core
 vt dac_out ox dc {sr*(vcm-level)} ac 0
 it 0 dac_out dc 0 ac 0
 
@@ -25,7 +25,7 @@ it 0 dac_out dc 0 ac 0
 * only capacitive feedback and cap b floats outside phase 2, so the operating point needs the 1 Gohm
 * shunts set in the options below. The hold amplifier then rests at a rail and is not part of this loop.
 xth dac_out hout vcm ib_hold trke_a trk_a trk_a_b trke_b trk_b trk_b_b top_a top_b
-+ soft_a soft_a_b soft_b soft_b_b full_a full_a_b full_b full_b_b vdd 0 gcdac_trackhold
++ soft_a soft_a_b soft_b soft_b_b full_a full_a_b full_b full_b_b vdd 0 vdd 0 vdd 0 gcdac_trackhold
 chl hout hl 2p
 rhl hout hl 100k
 vhl hl 0 0.6

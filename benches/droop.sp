@@ -7,7 +7,7 @@ vcm vcm 0 {vcm}
 
 * BIAS
 * ib_dac has no load here, so it is returned to vdd.
-xbias ib_dac ib_hold vdd 0 gcdac_bias
+xbias ib_dac ib_hold 0 vdd 0 gcdac_bias
 vdac_bias ib_dac vdd 0
 
 * ISLAND HELD AT VCM
@@ -19,7 +19,7 @@ vout out 0 {level}
 vdac dac_out 0 {level}
 visl_array hsum_array vcm 0
 visl_amp hsum_amp vcm 0
-xamp vcm_hold hsum_amp amp_out ib_hold vdd 0 gcdac_holdamp
+xamp vcm_hold hsum_amp amp_out ib_hold vdd 0 vdd 0 vdd 0 gcdac_holdamp
 camp amp_out 0 2p
 
 * Cap a holds (top_a and full_a on). Cap b sits with every switch open, as between refreshes, or
@@ -41,7 +41,7 @@ vfull_b_b full_b_b 0 {vdd}
 vsoft_b soft_b 0 0
 vsoft_b_b soft_b_b 0 {vdd}
 xarray hsum_array dac_out out vcm vcm_hold trke_a trk_a trk_a_b trke_b trk_b trk_b_b top_a top_b
-+ soft_a soft_a_b soft_b soft_b_b full_a full_a_b full_b full_b_b vdd 0 gcdac_holdarray
++ soft_a soft_a_b soft_b soft_b_b full_a full_a_b full_b full_b_b 0 vdd 0 gcdac_holdarray
 
 * MEASURES
 * leak_fa is the current into the island in fA (positive charges it, which pulls out down),

@@ -46,7 +46,9 @@ xtrim2_drv trim2 low_s vdd 0 sg13g2_buf_1
 xtrim3_drv trim3 high_s vdd 0 sg13g2_buf_1
 
 * MACRO AND OUTPUT LOAD
-xdut clk dbit rst_cyc track sel soft trim0 trim1 trim2 trim3 vrefh vrefl vcm out vdd 0 gcdac_analog
+xdut clk dbit rst_cyc track sel soft vdd 0 trim0 trim1 trim2 trim3 vrefh vrefl vcm ib_dac ib_hold out vdd 0
++ gcdac_analog
+xbias ib_dac ib_hold 0 vdd 0 gcdac_bias
 cload out 0 2p
 vmid mid 0 0.6
 rload out mid 100k

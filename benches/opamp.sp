@@ -7,13 +7,13 @@ vdda vdda 0 {vdd}
 
 * BIAS
 * ib_hold has no load here; it is returned to vdd.
-xbias ib_dac ib_hold vdd 0 gcdac_bias
+xbias ib_dac ib_hold 0 vdd 0 gcdac_bias
 vhb ib_hold vdd 0
 
 * OP-AMP IN AN INVERTING STAGE OF GAIN -1
 * 1 pF in and 1 pF back, as in phase 2, into the 2.3 pF hold load. The op-amp runs from vdda, so
 * i(vdda) is its own current including the 10 uA that its bias sink draws.
-xamp vcm inn ox ib_dac vdda 0 gcdac_opamp
+xamp vcm inn ox ib_dac vdda 0 vdda vdda 0 vdda 0 gcdac_opamp
 vt out ox dc 0 ac 0
 it 0 out dc 0 ac 0
 xcf inn out cap_cmim w=25.8u l=25.8u

@@ -8,16 +8,16 @@ vdac dac_out 0 0.6
 
 * BIAS
 * ib_dac has no load here, so it is returned to vdd.
-xbias ib_dac ib_hold vdd 0 gcdac_bias
+xbias ib_dac ib_hold 0 vdd 0 gcdac_bias
 vdac_bias ib_dac vdd 0
 
 * HOLD OP-AMP, PROBE AND HOLD ARRAY
 * The cells of gcdac_trackhold, with the probe between the op-amp output (ox) and out.
-xamp vcm_hold hsum ox ib_hold vdd 0 gcdac_holdamp
+xamp vcm_hold hsum ox ib_hold vdd 0 vdd 0 vdd 0 gcdac_holdamp
 vt out ox dc 0 ac 0
 it 0 out dc 0 ac 0
 xarray hsum dac_out out vcm vcm_hold trke_a trk_a trk_a_b trke_b trk_b trk_b_b top_a top_b
-+ soft_a soft_a_b soft_b soft_b_b full_a full_a_b full_b full_b_b vdd 0 gcdac_holdarray
++ soft_a soft_a_b soft_b soft_b_b full_a full_a_b full_b full_b_b 0 vdd 0 gcdac_holdarray
 
 * OUTPUT LOAD
 chl out hl 2p

@@ -1,4 +1,4 @@
-.subckt gcdac_bias ib_dac ib_hold vdd vss
+.subckt gcdac_bias ib_dac ib_hold pd vdd vss
 
 * BETA MULTIPLIER
 * The pmos pair sets gm = const/R, the same type and density as the op-amp input pairs, so their gm
@@ -16,7 +16,18 @@ xmoh ib_hold ngate vss vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76
 * START-UP
 * With no current ngate sits at 0 V, kick rises with vdd and xmst pulls pgate down until the loop runs.
 * Running, ngate turns kick off and the start-up draws only the 0.6 uA of its weak pull-up.
-xmsu kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; weak pull-up
+* pd turns the pull-up off and holds kick at 0 V, so in Off the start-up neither draws current nor
+* pulls pgate down against its power-down pull-up.
+xmsu kick pd vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; weak pull-up
 xmsd kick ngate vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; strong enough to hold kick below 10 mV at ff_hot
 xmst pgate kick vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; start-up pull-down
+xmsk kick pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; disarms the start-up in Off
+
+* POWER-DOWN
+* pgate and degen go to vdd and ngate to 0 V, the zero-current state that the start-up leaves on wake.
+* Minimum switches, since only leakage flows once both gates sit at their rails.
+xpd_inv_n pd_b pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpd_inv_p pd_b pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpd_pg pgate pd_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpd_ng ngate pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends gcdac_bias

@@ -1,5 +1,5 @@
 .subckt gcdac_holdarray hsum dac_out out vcm vcm_hold trke_a trk_a trk_a_b trke_b trk_b trk_b_b top_a top_b
-+ soft_a soft_a_b soft_b soft_b_b full_a full_a_b full_b full_b_b vdd vss
++ soft_a soft_a_b soft_b soft_b_b full_a full_a_b full_b full_b_b hold_on_b vdd vss
 
 * HOLD CAPACITOR A
 xcha1 ta ba cap_cmim w=12.855u l=12.855u
@@ -58,4 +58,11 @@ xp_ref_on_a ref_on_1 trke_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0
 xp_ref_on_b ref_on trke_b ref_on_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xref vcm ref_on vcm_hold vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; 1.5 kohm at ss_cold, 8 ns with the 5.4 pF behind it
 xcf_hold vcm_hold vss cap_cmim w=51.5u l=51.5u  ; 4 pF, 2 pF left out 1 mV low from the switch charge
+
+* HOLD SUMMING NODE CLAMP
+* While out is released every hold switch is open, and hsum would keep whatever the receiver's pull on
+* out and the gate current leave on it, which the first swap would put on out 1.6 times over. The
+* clamp holds hsum on the hold's reference until that swap. Minimum size, because its channel charge
+* stays on the island when it opens, about 0.2 fC or 0.1 mV at hsum.
+xclamp hsum hold_on_b vcm_hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends gcdac_holdarray

@@ -1,7 +1,7 @@
-.subckt gcdac_top clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7
+.subckt gcdac_top clk rst_n pd load code0 code1 code2 code3 code4 code5 code6 code7
 + trim0 trim1 trim2 trim3 vrefh vrefl vcm out busy vdd vss
-xsequencer clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7
-+ busy dbit rst_cyc track sel soft vdd vss gcdac_sequencer
+xchannel clk rst_n pd load code0 code1 code2 code3 code4 code5 code6 code7
++ trim0 trim1 trim2 trim3 vrefh vrefl vcm ib_dac ib_hold out busy vdd vss gcdac_channel
 
-xanalog clk dbit rst_cyc track sel soft trim0 trim1 trim2 trim3 vrefh vrefl vcm out vdd vss gcdac_analog
+xbias ib_dac ib_hold pd vdd vss gcdac_bias
 .ends gcdac_top

@@ -227,13 +227,14 @@ def core_deck(corner, schedule, trims, reads, max_step, root, hold, out_start=No
               ".nodeset " + " ".join(f"v({net})={level * corner.vdd:g}" for net, level in starts.items())]
     lines += ["",
               "* BIAS, DAC CORE AND HOLD",
-              "xbias ib_dac ib_hold vdd 0 gcdac_bias",
+              "xbias ib_dac ib_hold gate_low vdd 0 gcdac_bias",
               f"xcore dac_out dac_out dac_sum vrefh vrefl vcm ib_dac {pins(CORE_GATES)}",
-              f"+ {pins(('trim0', 'trim1', 'trim2', 'trim3'))} vdd 0 gcdac_core",
+              f"+ {pins(('trim0', 'trim1', 'trim2', 'trim3'))} gate_high gate_low vdd 0 gcdac_core",
               "* dac_out route from the core to the hold, as in gcdac_analog",
               "xw_dac_out dac_out 0 cparasitic c=8f"]
     if hold:
-        lines += [f"xhold dac_out out vcm ib_hold {pins(HOLD_GATES)} vdd 0 gcdac_trackhold",
+        lines += [f"xhold dac_out out vcm ib_hold {pins(HOLD_GATES)}",
+                  "+ gate_high gate_low gate_high gate_low vdd 0 gcdac_trackhold",
                   "cload out 0 2p",
                   "vmid mid 0 0.6",
                   "rload out mid 100k",
@@ -246,7 +247,7 @@ def core_deck(corner, schedule, trims, reads, max_step, root, hold, out_start=No
     else:
         lines += ["* The hold op-amp is left out. Its input and output nets sit on vcm, and the hold array",
                   "* loads dac_out through its open tracking switches.",
-                  f"xholdarray vcm dac_out vcm vcm vcm_hold {pins(HOLD_GATES)} vdd 0 gcdac_holdarray"]
+                  f"xholdarray vcm dac_out vcm vcm vcm_hold {pins(HOLD_GATES)} gate_low vdd 0 gcdac_holdarray"]
     saves = sorted({saved(node) for _, node, _ in reads})
     lines += ["",
               ".control",
