@@ -14,9 +14,10 @@ xmsink ib_dac nb 0 0 sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9
 
 * CORE IN RESET
 * The reset switch closes the op-amp around Cf, so dac_out settles at vcm plus the op-amp's own
-* offset. Both plates' switches are in phase 2 and the trim is at code 8.
+* offset. Both plates' switches are in phase 2 and the trim is at code 8. The op-amp is powered up
+* (en on vdd, en_b on 0).
 xcore dac_out dac_out sum vrefh vrefl vcm ib_dac p1e one one_b zero zero_b p2e p2 p2_b rste
-+ trim0 trim1 trim2 trim3 vdd 0 gcdac_core
++ trim0 trim1 trim2 trim3 vdd 0 vdd 0 gcdac_core
 vp1e p1e 0 0
 von one 0 0
 vonb one_b 0 {vdd}

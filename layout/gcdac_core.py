@@ -354,7 +354,8 @@ def interleave(pattern, drain_a, drain_b, supply):
 def draw_opamp(drawing, x0, y0):
     """gcdac_opamp at its default compensation, lower left corner at (x0, y0) um.
 
-    Returns the pins as {name: (layer, x1, y1, x2, y2)} in um.
+    Returns the pins as {name: (layer, x1, y1, x2, y2)} in um, and the gate landings of the
+    power-down switches as {net: [(x, y), ...]} in um.
     """
     pen = OpampPen(drawing, x0, y0)
     width, height = 73.6, 46.6
@@ -609,6 +610,71 @@ def draw_opamp(drawing, x0, y0):
     lane(inn_x, yn, height - TRACK / 2)
     drop("Metal1", inn_x, yn)
 
+    # POWER-DOWN
+    # Each switch stands next to the net that it pulls, so the bias nets and stage1 gain little
+    # wire. Their gates leave as Metal3 drops to the en and en_b tracks above the op-amp. The drops
+    # cross the trim_n tracks, so their x keeps 0.5 um from the trim switches' drops into that band.
+    gates = {"en": [], "en_b": []}
+
+    def gate_drop(row, net, x):
+        x1, x2, yc = row.bar(net)
+        pen.box(METAL1, min(x1, x - 0.145), yc - 0.105, max(x2, x + 0.145), yc + 0.105)
+        drop("Metal1", x, yc)
+        gates[net].append((x0 + x, y0 + yc))
+
+    # xpd_ib beside xma, drain on the ibias track
+    pd_ib = FingerRow(pen, pmos, 13.0, 40.0, 0.13, 0.5, ["en"], ["ibias", "vdd"],
+                      sides={"en": "bottom"})
+    pd_ib.supply("vdd", vdd_tap)
+    pd_ib.reach(0, yt)
+    pen.stack("Metal1", "Metal2", pd_ib.centre(0), yt)
+    pen.hline(METAL2, 11.2, pd_ib.centre(0), yt)
+    gate_drop(pd_ib, "en", 13.9)
+
+    # xpd_cp under xmpcr, drain joined to its vcp strip and source to the left dummy's vdd
+    pd_cp = FingerRow(pen, pmos, xmpcr.centre(1) - 0.15, xmpcr.bottom - 0.7, 0.13, 0.5, ["en"],
+                      ["vcp", "vdd"], sides={"en": "bottom"})
+    pen.box(METAL1, pd_cp.strips[0][0], pd_cp.top - 0.1, pd_cp.strips[0][1], xmpcr.bottom + 0.1)
+    y_mid = (pd_cp.top + pd_cp.bottom) / 2
+    pen.box(METAL1, pd_cp.strips[1][0], y_mid - 0.15, left.strips[0][1], y_mid + 0.15)
+    pen.box(PSD, pd_cp.x1 - 0.18, pd_cp.top, pd_cp.x2 + 0.18, xmpcr.bottom)  # one implant
+
+    # Its gate drop stands on the side away from the inn lane. On the near side it put 0.07 fF
+    # more between en and sum.
+    gate_drop(pd_cp, "en", pd_cp.x2 + 0.7)
+
+    # xpd_s1 right above the stage1 track of xm8, source up to the rail on Metal2
+    pd_s1 = FingerRow(pen, pmos, 45.0, y8 + 1.5, 0.13, 1.0, ["en"], ["stage1", "vdd"],
+                      tracks={"vdd": 0.5})
+    pd_s1.reach(0, y8)
+    pen.stack("Metal1", "Metal2", pd_s1.centre(0), y8)
+    pen.vline(METAL2, pd_s1.centre(1), pd_s1.tracks["vdd"], height - 2.0)
+    gate_drop(pd_s1, "en", 44.6)
+
+    # xpd_bn and xpd_cn between the vbn and vcn lanes, above the input pair
+    y_pd = 28.5
+    pd_bn = FingerRow(pen, nmos, vbn_x - 0.15, y_pd, 0.13, 0.5, ["en_b"], ["vbn", "vss"])
+    pd_cn = FingerRow(pen, nmos, vcn_x - 0.66, y_pd, 0.13, 0.5, ["en_b"], ["vss", "vcn"])
+    for row, x in ((pd_bn, vbn_x), (pd_cn, vcn_x)):
+        drop("Metal1", x, (row.top + row.bottom) / 2)
+    x1 = pd_bn.bar("en_b")[0]
+    x2, yc = pd_cn.bar("en_b")[1:]
+    pen.box(METAL1, x1, yc - 0.105, x2, yc + 0.105)
+    gate_drop(pd_bn, "en_b", vcn_x - 0.66)
+
+    # their sources down to the vss line of the bias row, with a substrate tie on the way
+    y_vss = pd_bn.bottom - 0.6
+    pd_bn.reach(1, y_vss)
+    pd_cn.reach(0, y_vss)
+    pen.box(METAL1, pd_bn.strips[1][0], y_vss - 0.105, pd_cn.strips[0][1], y_vss + 0.105)
+    vss_x = 8.0
+    pen.stack("Metal1", "Metal2", (vbn_x + vcn_x) / 2, y_vss)
+    pen.hline(METAL2, vss_x, (vbn_x + vcn_x) / 2, y_vss)
+    pen.place("ptap1", vss_x - 0.5, y_vss - 0.5, w="1u", l="1u")
+    drop("Metal1", vss_x, y_vss)
+    lane(vss_x, 12.0, y_vss)
+    drop("Metal1", vss_x, 12.0)
+
     # PINS
     pins = {}
     for name, xc in (("ibias", ibias_x), ("inp", inp_x), ("inn", inn_x), ("out", out_x)):
@@ -616,7 +682,7 @@ def draw_opamp(drawing, x0, y0):
         pins[name] = (METAL3, x0 + xc - 0.5, y0 + height - 3.0, x0 + xc + 0.5, y0 + height)
     pins["vdd"] = (METAL2, x0, y0 + height - 2.0, x0 + width, y0 + height)
     pins["vss"] = (METAL2, x0, y0, x0 + width, y0 + 2.0)
-    return pins
+    return pins, gates
 
 
 # ARRAY AND SWITCHES
@@ -774,10 +840,11 @@ def draw_feedback_block(drawing, side):
 # The switches stand in one row below the lower dummy row. Source and drain nets run on Metal2
 # tracks above the row and gate nets on tracks below it, joined to the devices by Metal3 drops.
 # vss parts sum from the rest, and vcm parts dac_out from the trim top plates, whose coupling to
-# dac_out would add to Cf only while their group is on.
+# dac_out would add to Cf only while their group is on. en and en_b run above the trim tracks, away
+# from the Metal2 link of sum below the last track.
 UPPER = ("sum", "vss", "cbot", "vrefh", "vrefl", "dac_out", "vcm", "trimtop3", "trimtop2",
          "trimtop1", "trimtop0", "trim0_n", "trim1_n", "trim2_n", "trim3_n", "vdd")
-LOWER = ("p1e", "p2e", "one", "one_b", "zero", "zero_b", "p2", "p2_b", "rste",
+LOWER = ("p1e", "p2e", "one", "one_b", "zero", "zero_b", "p2", "p2_b", "rste", "en", "en_b",
          "trim0", "trim1", "trim2", "trim3", "trim0_n", "trim1_n", "trim2_n", "trim3_n")
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
@@ -1026,7 +1093,7 @@ PORTS_UPPER = ("vrefh", "vrefl", "vcm", "vdd", "vss")
 
 def draw_core(drawing):
     upper, lower = draw_array(drawing)
-    pins = draw_opamp(drawing, OPAMP_X, OPAMP_TOP - 46.6)
+    pins, gates = draw_opamp(drawing, OPAMP_X, OPAMP_TOP - 46.6)
     rails = {net: pins[net] for net in ("vdd", "vss")}
 
     # OP-AMP INPUTS
@@ -1047,6 +1114,11 @@ def draw_core(drawing):
         drawing.box(METAL2, column - 0.3, y1, x1 + 0.5, y2)
         drawing.box(VIA2, column - 0.095, rail_y - 0.095, column + 0.095, rail_y + 0.095)
         upper.drop(drawing, net, column, rail_y)
+
+    # OP-AMP POWER-DOWN
+    for net, landings in gates.items():
+        for x, y in landings:
+            lower.drop(drawing, net, x, y)
 
     # PORTS
     for net in PORTS_UPPER:
