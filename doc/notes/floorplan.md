@@ -1,9 +1,10 @@
 # Floorplan of the drawn core
 
 gcdac_core is drawn by layout/gcdac_core.py (`make layout`, build/gds/gcdac_core.gds) from the kit's
-PCells and explicit wires. It holds the DAC op-amp, the capacitor array with its trim units, the
-phase, reset and trim switches, the trim inverters and a ring of dummy units, 17,701 um2 in all.
-The track-and-hold, the bias, the clock generator and the sequencer stay schematics.
+PCells and explicit wires. It holds the DAC op-amp with its power-down switches, the capacitor
+array with its trim units, the phase, reset and trim switches, the trim inverters and a ring of
+dummy units, 17,850 um2 in all (`signoff run signoff/gcdac_core.toml` at commit 2b544f6). The
+track-and-hold, the bias, the clock generator and the sequencer stay schematics.
 
 ![gcdac_core](../img/gcdac_core_layout.png)
 
@@ -29,12 +30,20 @@ and the op-amp.
 - Switches. The Cs top-plate switch sits right below the Cs block. Every other switch stands in
   one row below the lower dummy row. Source and drain nets reach Metal2 tracks above the row and
   gate nets reach tracks below it, each through a Metal3 drop. The pins of the references, the
-  supplies and the gates are at the left end of their tracks.
+  supplies and the gates are at the left end of their tracks. The op-amp's en and en_b tracks
+  lie between rste and the trim tracks.
 - Op-amp. It is drawn in the op-amp section of the same script. The input pair is common-centroid
   (ABBA three times in finger pairs) with a dummy at each end, in its own NWell on tail. The
   folded-cascode sinks and the PMOS mirror are ABBA with end dummies. The Miller capacitor and the
   nulling resistor stand beside the output stage. Its inputs, supplies and bias reach the tracks
   through Metal3 columns left of the switch row.
+- Power-down switches. Each of the op-amp's five switches stands beside the net that it pulls.
+  xpd_s1 sits right above the stage1 track of xm8, in the output stage's NWell, so its drain adds
+  under 1 um of Metal1 to stage1. xpd_ib stands right of xma with its drain on the ibias track,
+  xpd_cp under xmpcr with its drain joined to the vcp strip of xmpcr, and xpd_bn and xpd_cn in
+  the free band above the input pair with their drains on the vbn and vcn lanes. The gates reach
+  the en and en_b tracks through Metal3 drops, and the NMOS sources reach the vss line of the bias
+  row through a Metal3 lane with a substrate tie.
 
 The op-amp output (amp_out) and the array's dac_out are separate ports of the core, joined in
 gcdac_analog. The loop bench breaks the loop between them on the extracted core, which is why the
@@ -58,24 +67,36 @@ core also brings out its summing node (sum), unconnected above.
   and the trim tracks, because trim-to-dac_out coupling counts as part of Cf only while that group
   is on, which makes the steps unequal.
 - Op-amp. The input pair and its loads set the offset, so they are common-centroid with dummies.
+- en and en_b. Both are static while the DAC runs, but their wiring adds to the stray on sum.
+  Their tracks run above the trim tracks, away from the Metal2 link of sum below the last track,
+  and the gate drop of xpd_cp stands on the side away from the inn lane.
 
 ## Extracted capacitance
 
-From the extraction of the layout of commit de6be9a (`signoff extract signoff/gcdac_core.toml
-gcdac_core`, Magic, capacitance only), summing every coupling of a net. The later 1 um shorter
-nulling resistor is inside the op-amp and moves none of the nets below.
+From the extraction of the layout of commit 2b544f6 (`signoff extract signoff/gcdac_core.toml
+gcdac_core`, Magic, capacitance only), summing every coupling of a net.
 
 | Net | Figure |
 |---|---|
-| All wiring of the core | 673 fF |
+| All wiring of the core | 695 fF |
 | ctop to cbot (free, adds to Cs) | 36.2 fF |
 | ctop to anything else | 1.06 fF (vss 0.60, sum 0.20, vrefl 0.20, gates 0.06) |
 | Drain diffusion on ctop | 0.38 um2 (two halves of 0.19 um2) |
 | sum to dac_out (adds to Cf) | 28.9 fF |
 | sum to the switch gates | p2e 1.14 fF (its own switch), every other gate 0.03 to 0.19 fF |
-| sum, all | 84.6 fF |
+| sum to en and en_b | 0.10 fF and 0.08 fF |
+| ctop to en and en_b | none |
+| sum, all | 84.9 fF |
 | dac_out, all | 92.7 fF |
-| Trim top plates to dac_out, groups 0 to 3 | 0.61, 1.29, 1.77, 4.56 fF |
+| stage1, all wiring | 12.4 fF |
+| Trim top plates to dac_out, groups 0 to 3 | 0.58, 1.27, 1.75, 4.56 fF |
+
+Against the extraction of commit c30b268, the same layout before the power-down switches, the
+figures of ctop, dac_out and sum to dac_out are unchanged to 0.01 fF. sum gains 0.25 fF, of which
+0.18 fF is to en and en_b and 0.07 fF to vcm, because the op-amp stands one track pair lower and
+the links of its inputs are 1.4 um longer. stage1 gains 0.26 fF of wiring (12.18 to 12.44 fF),
+most of it to vdd, besides the drain of xpd_s1. vcn gains 1.4 fF, mostly to the en_b drop beside
+its lane, and ibias, vbn and vcp gain 0.2 to 0.5 fF.
 
 The schematic estimated 0.8 fF of wiring on ctop and two drains of 0.34 um2, so the drawn net adds
 about 0.26 fF of wiring (+0.0003 of offset ratio) and has 0.3 um2 less diffusion. The offset bench
@@ -89,13 +110,15 @@ picks trim 9 on the extracted core at commit b279075, against 8 on the schematic
 ## Checks
 
 - `signoff run signoff/gcdac_core.toml` gives zero DRC errors in the kit's deck and an LVS match,
-  and its core_offset row judges the extracted core's op-amp offset in reset (-0.026 mV at tt,
-  -0.030 mV at ss_cold, -0.034 mV at ff_hot, against 0.3 mV, `signoff sim` at commits b279075 and
-  a28f477 alike). With one 4 um finger of the inn-side input device removed from the extracted
-  netlist of the tt run at b279075, the same deck read -5.75 mV, so
-  the row can fail.
+  and its core_offset row judges the extracted core's op-amp offset in reset, with the op-amp
+  powered up (-0.026 mV at tt, -0.030 mV at ss_cold, -0.041 mV at ff_hot, against 0.3 mV, at
+  commit 2b544f6). Before the power-down switches, ff_hot read -0.034 mV (commit c30b268). The
+  difference is inside the operating point's tolerance (reltol of 1e-4 on 0.3 V is 30 uV), and
+  taking any one of xpd_s1, xpd_ib or xpd_cn out of the extracted netlist of that ff_hot run
+  gives -0.034 mV again. With one 4 um finger of the inn-side input device removed from the
+  extracted netlist of the tt run at b279075, the same deck read -5.75 mV, so the row can fail.
 - The planted fault tests/faults/trim_island_short.patch draws the left block's trim islands 2 um
-  short of their vias. LVS reports the floating trim plates.
+  short of their vias. LVS reports the floating trim plates (at commit 2b544f6 too).
 
 ## Failures met on the way
 
@@ -118,3 +141,12 @@ picks trim 9 on the extracted core at commit b279075, against 8 on the schematic
   the trim columns, trimtop3 had 12.5 fF to dac_out, so group 3 weighed about 28 fF against 16 fF
   for the others together. vcm now parts the tracks and the dac_out drops moved inward, which left
   4.6 fF.
+- **Power-down gates on sum.** With en and en_b as the two lowest gate tracks, right above the
+  Metal2 link of sum, the first extraction gave 0.99 fF from en_b and 0.42 fF from en to sum. Their
+  tracks now run above the trim tracks, and the gate drop of xpd_cp moved to the side away from the
+  inn lane, which left 0.08 and 0.10 fF.
+- **Implant gap.** xpd_cp under xmpcr left 0.1 um between their pSD layers, under the 0.31 um of
+  pSD.b. One pSD box now covers the gap.
+- **Drops of the power-down gates.** A gate drop of the op-amp crosses the trim_n tracks, and one
+  stood 0.3 um from a trim switch's drop into that band (M3.b). The drops now keep 0.5 um from the
+  trim switches' drops.
