@@ -6,6 +6,9 @@ Macro with its sequencer, conversions of 0xFF and 0x01 through the hold swaps
 
 .param period={1/fclk}
 .param skew=0.3n
+* the sequencer's wake count, cycles
+.param wake=8
+.csparam wake_cs={wake}
 .csparam period_cs={1/fclk}
 .csparam vdd_cs={vdd}
 .csparam vrefh_cs={vrefh}
@@ -26,19 +29,20 @@ vcm_src vcm_s 0 {vcm}
 rcm vcm_s vcm 200
 
 * CLOCK, RESET AND LOADS THROUGH KIT DRIVERS
-* rst_n is released a quarter cycle after edge 1. load is high across edges 5 and 14, so the
-* conversions of 0xFF and 0x01 run back to back. The first conversion starts at edge 5 because the
-* DAC op-amp needs about four cycles of running clock after the supply ramp. code changes half a
-* cycle before the second load edge.
+* rst_n is released a quarter cycle after edge 1, and the synchroniser and the wake count hold the
+* sequencer until edge wake+3, when the first conversion starts. load rises before edge 5, inside the
+* wake count, which latches 0xFF, and stays high across the edge wake+12 that ends its cycle 8, so
+* the conversion of 0x01 follows back to back. code changes half a cycle before that edge.
 vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
 xclk_drv clk clk_s vdd_drv 0 sg13g2_buf_4
 vrst rst_s 0 pwl(0 0 {1.25*period} 0 {1.25*period+0.2n} {vdd})
 xrst_drv rst_n rst_s vdd_drv 0 sg13g2_buf_1
-vload load_s 0 pwl(0 0 {4.5*period+skew} 0 {4.5*period+skew+0.2n} {vdd} {14.5*period+skew} {vdd} {14.5*period+skew+0.2n} 0)
+vload load_s 0 pwl(0 0 {4.5*period+skew} 0 {4.5*period+skew+0.2n} {vdd} {(wake+12.5)*period+skew} {vdd}
++ {(wake+12.5)*period+skew+0.2n} 0)
 xload_drv load load_s vdd_drv 0 sg13g2_buf_1
 * codes per load: 0xFF, 0x01
 vcode0 c0_s 0 {vdd}
-vcode_hi chi_s 0 pwl(0 {vdd} {13.5*period} {vdd} {13.5*period+0.2n} 0)
+vcode_hi chi_s 0 pwl(0 {vdd} {(wake+11.5)*period} {vdd} {(wake+11.5)*period+0.2n} 0)
 xcode0_drv code0 c0_s vdd_drv 0 sg13g2_buf_1
 xcode1_drv code1 chi_s vdd_drv 0 sg13g2_buf_1
 xcode2_drv code2 chi_s vdd_drv 0 sg13g2_buf_1
@@ -61,43 +65,46 @@ xtrim3_drv trim3 high_s vdd_drv 0 sg13g2_buf_1
 .options reltol=1e-3
 
 * MACRO AND OUTPUT LOAD
-xdut clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3
+vpd_src pd_s 0 0
+xpd_drv pd pd_s vdd_drv 0 sg13g2_buf_1
+xdut clk rst_n pd load code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3
 + vrefh vrefl vcm out busy vdd 0 gcdac_top
 cload out 0 2p
 vmid mid 0 0.6
 rload out mid 100k
 
 .control
-save v(out) v(busy) v(xdut.xanalog.dac_out) v(xdut.xanalog.xhold.hsum) i(vdd)
+save v(out) v(busy) v(xdut.xchannel.xanalog.dac_out) v(xdut.xchannel.xanalog.xhold.hsum) i(vdd)
 let period = period_cs
 let lsb = (vrefh_cs - vrefl_cs)/256
-let tstop = 25*period
+let tstop = (wake_cs + 24)*period
 tran 1n $&tstop 0 1n uic
-wrdata macro_wave.txt v(xdut.xanalog.dac_out) v(out) v(busy)
+wrdata macro_wave.txt v(xdut.xchannel.xanalog.dac_out) v(out) v(busy)
 
 * HANDSHAKE
-* busy rises at the first load edge and stays high across the back-to-back loads until the edge that
-* ends cycle 8 of 0x01, so it spans 18 cycles. Every read time below counts from the load edge found
-* here, and a busy of any other length fails every figure.
+* busy rises as the reset synchroniser releases at edge 3 and stays high through the wake count and
+* the back-to-back conversions until the edge that ends cycle 8 of 0x01, so it spans wake + 18
+* cycles. Every read time below counts from the edge where busy falls, and a busy of any other length
+* or place fails every figure.
 meas tran rise1 when v(busy)=$&vdd_cs/2 rise=1
 meas tran fall1 when v(busy)=$&vdd_cs/2 fall=1
-let start1 = floor(rise1/period)*period
-let start2 = start1 + 9*period
-let fall2 = start1 + 18*period
+let fall2 = (wake_cs + 21)*period
+let start2 = fall2 - 9*period
+let start1 = start2 - 9*period
 let busy_cycles = (fall1 - rise1)/period
 echo "busy_cycles = $&busy_cycles"
-let handshake_ok = abs(fall1 - fall2) lt 2n
+let handshake_ok = (abs(fall1 - fall2) lt 2n) and (abs(busy_cycles - wake_cs - 18) lt 0.1)
 
 * TECHNIQUE CHECKS ON DAC_OUT
 * dac_out 3.5 ns before the edge that ends the phase 2 named, less its ideal value, in LSB.
 let t_ff = start2 - 3.5n
-meas tran dac_ff find v(xdut.xanalog.dac_out) at=$&t_ff
+meas tran dac_ff find v(xdut.xchannel.xanalog.dac_out) at=$&t_ff
 let ff_final = (dac_ff - vrefl_cs - 255*lsb)/lsb
 let t_first = start2 + 2*period - 3.5n
-meas tran dac_first find v(xdut.xanalog.dac_out) at=$&t_first
+meas tran dac_first find v(xdut.xchannel.xanalog.dac_out) at=$&t_first
 let x01_first = (dac_first - vrefl_cs - 128*lsb)/lsb
 let t_01 = fall2 - 3.5n
-meas tran dac_01 find v(xdut.xanalog.dac_out) at=$&t_01
+meas tran dac_01 find v(xdut.xchannel.xanalog.dac_out) at=$&t_01
 let x01_final = (dac_01 - vrefl_cs - lsb)/lsb
 
 * HELD OUTPUT
@@ -127,8 +134,8 @@ echo "out_error_lsb = $&e2"
 * takes out from its power-up level (about 0.23 V) to 0xFF, the largest step the hold ever makes,
 * and the second from 0xFF to 0x01.
 let from = start2 - 1n
-meas tran hsum_max max v(xdut.xanalog.xhold.hsum) from=$&from to=$&tstop
-meas tran hsum_min min v(xdut.xanalog.xhold.hsum) from=$&from to=$&tstop
+meas tran hsum_max max v(xdut.xchannel.xanalog.xhold.hsum) from=$&from to=$&tstop
+meas tran hsum_min min v(xdut.xchannel.xanalog.xhold.hsum) from=$&from to=$&tstop
 let excursion_up = (hsum_max - vcm_cs)*1000
 let excursion_down = (vcm_cs - hsum_min)*1000
 echo "hold_excursion_mv = $&excursion_up"

@@ -58,7 +58,7 @@ csf sdrv vcm 1n
 rsv sdrv hsum 100meg
 
 .options rshunt=1e9
-.nodeset v(out)={level} v(ox)={level} v(hsum)={vcm} v(xamp.xamp.stage1)={vdd-0.5} v(xamp.xamp.mirror)={vdd-0.5}
+.nodeset v(out)={level} v(ox)={level} v(hsum)={vcm} v(xamp.stage1)={vdd-0.5} v(xamp.xamp.mirror)={vdd-0.5}
 + v(xamp.xamp.fold_p)=0.25 v(xamp.xamp.fold_n)=0.25 v(xamp.xamp.tail)={vcm+0.45}
 
 .control

@@ -1,4 +1,5 @@
-.subckt gcdac_opamp inp inn out ibias en en_b out_en src_p src_n vdd vss miller_side=21u nulling_length=18u
+.subckt gcdac_opamp inp inn out ibias en en_b out_en stage1 gate_p vbn src_p src_n vdd vss miller_side=21u
++ nulling_length=18u
 
 * BIAS
 xmb ibias ibias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  ; 10 uA from the bias sink, unit of the pmos mirrors
@@ -28,7 +29,7 @@ xm6 top_p mirror vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 ad=2.28p as=3.18p pd=13.
 xm6c stage1 vcp top_p vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * OUTPUT STAGE
-xm8 out stage1 src_p vdd sg13_lv_pmos w=86.4u l=0.18u ng=12 ad=16.416p as=18.576p pd=90.96u ps=105.96u  ; 2.8 mS at tt with 60 fF of gate, sets the second pole
+xm8 out gate_p src_p vdd sg13_lv_pmos w=86.4u l=0.18u ng=12 ad=16.416p as=18.576p pd=90.96u ps=105.96u  ; 2.8 mS at tt with 60 fF of gate, sets the second pole
 xm9 out vbn src_n vss sg13_lv_nmos w=88.48u l=2u ng=8 ad=16.8112p as=20.1292p pd=91.52u ps=114.24u  ; 161 uA at tt, and 0.17 V of saturation keeps the gain at 0.3 V out
 
 * COMPENSATION
@@ -46,8 +47,8 @@ xpd_cp vcp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 xpd_bn vbn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpd_cn vcn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* OUTPUT STAGE OFF
-* out_en low holds xm8 off against the 26 uA of xm4c while the first stage still runs (the hold's
-* released output in Waking), 0.1 V below vdd at ss_cold. Its drain adds about 1 fF to stage1.
+* STAGE1 PULL-UP
+* out_en low takes stage1 to vdd, and with it xm8's gate where gate_p is tied to stage1. Its drain
+* adds about 1 fF to stage1.
 xpd_s1 stage1 out_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends gcdac_opamp

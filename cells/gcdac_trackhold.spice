@@ -9,14 +9,28 @@ xarray hsum dac_out out vcm vcm_hold trke_a trk_a trk_a_b trke_b trk_b trk_b_b t
 * The soft path puts a pole at 8 to 13 MHz in the hold loop. A larger Miller capacitor brings the
 * crossover below it, and a larger nulling resistor places its zero beside that pole.
 .subckt gcdac_holdamp inp inn out ibias en en_b hold_on hold_on_b vdd vss
-xamp inp inn out ibias en en_b hold_on src_p src_n vdd vss gcdac_opamp miller_side=33u nulling_length=22u  ; 1.6 pF, about 6 kohm
+xamp inp inn out ibias en en_b en stage1 gate_p vbn src_p src_n vdd vss gcdac_opamp miller_side=33u
++ nulling_length=22u  ; 1.6 pF, about 6 kohm
 
 * RELEASED OUTPUT
 * With hold_on low the first stage keeps running, so the hold is ready at the first swap, and out is
 * left to the receiver. A plain off transistor on out leaks up to 1.3 uA at ff_hot (xm9, long nmos),
-* so xm8's source is pulled to 0 V, which leaves xm8 with its gate and source both well away from
-* out's side, and xm9 is cut from vss by the footer.
+* so xm8's gate goes to vdd and its source to 0 V, which leaves both well away from out's side, and
+* xm9 is cut from vss by the footer.
 xhead src_p hold_on_b vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 ad=5.7p as=6.8p pd=32.28u ps=40.96u  ; about 16 mV at the 161 uA of xm8 at ss_cold
 xkeep src_p hold_on_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xfoot src_n hold_on vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=18.72u  ; 24 mV below xm9 at ss_cold, 22 nA of leakage at ff_hot with out at 0.9 V
+xgate_n stage1 hold_on gate_p vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=7.14u ps=14.04u  ; with xgate_p about 350 ohm into xm8's gate
+xgate_p stage1 hold_on_b gate_p vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=7.14u ps=14.04u
+xgate_off gate_p hold_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* STAGE1 PARKED ON A REPLICA
+* Released, stage1 sits on the gate voltage of a 1/20 copy of the output stage, where xm8 carries what
+* xm9 sinks. At the first swap xm8's gate joins stage1 there and both devices start with equal
+* currents, so out stays at the receiver's level until the loop takes it. With stage1 at vdd instead
+* xm9 pulled out 0.4 V below its range in 8 ns at ff_hot and hsum 0.2 V away from vcm.
+xrep_p parked parked vdd vdd sg13_lv_pmos w=4.32u l=0.18u ng=1 ad=1.4688p as=1.4688p pd=9.32u ps=9.32u  ; xm8 over 20
+xrep_n parked vbn rep_tail vss sg13_lv_nmos w=4.4u l=2u ng=1 ad=1.496p as=1.496p pd=9.48u ps=9.48u  ; xm9 over 20, 8 uA at tt
+xrep_cut rep_tail hold_on_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpark stage1 hold_on parked vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends gcdac_holdamp
