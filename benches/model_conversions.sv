@@ -9,12 +9,14 @@ module model_conversions;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       pd = 1'b0;
   logic       load = 1'b0;
   logic [7:0] code = 8'h00;
   logic [3:0] trim = 4'd8;
   real        vrefh = 0.9;
   real        vrefl = 0.3;
   real        vcm = 0.3;
+  real        vrelease = 0.6;
   logic       busy;
   real        out;
 
@@ -48,11 +50,11 @@ module model_conversions;
     if (!$feof(file) || count == 0) $fatal(1, "bad code list %s", list);
     $fclose(file);
 
-    // reset, then the refresh of code 0 that follows release
+    // reset, then the wake count and the conversion of code 0 that follow release
     #(3 * PERIOD);
     @(negedge clk);
     rst_n = 1'b1;
-    repeat (12) @(posedge clk);
+    @(negedge busy);
 
     for (int i = 0; i < count; i++) begin
       @(negedge clk);

@@ -1,17 +1,23 @@
-// Real-number model of the macro: the sequencer RTL driving the cycle equation of the core and the hold.
+// Real-number model of the macro, the sequencer RTL driving the core and the hold, with a released out shown as vrelease.
 // soft is a keyword from IEEE 1800-2012 on, so the file is read with the 2009 keywords.
 `begin_keywords "1800-2009"
 `timescale 1ns / 1ps
 
-module gcdac_model (
+module gcdac_model #(
+  parameter int WAKE_CYCLES = 16       // passed to the sequencer
+) (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       pd,
   input  logic       load,
   input  logic [7:0] code,
   input  logic [3:0] trim,
   input  real        vrefh,
   input  real        vrefl,
   input  real        vcm,
+  // A released out is high impedance, so the receiver's own bias sets it. The model shows release
+  // as out equal to vrelease (0.6 V on the bench, the level of its 100 kohm load).
+  input  real        vrelease,
   output logic       busy,
   output real        out
 );
@@ -32,7 +38,7 @@ module gcdac_model (
   real hold_offset         = -21.9e-6; // hold op-amp input offset
   real hold_pedestal       = 89.9e-6;  // out minus the tracked level at vcm, beyond the offset
   real hold_pedestal_slope = 211.6e-6; // its change with the tracked level, V/V
-  real hold_track_error    = -173.4e-6; // share of the last cycle's step of dac_out that out takes on too
+  real hold_track_error    = -173.4e-6; // share of the tracking cap's step, from its own last level, that out takes on too
 
   initial begin
     void'($value$plusargs("cf_trim0=%f", cf_trim0));
@@ -52,9 +58,9 @@ module gcdac_model (
   end
 
   // SEQUENCER
-  logic dbit, rst_cyc, track, sel, soft;
+  logic dbit, rst_cyc, track, sel, soft, drive;
 
-  gcdac_sequencer sequencer (.*);
+  gcdac_sequencer #(.WAKE_CYCLES(WAKE_CYCLES)) sequencer (.*);
 
   // CYCLE EQUATION
   // dac_out sits on vcm plus x. In phase 2 Cs joins Cf between the summing node and dac_out, and the
@@ -73,6 +79,10 @@ module gcdac_model (
   logic after_reset;
   real tracked;                 // level on the tracking cap at the end of cycle 8
   real tracked_x;               // dac_out less vcm at that time
+  real cap_level [2];           // level that each hold cap took at its last tracking, a then b
+  bit  charged [2];             // a cap never tracked starts empty, at vcm
+  int  tracking;                // the cap not holding out: b while sel is low
+  real held;                    // out while driven
 
   initial begin
     x = 0.0;
@@ -81,8 +91,9 @@ module gcdac_model (
     after_reset = 1'b0;
     tracked = 0.0;
     tracked_x = 0.0;
+    charged = '{1'b0, 1'b0};
     dac_out = 0.0;
-    out = 0.0;
+    held = 0.0;
   end
 
   // phase 1: Cs takes the bit's reference from dac_out's level through its switch
@@ -111,10 +122,16 @@ module gcdac_model (
       x = 0.0 / 0.0;
     dac_out = vcm + x;
 
-    // the idle hold cap follows dac_out in cycle 8
+    // The idle hold cap follows dac_out in cycle 8 from the level that it took at its own last
+    // tracking, so out keeps a share of the step from the code before last.
     if (track === 1'b1) begin
-      tracked = dac_out + hold_track_error * (x - x_prev);
+      real start;
+      tracking = sel === 1'b1 ? 0 : 1;
+      start = charged[tracking] ? cap_level[tracking] : vcm;
+      tracked = dac_out + hold_track_error * (dac_out - start);
       tracked_x = x;
+      cap_level[tracking] = tracked;
+      charged[tracking] = 1'b1;
     end
   end
 
@@ -123,8 +140,18 @@ module gcdac_model (
   // sits at vcm plus its offset less (out - vcm) over its gain.
   always @(posedge clk)
     if (track === 1'b1)
-      out <= (tracked + hold_offset + vcm / hold_gain + hold_pedestal
-              + hold_pedestal_slope * tracked_x) / (1.0 + 1.0 / hold_gain);
+      held <= (tracked + hold_offset + vcm / hold_gain + hold_pedestal
+               + hold_pedestal_slope * tracked_x) / (1.0 + 1.0 / hold_gain);
+
+  // RELEASE
+  // drive rises at the edge of the first swap, together with held. An unknown drive gives no number.
+  // A procedure, because Icarus lets a continuous assignment pass through NaN as drive falls.
+  initial out = 0.0 / 0.0;
+
+  always @(drive or held or vrelease)
+    if (drive === 1'b1)      out = held;
+    else if (drive === 1'b0) out = vrelease;
+    else                     out = 0.0 / 0.0;
 
 endmodule
 `end_keywords

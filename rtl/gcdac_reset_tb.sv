@@ -10,22 +10,30 @@ module gcdac_reset_tb;
   // code is unknown whenever load is low, and load is unknown in reset, so that an output that takes
   // either at the wrong time shows up as unknown.
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n;                  // asserted at time 0, so that the reset takes effect as an edge
+  logic       pd = 1'b0;
   logic       load = 1'bx;
   logic [7:0] code = 8'hxx;
   logic [3:0] trim = 4'd8;
   real        vrefh = 0.9;
   real        vrefl = 0.3;
   real        vcm = 0.3;
+  real        vrelease = 0.6;
   logic       busy;
   real        out;
 
   gcdac_model dut (.*);
 
-  always #(PERIOD / 2) clk = ~clk;
+  // CLOCK
+  // clock_on low stops clk at the level it has.
+  bit clock_on = 1'b1;
+  always begin
+    #(PERIOD / 2);
+    if (clock_on) clk = ~clk;
+  end
 
   initial begin
-    #(1.0e5);
+    #(1.0e6);
     $fatal(1, "time-out at %0.1f ns", $realtime);
   end
 
@@ -34,22 +42,22 @@ module gcdac_reset_tb;
   int observations = 0;
   int unknown = 0;
 
-  function automatic int unknown_bits(input logic [5:0] outputs);
+  function automatic int unknown_bits(input logic [6:0] outputs);
     int count = 0;
-    for (int i = 0; i < 6; i++)
+    for (int i = 0; i < 7; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
     return count;
   endfunction
 
   task automatic observe(input string when);
     int count;
-    count = unknown_bits({busy, dut.dbit, dut.rst_cyc, dut.track, dut.sel, dut.soft});
+    count = unknown_bits({busy, dut.dbit, dut.rst_cyc, dut.track, dut.sel, dut.soft, dut.drive});
     if (!(out == out) || out > 1.0e30 || out < -1.0e30) count++;
     observations++;
     if (count > 0) begin
       unknown += count;
-      $display("UNKNOWN at %0.1f ns (%s): busy %b dbit %b rst_cyc %b track %b sel %b soft %b out %f",
-               $realtime, when, busy, dut.dbit, dut.rst_cyc, dut.track, dut.sel, dut.soft, out);
+      $display("UNKNOWN at %0.1f ns (%s): busy %b dbit %b rst_cyc %b track %b sel %b soft %b drive %b out %f",
+               $realtime, when, busy, dut.dbit, dut.rst_cyc, dut.track, dut.sel, dut.soft, dut.drive, out);
     end
   endtask
 
@@ -60,8 +68,13 @@ module gcdac_reset_tb;
     observe("after a clock edge");
   end
 
-  always @(busy or dut.dbit or dut.rst_cyc or dut.track or dut.sel or dut.soft or out) if (watching)
+  always @(busy or dut.dbit or dut.rst_cyc or dut.track or dut.sel or dut.soft or dut.drive or out) if (watching)
     observe("change");
+
+  always @(posedge pd or negedge pd or negedge rst_n) if (watching) begin
+    #1;
+    observe("after pd or rst_n");
+  end
 
   // STIMULUS HELPERS
   // Inputs change a quarter period after the falling edge.
@@ -93,8 +106,15 @@ module gcdac_reset_tb;
     do settle(1); while (dut.track !== 1'b1);
   endtask
 
+  task automatic pd_for(input int cycles);
+    pd = 1'b1;
+    settle(cycles);
+    pd = 1'b0;
+  endtask
+
   // SCENARIOS
   initial begin
+    rst_n = 1'b0;
     settle(3);
     rst_n = 1'b1;
     load = 1'b0;
@@ -133,6 +153,69 @@ module gcdac_reset_tb;
     wait_track();
     wait_track();
     load_for(8'hC9, 1);
+    wait_track();
+    wait_track();
+
+    // pd in the middle of a conversion, a short pd pulse between two edges, and a load during Off
+    // and one during the wake count, each with an unknown code whenever load is low
+    load_for(8'h71, 1);
+    settle(3);
+    pd_for(4);
+    wait_track();
+    wait_track();
+    settle(2);
+    pd = 1'b1;
+    #(PERIOD / 8);
+    pd = 1'b0;
+    wait_track();
+    pd = 1'b1;
+    settle(2);
+    load_for(8'hA2, 1);
+    settle(1);
+    pd = 1'b0;
+    settle(5);
+    load_for(8'h2D, 1);
+    wait_track();
+    wait_track();
+
+    // clk stopped at once as pd rises, and two cycles after
+    settle(2);
+    pd = 1'b1;
+    clock_on = 1'b0;
+    #(10 * PERIOD);
+    clock_on = 1'b1;
+    settle(2);
+    pd = 1'b0;
+    wait_track();
+    settle(4);
+    pd = 1'b1;
+    settle(2);
+    clock_on = 1'b0;
+    #(10 * PERIOD);
+    pd = 1'b0;
+    #(10 * PERIOD);
+    clock_on = 1'b1;
+    wait_track();
+    wait_track();
+
+    // pd and rst_n in both orders
+    settle(3);
+    pd = 1'b1;
+    settle(1);
+    reset_for(2);
+    settle(2);
+    pd = 1'b0;
+    wait_track();
+    settle(5);
+    rst_n = 1'b0;
+    load = 1'bx;
+    settle(1);
+    pd = 1'b1;
+    settle(1);
+    pd = 1'b0;
+    settle(1);
+    load = 1'b0;
+    rst_n = 1'b1;
     wait_track();
     wait_track();
 
