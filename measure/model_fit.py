@@ -15,6 +15,8 @@ LEVELS = (0.0, 0.2, 0.4, 0.6)
 # holds through the slewing and the ringing early in the phase, which no exponential fits.
 SETTLE_SPACING = 2e-9
 SETTLE_WINDOW = 5e-9
+# The hold caps' plates, ta and ba for cap a, tb and bb for cap b
+HOLD_ARRAY = "xhold.xarray"
 
 
 # OP-AMP DC TRANSFER
@@ -115,14 +117,25 @@ def measure_opamps(corner, root):
 
 
 # CONVERSION RUNS
+def tracking_cap(schedule, first):
+    """The hold cap that tracks in cycle 8 of the conversion starting at cycle first, the one not
+    holding out: b while sel is low."""
+    return "b" if schedule.level("sel", first + BITS) == 0 else "a"
+
+
 def conversion_reads(schedule, corner, firsts, prefix):
     """dac_out at the end of every cycle and out two cycles after busy falls, for each conversion,
-    and the settling reads in cycle 1 of the first conversion of 0x7F."""
+    both plates of the tracking cap in phase 1 of cycle 8, before it tracks, and the settling reads
+    in cycle 1 of the first conversion of 0x7F."""
     reads = []
     for n, (code, first) in enumerate(firsts):
         for c in range(BITS + 1):
             reads.append((f"{prefix}y{n}_{c}", "dac_out", schedule.dac_read_time(first, c)))
         reads.append((f"{prefix}out{n}", "out", schedule.out_read_time(first)))
+        cap = tracking_cap(schedule, first)
+        before = schedule.edge(first + BITS) + corner.period / 4
+        reads.append((f"{prefix}top{n}", f"{HOLD_ARRAY}.t{cap}", before))
+        reads.append((f"{prefix}bottom{n}", f"{HOLD_ARRAY}.b{cap}", before))
     delays = corner.delays
     closes = delays["start"] + delays["lead"] + delays["gap"] + delays["lead"]
     opens = corner.period / 2 + delays["start"] + delays["lead"]
@@ -151,13 +164,15 @@ def convert(corner, root, codes, trim, stem, max_step, options=""):
     deck = core_deck(corner, schedule, [(0, trim)], reads, max_step, root, hold=True,
                      out_start=corner.vrefl, options=options)
     values = read_run(run_deck(deck, corner.folder, stem), reads)
-    return records(values, firsts, trim, ""), settling(values, "")
+    return records(values, firsts, trim, "", corner.vcm), settling(values, "")
 
 
-def records(values, firsts, trim, prefix):
+def records(values, firsts, trim, prefix, vcm):
+    """start is the level from which the tracking cap sets out: vcm plus the cap's own voltage."""
     return [dict(trim=trim, code=code,
                  y=[values[f"{prefix}y{n}_{c}"] for c in range(BITS + 1)],
-                 out=values[f"{prefix}out{n}"])
+                 out=values[f"{prefix}out{n}"],
+                 start=vcm + values[f"{prefix}bottom{n}"] - values[f"{prefix}top{n}"])
             for n, (code, _) in enumerate(firsts)]
 
 
@@ -253,12 +268,13 @@ def core_rows(runs, corner, figures):
 
 
 def hold_rows(runs, corner, figures):
-    """out (1 + 1/hold_gain) = y8 + e (y8 - y7) + hold_offset + vcm/hold_gain + pedestal + slope x8"""
+    """out (1 + 1/hold_gain) = y8 + e (y8 - start) + hold_offset + vcm/hold_gain + pedestal + slope x8,
+    with start the tracking cap's own level before it tracks."""
     gain = figures["hold_gain"]
     rows, rhs = [], []
     for run in runs:
-        y7, y8 = run["y"][BITS - 1], run["y"][BITS]
-        rows.append([y8 - y7, 1.0, y8 - corner.vcm])
+        y8 = run["y"][BITS]
+        rows.append([y8 - run["start"], 1.0, y8 - corner.vcm])
         rhs.append(run["out"] * (1 + 1 / gain) - y8 - figures["hold_offset"] - corner.vcm / gain)
     return rows, rhs
 

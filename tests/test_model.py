@@ -17,8 +17,9 @@ TRUE = dict(cf_trim0=0.96, cf_trim15=1.03, gain=1500.0, offset=-40e-6, pedestal=
             hold_track_error=-0.01)
 
 
-def convert(code, trim, p):
-    """The cycle equation written out once more, as the runs of a known circuit."""
+def convert(code, trim, p, start):
+    """The cycle equation written out once more, as the runs of a known circuit. start is the level
+    that the tracking cap holds before it tracks."""
     g = 1 + 1 / p["gain"]
     f = p["cf_trim0"] + (p["cf_trim15"] - p["cf_trim0"]) * trim / 15
     x = p["offset"] / g
@@ -33,10 +34,27 @@ def convert(code, trim, p):
         charge = f * (p["offset"] - g * new)
         x = new
         ys.append(VCM + x)
-    tracked = ys[8] + p["hold_track_error"] * (ys[8] - ys[7])
+    tracked = ys[8] + p["hold_track_error"] * (ys[8] - start)
     out = (tracked + p["hold_offset"] + VCM / p["hold_gain"] + p["hold_pedestal"]
            + p["hold_pedestal_slope"] * (ys[8] - VCM)) / (1 + 1 / p["hold_gain"])
-    return dict(trim=trim, code=code, y=ys, out=out)
+    return dict(trim=trim, code=code, y=ys, out=out, start=start, tracked=tracked)
+
+
+def sequence(codes, trim, p, levels):
+    """Back-to-back conversions, the hold caps tracking in turn from cap b, each from its own last
+    level. levels holds the caps' levels before the first."""
+    levels = dict(levels)
+    runs = []
+    for n, code in enumerate(codes):
+        cap = "b" if n % 2 == 0 else "a"
+        run = convert(code, trim, p, levels[cap])
+        levels[cap] = run["tracked"]
+        runs.append(run)
+    return runs
+
+
+# cap a holds out at vrefl when a run starts, and cap b starts from an operating point
+STARTS = dict(a=VREFL, b=0.75)
 
 
 class OpampFigures(unittest.TestCase):
@@ -104,7 +122,7 @@ class Settling(unittest.TestCase):
 
 class Fit(unittest.TestCase):
     def runs(self, parameters):
-        return [convert(code, trim, parameters) for trim, codes in model_fit.FIT_CODES for code in codes]
+        return [run for trim, codes in model_fit.FIT_CODES for run in sequence(codes, trim, parameters, STARTS)]
 
     def known(self):
         return {k: TRUE[k] for k in ("gain", "offset", "settle_phase1", "settle_phase2", "hold_gain",
@@ -124,7 +142,7 @@ class Fit(unittest.TestCase):
         self.assertGreater(found["cf_trim0"], found["cf_trim15"])
 
     def test_one_trim_alone_fails(self):
-        runs = [convert(code, 0, TRUE) for code in (0x7F, 0x80, 0xFF)]
+        runs = sequence((0x7F, 0x80, 0xFF), 0, TRUE, STARTS)
         with self.assertRaises(BenchError):
             model_fit.fit(runs, CORNER, self.known())
 
@@ -133,6 +151,30 @@ class Fit(unittest.TestCase):
             model_fit.fit(self.runs(TRUE), CORNER, {"gain": 1500.0})
         with self.assertRaises(BenchError):
             model_fit.plusargs({"gain": 1500.0})
+
+    def test_track_error_from_the_caps_own_level(self):
+        # The tracking cap steps from 0.9 V to 0.6 V while dac_out stepped up from 0.3 V in cycle 7,
+        # so a term taken from y7, or with its sign turned, would give +0.3.
+        run = dict(trim=0, code=0x80, y=[0.3] * 8 + [0.6], out=0.6, start=0.9)
+        figures = dict(hold_gain=1000.0, hold_offset=1e-4)
+        rows, rhs = model_fit.hold_rows([run], CORNER, figures)
+        self.assertEqual([round(v, 12) for v in rows[0]], [-0.3, 1.0, 0.3])
+        self.assertAlmostEqual(rhs[0], 0.6 * 1.001 - 0.6 - 1e-4 - 0.3 / 1000.0, delta=1e-12)
+
+    def test_start_from_both_plates(self):
+        values = {"y0_%d" % c: 0.3 for c in range(9)}
+        values.update(out0=0.6, top0=0.31, bottom0=0.71)
+        found = model_fit.records(values, [(0x80, 0)], 4, "", VCM)
+        self.assertAlmostEqual(found[0]["start"], 0.7, delta=1e-12)
+        del values["top0"]
+        with self.assertRaises(KeyError):
+            model_fit.records(values, [(0x80, 0)], 4, "", VCM)
+
+    def test_tracking_caps_take_turns(self):
+        from measure.conversion import Schedule
+        schedule = Schedule(125e-9)
+        firsts = [schedule.convert(code) for code in (0x7F, 0x80, 0xFF)]
+        self.assertEqual([model_fit.tracking_cap(schedule, first) for first in firsts], ["b", "a", "b"])
 
     def test_solve_known_and_singular(self):
         self.assertEqual([round(v, 9) for v in model_fit.solve([[2, 0], [0, 4], [1, 1]], [2, 8, 3])], [1, 2])
@@ -188,12 +230,15 @@ class ModelOutput(unittest.TestCase):
 
 class ModelSource(unittest.TestCase):
     def test_icarus_model_follows_the_equation(self):
+        # The run converts 0x00 after reset before the list, on cap b, and both caps start empty.
+        # hold_track_error of -0.01 puts 6 mV between a cap that starts at 0.3 V and one at 0.9 V.
+        codes = [0xFF, 0x00, 0x01, 0x7F, 0x80, 0xAA, 0xFF, 0x00]
         with tempfile.TemporaryDirectory() as folder:
             image = model.compile_model(folder)
-            codes = [0x00, 0x01, 0x7F, 0x80, 0xAA, 0xFF]
             outputs = model.run_model(image, TRUE, CORNER, 5, codes, folder, "equation")
-        for code, value in zip(codes, outputs):
-            self.assertAlmostEqual(value, convert(code, 5, TRUE)["out"], delta=1e-8, msg=hex(code))
+        expected = [run["out"] for run in sequence([0x00] + codes, 5, TRUE, dict(a=VCM, b=VCM))[1:]]
+        for code, value, known in zip(codes, outputs, expected):
+            self.assertAlmostEqual(value, known, delta=1e-8, msg=hex(code))
 
 
 class Agreement(unittest.TestCase):
