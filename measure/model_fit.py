@@ -268,13 +268,13 @@ def core_rows(runs, corner, figures):
 
 
 def hold_rows(runs, corner, figures):
-    """out (1 + 1/hold_gain) = y8 + e (y8 - start) + hold_offset + vcm/hold_gain + pedestal + slope x8,
-    with start the tracking cap's own level before it tracks."""
+    """out (1 + 1/hold_gain) = y8 + e (y8 - start) + e_step (y8 - y7) + hold_offset + vcm/hold_gain
+    + pedestal + slope x8, with start the tracking cap's own level before it tracks."""
     gain = figures["hold_gain"]
     rows, rhs = [], []
     for run in runs:
-        y8 = run["y"][BITS]
-        rows.append([y8 - run["start"], 1.0, y8 - corner.vcm])
+        y7, y8 = run["y"][BITS - 1], run["y"][BITS]
+        rows.append([y8 - run["start"], y8 - y7, 1.0, y8 - corner.vcm])
         rhs.append(run["out"] * (1 + 1 / gain) - y8 - figures["hold_offset"] - corner.vcm / gain)
     return rows, rhs
 
@@ -289,14 +289,17 @@ def fit(runs, corner, figures):
         if not 0.2 < figures[key] < 5.0:
             raise BenchError(f"{key} = {figures[key]:.4f} is not a capacitor ratio")
     rows, rhs = hold_rows(runs, corner, figures)
-    figures["hold_track_error"], figures["hold_pedestal"], figures["hold_pedestal_slope"] = solve(rows, rhs)
+    (figures["hold_track_error"], figures["hold_step_error"], figures["hold_pedestal"],
+     figures["hold_pedestal_slope"]) = solve(rows, rhs)
     return figures
 
 
 # THE BLOCK RUNS OF ONE CORNER
-# Three conversions at each end of the trim range: 0x7F and 0x80 give the midscale step and both
-# signs of the last step, 0xFF and 0x00 the ends of the output range.
-FIT_CODES = ((0, (0x7F, 0x80, 0xFF)), (TRIM_TOP, (0x7F, 0x80, 0x00)))
+# Four conversions at each end of the trim range: 0x7F and 0x80 give the midscale step and both
+# signs of the last step, 0xFF and 0x00 the ends of the output range. The hold caps take turns, so
+# the two orders give each sign of the last step with the tracking cap below and above dac_out,
+# which tells the two tracking terms apart.
+FIT_CODES = ((0, (0x7F, 0x80, 0xFF, 0x00)), (TRIM_TOP, (0x80, 0x7F, 0x00, 0xFF)))
 
 
 def block_runs(corner, root, max_step, options=""):
@@ -322,7 +325,7 @@ def fit_corner(corner, runs, figures, samples):
 # PLUSARGS OF THE MODEL
 MODEL_FIGURES = ("cf_trim0", "cf_trim15", "gain", "offset", "pedestal", "pedestal_slope", "reset_pedestal",
                  "settle_phase1", "settle_phase2", "hold_gain", "hold_offset", "hold_pedestal",
-                 "hold_pedestal_slope", "hold_track_error")
+                 "hold_pedestal_slope", "hold_track_error", "hold_step_error")
 
 
 def plusargs(figures):

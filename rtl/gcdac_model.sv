@@ -38,7 +38,8 @@ module gcdac_model #(
   real hold_offset         = -24.3e-6; // hold op-amp input offset
   real hold_pedestal       = 29.9e-6;  // out minus the tracked level at vcm, beyond the offset
   real hold_pedestal_slope = 437.1e-6; // its change with the tracked level, V/V
-  real hold_track_error    = -207.3e-6; // share of the tracking cap's step, from its own last level, that out takes on too
+  real hold_track_error    = -207.3e-6; // share of the tracking cap's step from its own last level that out takes on too
+  real hold_step_error     = 0.0;      // and share of dac_out's own step in cycle 8
 
   initial begin
     void'($value$plusargs("cf_trim0=%f", cf_trim0));
@@ -55,6 +56,7 @@ module gcdac_model #(
     void'($value$plusargs("hold_pedestal=%f", hold_pedestal));
     void'($value$plusargs("hold_pedestal_slope=%f", hold_pedestal_slope));
     void'($value$plusargs("hold_track_error=%f", hold_track_error));
+    void'($value$plusargs("hold_step_error=%f", hold_step_error));
   end
 
   // SEQUENCER
@@ -123,12 +125,13 @@ module gcdac_model #(
     dac_out = vcm + x;
 
     // The idle hold cap follows dac_out in cycle 8 from the level that it took at its own last
-    // tracking, so out keeps a share of the step from the code before last.
+    // tracking, so out keeps a share of the step from the code before last, and a share of the step
+    // that dac_out makes in the same phase.
     if (track === 1'b1) begin
       real start;
       tracking = sel === 1'b1 ? 0 : 1;
       start = charged[tracking] ? cap_level[tracking] : vcm;
-      tracked = dac_out + hold_track_error * (dac_out - start);
+      tracked = dac_out + hold_track_error * (dac_out - start) + hold_step_error * (x - x_prev);
       tracked_x = x;
       cap_level[tracking] = tracked;
       charged[tracking] = 1'b1;

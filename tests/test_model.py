@@ -14,7 +14,7 @@ CORNER = SimpleNamespace(vrefh=VREFH, vrefl=VREFL, vcm=VCM, period=125e-9,
 TRUE = dict(cf_trim0=0.96, cf_trim15=1.03, gain=1500.0, offset=-40e-6, pedestal=1.2e-3,
             pedestal_slope=-2e-3, reset_pedestal=0.5e-3, settle_phase1=1e-6, settle_phase2=2e-5,
             hold_gain=2500.0, hold_offset=0.3e-3, hold_pedestal=-0.8e-3, hold_pedestal_slope=1.5e-3,
-            hold_track_error=-0.01)
+            hold_track_error=-0.01, hold_step_error=0.004)
 
 
 def convert(code, trim, p, start):
@@ -34,7 +34,7 @@ def convert(code, trim, p, start):
         charge = f * (p["offset"] - g * new)
         x = new
         ys.append(VCM + x)
-    tracked = ys[8] + p["hold_track_error"] * (ys[8] - start)
+    tracked = ys[8] + p["hold_track_error"] * (ys[8] - start) + p["hold_step_error"] * (ys[8] - ys[7])
     out = (tracked + p["hold_offset"] + VCM / p["hold_gain"] + p["hold_pedestal"]
            + p["hold_pedestal_slope"] * (ys[8] - VCM)) / (1 + 1 / p["hold_gain"])
     return dict(trim=trim, code=code, y=ys, out=out, start=start, tracked=tracked)
@@ -133,7 +133,7 @@ class Fit(unittest.TestCase):
         for key in ("cf_trim0", "cf_trim15"):
             self.assertAlmostEqual(found[key], TRUE[key], delta=1e-9)
         for key in ("pedestal", "pedestal_slope", "reset_pedestal", "hold_pedestal", "hold_pedestal_slope",
-                    "hold_track_error"):
+                    "hold_track_error", "hold_step_error"):
             self.assertAlmostEqual(found[key], TRUE[key], delta=1e-8, msg=key)
 
     def test_trim_ends_not_swapped(self):
@@ -153,12 +153,12 @@ class Fit(unittest.TestCase):
             model_fit.plusargs({"gain": 1500.0})
 
     def test_track_error_from_the_caps_own_level(self):
-        # The tracking cap steps from 0.9 V to 0.6 V while dac_out stepped up from 0.3 V in cycle 7,
-        # so a term taken from y7, or with its sign turned, would give +0.3.
+        # The tracking cap steps from 0.9 V down to 0.6 V while dac_out steps up from 0.3 V in cycle 8,
+        # so the two terms differ in sign, and either one turned or swapped fails.
         run = dict(trim=0, code=0x80, y=[0.3] * 8 + [0.6], out=0.6, start=0.9)
         figures = dict(hold_gain=1000.0, hold_offset=1e-4)
         rows, rhs = model_fit.hold_rows([run], CORNER, figures)
-        self.assertEqual([round(v, 12) for v in rows[0]], [-0.3, 1.0, 0.3])
+        self.assertEqual([round(v, 12) for v in rows[0]], [-0.3, 0.3, 1.0, 0.3])
         self.assertAlmostEqual(rhs[0], 0.6 * 1.001 - 0.6 - 1e-4 - 0.3 / 1000.0, delta=1e-12)
 
     def test_start_from_both_plates(self):
