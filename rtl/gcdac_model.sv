@@ -26,20 +26,20 @@ module gcdac_model #(
   // Charges are per unit of Cs, in volts. Each figure can be set by a plusarg of the same name; the
   // defaults are the fit of the model bench at tt on the extracted core (doc/notes/model.md).
   real cf_trim0            = 0.97710;  // Cf over Cs at trim code 0
-  real cf_trim15           = 1.01632;  // Cf over Cs at trim code 15
+  real cf_trim15           = 1.01633;  // Cf over Cs at trim code 15
   real gain                = 12080.0;  // DAC op-amp DC gain over the output range
   real offset              = -23.4e-6; // DAC op-amp input offset, sum minus vcm with dac_out at vcm
-  real pedestal            = -70.2e-6; // charge left on the summing node as p2e opens
-  real pedestal_slope      = 54.5e-6;  // its change with dac_out's level, V/V
-  real reset_pedestal      = -0.903e-3; // further charge as rste opens
-  real settle_phase1       = 0.68e-6;   // share of the previous level left on Cs at the end of phase 1
-  real settle_phase2       = 11.7e-6;  // share of the previous level left on dac_out at the end of phase 2
+  real pedestal            = -70.1e-6; // charge left on the summing node as p2e opens
+  real pedestal_slope      = 50.7e-6;  // its change with dac_out's level, V/V
+  real reset_pedestal      = -0.909e-3; // further charge as rste opens
+  real settle_phase1       = 0.59e-6;   // share of the previous level left on Cs at the end of phase 1
+  real settle_phase2       = 15.9e-6;  // share of the previous level left on dac_out at the end of phase 2
   real hold_gain           = 10658.0;  // hold op-amp DC gain
   real hold_offset         = -24.3e-6; // hold op-amp input offset
-  real hold_pedestal       = 29.9e-6;  // out minus the tracked level at vcm, beyond the offset
-  real hold_pedestal_slope = 437.1e-6; // its change with the tracked level, V/V
-  real hold_track_error    = -207.3e-6; // share of the tracking cap's step from its own last level that out takes on too
-  real hold_step_error     = 0.0;      // and share of dac_out's own step in cycle 8
+  real hold_pedestal       = -31.5e-6; // out minus the tracked level at vcm, beyond the offset
+  real hold_pedestal_slope = 628.6e-6; // its change with the tracked level, V/V
+  real hold_track_error    = -197.9e-6; // share of the tracking cap's step from its own last level that out takes on too
+  real hold_step_error     = 24.4e-6;  // and share of dac_out's own step in cycle 8
 
   initial begin
     void'($value$plusargs("cf_trim0=%f", cf_trim0));
