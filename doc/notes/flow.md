@@ -43,20 +43,39 @@ delay.
 
 | Ports | Launched | Timed against | Max delay | Min delay |
 |---|---|---|---|---|
-| code, load, rst_n (inputs, driven by sg13g2_buf_1) | rising clk in the receiver's digital | rising clk | 50 ns (0.4 of the period) | 0 |
-| rst_cyc, track, sel, soft, busy (outputs, 20 fF) | rising clk | falling clk | 31.25 ns | 0 |
+| code, load, rst_n, pd (inputs, driven by sg13g2_buf_1) | rising clk in the receiver's digital | rising clk | 50 ns (0.4 of the period) | 0 |
+| rst_cyc, track, sel, soft, busy, drive (outputs, 20 fF) | rising clk | falling clk | 31.25 ns | 0 |
 | dbit (output, 20 fF) | falling clk | rising clk | 31.25 ns | 0 |
 
 The clock generator latches dbit while clk is low and the other controls while clk is high, and each
 latch closes at the end of its phase. Every output is therefore timed against the edge after its
 launch, with a quarter period left for the wiring and the latch, and each must settle within
-31.25 ns of its launch edge. busy leaves the macro at its own pin and gets the same budget. A
-minimum input delay of zero leaves the receiver's clock-to-output time as margin against hold.
+31.25 ns of its launch edge. busy leaves the macro at its own pin and gets the same budget, and so
+does drive, the release control of out. A minimum input delay of zero leaves the receiver's
+clock-to-output time as margin against hold. rst_n and pd clear their synchronisers at any time, so
+only their release is timed, through the recovery and removal checks of the flops they clear.
 
 ## Results
 
-`signoff sim signoff/gelcycledac.toml flow --corner tt --samples 0 --out /tmp/flow_sim` at commit
-013fe5e, timing on the flow's extraction of its routed layout:
+`signoff sim signoff/gelcycledac.toml flow --corner tt --samples 0` at commit 1674977, with the
+power-down of the sequencer, timing on the flow's extraction of its routed layout:
+
+| Figure | slow | fast | Printed | Row |
+|---|---|---|---|---|
+| Worst setup slack | 30.1956 ns | 30.8206 ns | 30.1956 ns | flow_setup met |
+| Worst hold slack | 0.2938 ns | 0.1229 ns | 0.1229 ns | flow_hold met |
+| Route violations | | | 0 | flow_drc met |
+
+The block is 121 cells on 2442 um2 of a 6516 um2 core (117.4 um square die), 28 of them flip-flops.
+The flow added 11 input and 7 output buffers, 11 hold buffers, 6 clock buffers and a clock inverter.
+The worst setup path is sync[1] through the gate of busy to its output port at the slow corner, so
+setup slack is the output budget less about 1 ns. The worst hold path is still sync[0] to sync[1]
+of the reset synchroniser at the fast corner, and the closest removal check, sync[1] to the reset
+of sel, has 0.19 ns. The router went from 28 violations to 11 and to none in three iterations. A
+run at cf0a2ba, before pd and drive were in the constraints, gave 30.1547 ns and 0.1162 ns with no
+violation.
+
+The run before power-down, at commit 013fe5e:
 
 | Figure | slow | fast | Printed | Row |
 |---|---|---|---|---|
@@ -64,15 +83,11 @@ minimum input delay of zero leaves the receiver's clock-to-output time as margin
 | Worst hold slack | 0.2962 ns | 0.1243 ns | 0.1243 ns | flow_hold met |
 | Route violations | | | 0 | flow_drc met |
 
-The flow bench in the CI run of 21e956d (doc/notes/cpu.md) printed the same three figures.
+The flow bench in the CI run of 21e956d (doc/notes/cpu.md) printed the same three figures. The
+block was then 92 cells on 1753 um2 of a 4442 um2 core (104.4 um square die), 19 of them
+flip-flops.
 
-The block is 92 cells on 1753 um2 of a 4442 um2 core (104.4 um square die), 19 of them flip-flops.
-The flow added 10 input and 6 output buffers, 10 hold buffers and 5 clock buffers. The worst setup
-path is the track flop to its output port at the slow corner, so setup slack is the output budget
-less about 1 ns. The worst hold path is sync[0] to sync[1] of the reset synchroniser at the fast
-corner. The router went from 46 violations to 2 and to none in three iterations.
-
-The run took 1 min 13 s of wall time and 1.3 CPU minutes on 8 cores. An earlier `make flow`
+That run took 1 min 13 s of wall time and 1.3 CPU minutes on 8 cores. An earlier `make flow`
 before that commit, with the same settings and on a shared machine, took 4.9 CPU minutes for the
 same layout (equal database checksums at every step). Its two global placement steps took 42 s
 instead of under one.
