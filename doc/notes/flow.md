@@ -73,7 +73,8 @@ setup slack is the output budget less about 1 ns. The worst hold path is still s
 of the reset synchroniser at the fast corner, and the closest removal check, sync[1] to the reset
 of sel, has 0.19 ns. The router went from 28 violations to 11 and to none in three iterations. A
 run at cf0a2ba, before pd and drive were in the constraints, gave 30.1547 ns and 0.1162 ns with no
-violation.
+violation. `make flow` at c59c08e, with the same RTL and constraints, printed the same three figures
+after 1 min 28 s of wall time and 5.5 CPU minutes on a shared machine.
 
 The run before power-down, at commit 013fe5e:
 

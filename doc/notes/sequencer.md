@@ -54,13 +54,13 @@ The bench around the model (rtl/gcdac_model_tb.sv) drives gcdac_model, which hol
 
 After each pd rise and rst_n fall, the controls and drive must be low and out released 1 ns later. After each release the bench counts the rising edges to rst_cyc (exactly the model's WAKE_CYCLES + 2) and checks busy high, drive low and out at vrelease through the wake count and the wake conversion, the code converted, and busy low, drive high and out at its level at the first swap.
 
-The model's defaults (the fit at tt, doc/notes/model.md) put dac_out within 0.313 LSB of its cyclic average and out within 0.201 LSB of ideal in this bench at beb7405. A wrong bit moves a level by 1 LSB or more, so 0.5 LSB separates the two with room for a refit of the figures. If a fitted set leaves out more than about 0.4 LSB from ideal at trim 8, the tolerance must be set again from that set's error.
+The model's defaults (the fit at tt, doc/notes/model.md) put dac_out within 0.313 LSB of its cyclic average and out within 0.207 LSB of ideal in this bench at c59c08e. A wrong bit moves a level by 1 LSB or more, so 0.5 LSB separates the two with room for a refit of the figures. If a fitted set leaves out more than about 0.4 LSB from ideal at trim 8, the tolerance must be set again from that set's error.
 
 The reset test (rtl/gcdac_reset_tb.sv) counts unknown outputs, an X or Z on busy, dbit, rst_cyc, track, sel, soft or drive and an out that is not a finite number. It looks at every clock edge, 1 ns after it, 1 ns after every edge of pd and fall of rst_n and at every change of an output, from the first release through refreshes, single loads, a load held during busy, an abort, load held high over three conversions, a second reset asserted in cycle 4, pd in mid-conversion, a short pd pulse, loads during Off and Waking, clk stopped with pd high, and pd and rst_n in both orders. code is unknown whenever load is low, and load is unknown in reset, so that an output that takes either at the wrong time shows up as unknown. The model gives out as no number while drive is unknown.
 
 `make logic` runs both into build/logic with `python3 -m measure.logic`, which signoff runs as the bench logic. It prints `failures` (the failed checks of the bench plus the unknown outputs of the reset test, row logic_bench) and `unknown_outputs` (row logic_unknown). It exits 1 when a compile or a run fails or a log does not end with its summary line. Two planted faults aim at logic_bench. tests/faults/bits_msb_first.patch launches the bits MSB first, and tests/faults/pd_sync_without_set.patch samples pd on rising clk instead of letting it clear the power-down synchroniser at once.
 
-| Run at commit beb7405 | Checks | Failures | Reset test observations | Unknown outputs |
+| Run at commit c59c08e | Checks | Failures | Reset test observations | Unknown outputs |
 |---|---|---|---|---|
 | `signoff sim signoff/gelcycledac.toml logic --corner tt --samples 0` | 165510 | 0 | 2008 | 0 |
 | The same in a copy with bits_msb_first.patch applied | 165508 | 23203 | 2001 | 0 |
