@@ -101,7 +101,9 @@ block runs on the extracted core with its power-down switches and the bias and h
 | midscale DNL after trim | -0.064 LSB | -0.009 LSB | -0.052 LSB |
 | inl_lsb (inl_model) | -0.033 LSB | +0.067 LSB | -0.027 LSB |
 
-The defaults of rtl/gcdac_model.sv are the tt column. At ss_cold nearly all of the hold's tracking
+The defaults of rtl/gcdac_model.sv are the tt column. After the merge of 24c2879, which changed the
+hold op-amp's release devices, the model bench at tt at 69daa99 gave the same trim code, midscale
+DNL and inl_lsb (-0.033 LSB), with hold_gain 10655 and hold_track_error -2.03e-4. At ss_cold nearly all of the hold's tracking
 error follows dac_out's step in cycle 8, and the cap's own last level adds a share of a few 1e-4
 whose sign the fits do not agree on (+1.4e-4 here, -1.7e-4 from the codes runs below). At tt and
 ff_hot both shares are a few 1e-4 or less.
