@@ -15,6 +15,8 @@ LEVELS = (0.0, 0.2, 0.4, 0.6)
 # holds through the slewing and the ringing early in the phase, which no exponential fits.
 SETTLE_SPACING = 2e-9
 SETTLE_WINDOW = 5e-9
+# The hold caps' plates, ta and ba for cap a, tb and bb for cap b
+HOLD_ARRAY = "xhold.xarray"
 
 
 # OP-AMP DC TRANSFER
@@ -34,21 +36,21 @@ def opamp_deck(corner, root):
              f"vrefh vrefh 0 {corner.vrefh}",
              f"vrefl vrefl 0 {corner.vrefl}",
              f"vcm vcm 0 {corner.vcm}",
-             "xbias ib_dac ib_hold vdd 0 gcdac_bias",
+             "xbias ib_dac ib_hold low vdd 0 gcdac_bias",
              f"vlevel level 0 {corner.vcm}",
              "",
              "* DAC OP-AMP IN THE CORE",
-             "* Phase and reset switches open, trim at code 8, dac_out with the route to the hold.",
+             "* Phase and reset switches open, trim at code 8, powered up, dac_out with the route to the hold.",
              "xcore dac_out dac_out sum vrefh vrefl vcm ib_dac low low high low high low low high low",
-             "+ low low low high vdd 0 gcdac_core",
+             "+ low low low high high low vdd 0 gcdac_core",
              "xw_dac_out dac_out 0 cparasitic c=8f",
              "bsum sum 0 v = v(vcm) + v(dac_out) - v(level)",
              "vlow low 0 0",
              f"vhigh high 0 {corner.vdd}",
              "",
              "* HOLD OP-AMP",
-             "* Non-inverting input on vcm as the held reference, output into the load of out.",
-             "xhamp vcm hsum out ib_hold vdd 0 gcdac_holdamp",
+             "* Non-inverting input on vcm as the held reference, powered up and driving the load of out.",
+             "xhamp vcm hsum out ib_hold high low high low vdd 0 gcdac_holdamp",
              "bhsum hsum 0 v = v(vcm) + v(out) - v(level)",
              "vmid mid 0 0.6",
              "rload out mid 100k",
@@ -115,14 +117,25 @@ def measure_opamps(corner, root):
 
 
 # CONVERSION RUNS
+def tracking_cap(schedule, first):
+    """The hold cap that tracks in cycle 8 of the conversion starting at cycle first, the one not
+    holding out: b while sel is low."""
+    return "b" if schedule.level("sel", first + BITS) == 0 else "a"
+
+
 def conversion_reads(schedule, corner, firsts, prefix):
     """dac_out at the end of every cycle and out two cycles after busy falls, for each conversion,
-    and the settling reads in cycle 1 of the first conversion of 0x7F."""
+    both plates of the tracking cap in phase 1 of cycle 8, before it tracks, and the settling reads
+    in cycle 1 of the first conversion of 0x7F."""
     reads = []
     for n, (code, first) in enumerate(firsts):
         for c in range(BITS + 1):
             reads.append((f"{prefix}y{n}_{c}", "dac_out", schedule.dac_read_time(first, c)))
         reads.append((f"{prefix}out{n}", "out", schedule.out_read_time(first)))
+        cap = tracking_cap(schedule, first)
+        before = schedule.edge(first + BITS) + corner.period / 4
+        reads.append((f"{prefix}top{n}", f"{HOLD_ARRAY}.t{cap}", before))
+        reads.append((f"{prefix}bottom{n}", f"{HOLD_ARRAY}.b{cap}", before))
     delays = corner.delays
     closes = delays["start"] + delays["lead"] + delays["gap"] + delays["lead"]
     opens = corner.period / 2 + delays["start"] + delays["lead"]
@@ -151,13 +164,15 @@ def convert(corner, root, codes, trim, stem, max_step, options=""):
     deck = core_deck(corner, schedule, [(0, trim)], reads, max_step, root, hold=True,
                      out_start=corner.vrefl, options=options)
     values = read_run(run_deck(deck, corner.folder, stem), reads)
-    return records(values, firsts, trim, ""), settling(values, "")
+    return records(values, firsts, trim, "", corner.vcm), settling(values, "")
 
 
-def records(values, firsts, trim, prefix):
+def records(values, firsts, trim, prefix, vcm):
+    """start is the level from which the tracking cap sets out: vcm plus the cap's own voltage."""
     return [dict(trim=trim, code=code,
                  y=[values[f"{prefix}y{n}_{c}"] for c in range(BITS + 1)],
-                 out=values[f"{prefix}out{n}"])
+                 out=values[f"{prefix}out{n}"],
+                 start=vcm + values[f"{prefix}bottom{n}"] - values[f"{prefix}top{n}"])
             for n, (code, _) in enumerate(firsts)]
 
 
@@ -253,12 +268,13 @@ def core_rows(runs, corner, figures):
 
 
 def hold_rows(runs, corner, figures):
-    """out (1 + 1/hold_gain) = y8 + e (y8 - y7) + hold_offset + vcm/hold_gain + pedestal + slope x8"""
+    """out (1 + 1/hold_gain) = y8 + e (y8 - start) + e_step (y8 - y7) + hold_offset + vcm/hold_gain
+    + pedestal + slope x8, with start the tracking cap's own level before it tracks."""
     gain = figures["hold_gain"]
     rows, rhs = [], []
     for run in runs:
         y7, y8 = run["y"][BITS - 1], run["y"][BITS]
-        rows.append([y8 - y7, 1.0, y8 - corner.vcm])
+        rows.append([y8 - run["start"], y8 - y7, 1.0, y8 - corner.vcm])
         rhs.append(run["out"] * (1 + 1 / gain) - y8 - figures["hold_offset"] - corner.vcm / gain)
     return rows, rhs
 
@@ -273,14 +289,17 @@ def fit(runs, corner, figures):
         if not 0.2 < figures[key] < 5.0:
             raise BenchError(f"{key} = {figures[key]:.4f} is not a capacitor ratio")
     rows, rhs = hold_rows(runs, corner, figures)
-    figures["hold_track_error"], figures["hold_pedestal"], figures["hold_pedestal_slope"] = solve(rows, rhs)
+    (figures["hold_track_error"], figures["hold_step_error"], figures["hold_pedestal"],
+     figures["hold_pedestal_slope"]) = solve(rows, rhs)
     return figures
 
 
 # THE BLOCK RUNS OF ONE CORNER
-# Three conversions at each end of the trim range: 0x7F and 0x80 give the midscale step and both
-# signs of the last step, 0xFF and 0x00 the ends of the output range.
-FIT_CODES = ((0, (0x7F, 0x80, 0xFF)), (TRIM_TOP, (0x7F, 0x80, 0x00)))
+# Four conversions at each end of the trim range: 0x7F and 0x80 give the midscale step and both
+# signs of the last step, 0xFF and 0x00 the ends of the output range. The hold caps take turns, so
+# the two orders give each sign of the last step with the tracking cap below and above dac_out,
+# which tells the two tracking terms apart.
+FIT_CODES = ((0, (0x7F, 0x80, 0xFF, 0x00)), (TRIM_TOP, (0x80, 0x7F, 0x00, 0xFF)))
 
 
 def block_runs(corner, root, max_step, options=""):
@@ -306,7 +325,7 @@ def fit_corner(corner, runs, figures, samples):
 # PLUSARGS OF THE MODEL
 MODEL_FIGURES = ("cf_trim0", "cf_trim15", "gain", "offset", "pedestal", "pedestal_slope", "reset_pedestal",
                  "settle_phase1", "settle_phase2", "hold_gain", "hold_offset", "hold_pedestal",
-                 "hold_pedestal_slope", "hold_track_error")
+                 "hold_pedestal_slope", "hold_track_error", "hold_step_error")
 
 
 def plusargs(figures):
