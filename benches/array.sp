@@ -14,7 +14,7 @@ vcm_src vcm 0 {vcm}
 xbias ib_dac ib_hold 0 vdd 0 gcdac_bias
 
 * DUT
-xamp vcm sum dac_out ib_dac vdd 0 vdd vdd 0 vdd 0 gcdac_opamp
+xamp vcm sum dac_out ib_dac vdd 0 vdd stage1 stage1 vbn dac_out dac_out vdd 0 gcdac_opamp
 xdut sum dac_out vrefh vrefl vcm p1e one one_b zero zero_b p2e p2 p2_b rste
 + trim0 trim1 trim2 trim3 vdd 0 gcdac_array
 xw_dac_out dac_out 0 cparasitic c=8f

@@ -2,6 +2,7 @@ Macro with its sequencer, conversions of 0xFF and 0x01 through the hold swaps
 .include cells/gcdac_core.spice
 .include cells/gcdac_trackhold.spice
 .include cells/gcdac_analog.spice
+.include cells/gcdac_channel.spice
 .include cells/gcdac_top.spice
 
 .param period={1/fclk}

@@ -2,11 +2,15 @@ Offset attenuation of the macro at code 0x00, two copies with vcm at 0.3 V and 1
 .include cells/gcdac_core.spice
 .include cells/gcdac_trackhold.spice
 .include cells/gcdac_analog.spice
+.include cells/gcdac_channel.spice
 .include cells/gcdac_top.spice
 
 .param period={1/fclk}
 .param skew=0.3n
 .param step=10m
+* the sequencer's wake count, cycles
+.param wake=8
+.csparam wake_cs={wake}
 .csparam period_cs={1/fclk}
 .csparam vdd_cs={vdd}
 .csparam step_cs={step}
@@ -30,7 +34,8 @@ rrefl_high vrefl_s vrefl_high 200
 rcm_high vcm_high_s vcm_high 200
 
 * CLOCK, RESET AND LOAD THROUGH KIT DRIVERS
-* One load of 0x00 at edge 5 drives both copies.
+* One load of 0x00 at edge 5, inside the wake count that follows reset, drives both copies. Their
+* first conversion starts at edge wake+3 and swaps at edge wake+12.
 vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
 xclk_drv clk clk_s vdd_drv 0 sg13g2_buf_4
 vrst rst_s 0 pwl(0 0 {1.25*period} 0 {1.25*period+0.2n} {vdd})
@@ -60,9 +65,11 @@ xtrim3_drv trim3 high_s vdd_drv 0 sg13g2_buf_1
 .options reltol=3e-4
 
 * MACROS AND OUTPUT LOADS
-xlow clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3
+vpd_src pd_s 0 0
+xpd_drv pd pd_s vdd_drv 0 sg13g2_buf_1
+xlow clk rst_n pd load code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3
 + vrefh_low vrefl_low vcm_low out_low busy_low vdd 0 gcdac_top
-xhigh clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3
+xhigh clk rst_n pd load code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3
 + vrefh_high vrefl_high vcm_high out_high busy_high vdd 0 gcdac_top
 vmid mid 0 0.6
 cload_low out_low 0 2p
@@ -73,11 +80,11 @@ rload_high out_high mid 100k
 .control
 save v(out_low) v(out_high) v(busy_low) v(busy_high)
 let period = period_cs
-let tstop = 16.5*period
+let tstop = (wake_cs + 14.5)*period
 tran 2n $&tstop 0 2n uic
 
 * HELD OUTPUTS
-* Both outputs are read at one time point, two cycles after busy of copy low falls at edge 14.
+* Both outputs are read at one time point, two cycles after busy of copy low falls at edge wake+12.
 * ratio is the difference of the outputs over the difference of the vcm pins.
 let fall_low = 0
 let fall_high = 0
@@ -89,7 +96,7 @@ let t_read = fall_low + 2*period - 5n
 meas tran out_vcm find v(out_low) at=$&t_read
 meas tran out_shifted find v(out_high) at=$&t_read
 let ratio = (out_shifted - out_vcm)/step_cs
-if abs(fall_low/period - 14) gt 0.5
+if abs(fall_low/period - wake_cs - 12) gt 0.5
   let ratio = 99
 end
 if abs(fall_high - fall_low) gt 1n

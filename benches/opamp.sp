@@ -13,7 +13,7 @@ vhb ib_hold vdd 0
 * OP-AMP IN AN INVERTING STAGE OF GAIN -1
 * 1 pF in and 1 pF back, as in phase 2, into the 2.3 pF hold load. The op-amp runs from vdda, so
 * i(vdda) is its own current including the 10 uA that its bias sink draws.
-xamp vcm inn ox ib_dac vdda 0 vdda vdda 0 vdda 0 gcdac_opamp
+xamp vcm inn ox ib_dac vdda 0 vdda stage1 stage1 vbn ox ox vdda 0 gcdac_opamp
 vt out ox dc 0 ac 0
 it 0 out dc 0 ac 0
 xcf inn out cap_cmim w=25.8u l=25.8u
@@ -32,7 +32,7 @@ rsf sraw sdrv 1meg
 csf sdrv vcm 1n
 rsv sdrv inn 100meg
 
-.nodeset v(out)={level} v(ox)={level} v(inn)={vcm} v(xamp.stage1)={vdd-0.5} v(xamp.mirror)={vdd-0.5}
+.nodeset v(out)={level} v(ox)={level} v(inn)={vcm} v(stage1)={vdd-0.5} v(xamp.mirror)={vdd-0.5}
 + v(xamp.fold_p)=0.25 v(xamp.fold_n)=0.25 v(xamp.tail)={vcm+0.45}
 
 .control

@@ -27,8 +27,8 @@ xen_b_drv en_b en vdd_drv 0 sg13g2_inv_1
 xbias ib_dac ib_hold pd vdd 0 gcdac_bias
 vmd ibd ib_dac 0
 vmh ibh ib_hold 0
-xdac vcm od od ibd en en_b en vdd 0 vdd 0 gcdac_opamp
-xhold vcm oh oh ibh en en_b en vdd 0 vdd 0 gcdac_opamp
+xdac vcm od od ibd en en_b en dac_stage1 dac_stage1 dac_vbn od od vdd 0 gcdac_opamp
+xhold vcm oh oh ibh en en_b en hold_stage1 hold_stage1 hold_vbn oh oh vdd 0 gcdac_opamp
 
 * STEP CONTROL
 * Edges every 5 ns after the ramp force fine steps there, while the ramp itself runs on a coarse step.

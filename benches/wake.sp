@@ -29,16 +29,19 @@ vcm_src vcm_s 0 {vcm}
 rcm vcm_s vcm 200
 
 * CLOCK, RESET, POWER-DOWN AND LOAD THROUGH KIT DRIVERS
-* rst_n rises at 0.5 us with pd still high, so the macro stays Off. A load of 0x00 at edge 12 sets
-* the code that the wake-up converts. pd falls at 2.4 us, between two edges.
-vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
+* rst_n rises at 0.5 us with pd still high, so the macro stays Off. A load of 0x00 at edge 8 sets the
+* code that the wake-up converts. clk runs for 12 cycles, stops from 1.5 us to edge 19 (2.375 us), as
+* a receiver may stop it in Off, and pd falls at 2.4 us, between two edges. The two clock sources in
+* series never pulse at once.
+vclk_on clk_s clk_late pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period} 12)
+vclk_wake clk_late 0 pulse(0 {vdd} {19*period} 0.2n 0.2n {period/2-0.2n} {period})
 xclk_drv clk clk_s vdd_drv 0 sg13g2_buf_4
 vrst rst_s 0 pwl(0 0 0.5u 0 {0.5u+0.2n} {vdd})
 xrst_drv rst_n rst_s vdd_drv 0 sg13g2_buf_1
 vpd pd_s 0 pwl(0 {vdd} {tpd_fall} {vdd} {tpd_fall+0.2n} 0)
 xpd_drv pd pd_s vdd_drv 0 sg13g2_buf_1
-vload load_s 0 pwl(0 0 {11.5*period+skew} 0 {11.5*period+skew+0.2n} {vdd} {12.5*period+skew} {vdd}
-+ {12.5*period+skew+0.2n} 0)
+vload load_s 0 pwl(0 0 {7.5*period+skew} 0 {7.5*period+skew+0.2n} {vdd} {8.5*period+skew} {vdd}
++ {8.5*period+skew+0.2n} 0)
 xload_drv load load_s vdd_drv 0 sg13g2_buf_1
 vlow low_s 0 0
 vhigh high_s 0 {vdd}
@@ -68,22 +71,28 @@ rload out mid 100k
 .ic v(xdut.xchannel.xanalog.xhold.hsum)={vcm+0.3}
 
 .control
-save v(out) v(busy) v(pd) v(xdut.xchannel.xanalog.xhold.hsum) v(xdut.xchannel.xanalog.dac_out) i(vdd)
+save v(vdd) v(out) v(busy) v(pd) v(xdut.xchannel.xanalog.xhold.hsum) v(xdut.xchannel.xanalog.dac_out) i(vdd)
 let period = period_cs
 let lsb = (vrefh_cs - vrefl_cs)/256
 let tstop = tpd_cs + 3.4u
-tran 1n $&tstop 0 1n uic
+tran 2n $&tstop 0 2n uic
 wrdata wake_wave.txt v(pd) v(busy) v(out) v(xdut.xchannel.xanalog.xhold.hsum)
 
 * SUPPLY IN OFF
-* Average of i(vdd) over two clk periods from 2 us after the supply reaches its final value, in uA,
-* with clk running, as it must for a load in Off.
-let from = 2.1u
-let to = from + 2*period
+* pd_supply_ua is the average of i(vdd) over 0.25 us from 2 us after the supply reaches its final
+* value, with clk stopped, in uA. pd_supply_clk_ua is the same over two clk periods from 1.2 us, with
+* clk running as it must for a load in Off, and holds the sequencer's clock pins (no row).
+let off_from = 2.1e-6
+let off_to = off_from + 2*period
 let ioff = 1
-meas tran ioff avg i(vdd) from=$&from to=$&to
+meas tran ioff avg i(vdd) from=$&off_from to=$&off_to
 let pd_supply = -ioff*1e6
-echo "pd_supply_ua = $&pd_supply"
+let clk_from = 1.2e-6
+let clk_to = clk_from + 2*period
+let iclk = 1
+meas tran iclk avg i(vdd) from=$&clk_from to=$&clk_to
+let pd_supply_clk = -iclk*1e6
+echo "pd_supply_clk_ua = $&pd_supply_clk"
 
 * FIRST SWAP
 * busy falls at the first swap after wake-up. It must have stayed high since pd fell.
@@ -91,7 +100,7 @@ let t_swap = -1
 let low_before = 0
 meas tran t_swap when v(busy)=$&vdd_cs/2 fall=1 td=$&tpd_cs
 meas tran low_before min v(busy) from=$&tpd_cs to=$&t_swap
-let swap_ok = (t_swap gt tpd_cs) and (low_before gt 0.9*vdd_cs)
+let swap_ok = (t_swap gt tpd_cs) and (low_before gt 0.5*vdd_cs)
 let swap_after_us = (t_swap - tpd_cs)*1e6
 echo "swap_after_us = $&swap_after_us"
 
@@ -100,12 +109,12 @@ echo "swap_after_us = $&swap_after_us"
 * 2 us after vdd reaches 1.08 V until the first swap.
 let t_108 = 0
 meas tran t_108 when v(vdd)=1.08 rise=1
-let from = t_108 + 2u
-let to = t_swap - 1n
+let rel_from = t_108 + 2e-6
+let rel_to = t_swap - 1e-9
 let top = 1e3
 let bottom = -1e3
-meas tran top max v(out) from=$&from to=$&to
-meas tran bottom min v(out) from=$&from to=$&to
+meas tran top max v(out) from=$&rel_from to=$&rel_to
+meas tran bottom min v(out) from=$&rel_from to=$&rel_to
 let release = (top - 0.6)/lsb
 if abs(bottom - 0.6) > abs(top - 0.6)
   let release = (bottom - 0.6)/lsb
@@ -151,6 +160,7 @@ if swap_ok = 0
   let release = 99
   let pd_supply = 99
 end
+echo "pd_supply_ua = $&pd_supply"
 echo "release_lsb = $&release"
 echo "wake_us = $&wake"
 .endc

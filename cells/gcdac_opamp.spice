@@ -1,5 +1,5 @@
-.subckt gcdac_opamp inp inn out ibias en en_b out_en stage1 gate_p vbn src_p src_n vdd vss miller_side=21u
-+ nulling_length=18u
+.subckt gcdac_opamp inp inn out ibias en en_b out_en stage1 gate_p vbn miller sink vdd vss
++ miller_side=21u nulling_length=18u
 
 * BIAS
 xmb ibias ibias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  ; 10 uA from the bias sink, unit of the pmos mirrors
@@ -29,14 +29,14 @@ xm6 top_p mirror vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 ad=2.28p as=3.18p pd=13.
 xm6c stage1 vcp top_p vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * OUTPUT STAGE
-xm8 out gate_p src_p vdd sg13_lv_pmos w=86.4u l=0.18u ng=12 ad=16.416p as=18.576p pd=90.96u ps=105.96u  ; 2.8 mS at tt with 60 fF of gate, sets the second pole
-xm9 out vbn src_n vss sg13_lv_nmos w=88.48u l=2u ng=8 ad=16.8112p as=20.1292p pd=91.52u ps=114.24u  ; 161 uA at tt, and 0.17 V of saturation keeps the gain at 0.3 V out
+xm8 out gate_p vdd vdd sg13_lv_pmos w=86.4u l=0.18u ng=12 ad=16.416p as=18.576p pd=90.96u ps=105.96u  ; 2.8 mS at tt with 60 fF of gate, sets the second pole
+xm9 sink vbn vss vss sg13_lv_nmos w=88.48u l=2u ng=8 ad=16.8112p as=20.1292p pd=91.52u ps=114.24u  ; 161 uA at tt, and 0.17 V of saturation keeps the gain at 0.3 V out
 
 * COMPENSATION
 * Rz sits well above 1/gm of xm8, so its zero lies below the second pole and lifts the crossover
 * with the 1 to 2 pF loads of the DAC phases. The rppd tracks the reference resistor, so gm*Rz holds.
 xrz stage1 zero vss rppd w=1u l={nulling_length}  ; about 4.7 kohm at the default, 18u for 60 deg in reset at ff and -40 C on the extracted core
-xcc zero out cap_cmim w={miller_side} l={miller_side}  ; 0.66 pF at the default, bottom plate on the low-impedance output
+xcc zero miller cap_cmim w={miller_side} l={miller_side}  ; 0.66 pF at the default, bottom plate on the low-impedance output
 
 * POWER-DOWN
 * Every bias gate goes to the rail that turns its devices off, so no branch draws current with en low.

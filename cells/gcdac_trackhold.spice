@@ -9,20 +9,29 @@ xarray hsum dac_out out vcm vcm_hold trke_a trk_a trk_a_b trke_b trk_b trk_b_b t
 * The soft path puts a pole at 8 to 13 MHz in the hold loop. A larger Miller capacitor brings the
 * crossover below it, and a larger nulling resistor places its zero beside that pole.
 .subckt gcdac_holdamp inp inn out ibias en en_b hold_on hold_on_b vdd vss
-xamp inp inn out ibias en en_b en stage1 gate_p vbn src_p src_n vdd vss gcdac_opamp miller_side=33u
+xamp inp inn source ibias en en_b en stage1 gate_p vbn miller sink vdd vss gcdac_opamp miller_side=33u
 + nulling_length=22u  ; 1.6 pF, about 6 kohm
 
 * RELEASED OUTPUT
 * With hold_on low the first stage keeps running, so the hold is ready at the first swap, and out is
 * left to the receiver. A plain off transistor on out leaks up to 1.3 uA at ff_hot (xm9, long nmos),
-* so xm8's gate goes to vdd and its source to 0 V, which leaves both well away from out's side, and
-* xm9 is cut from vss by the footer.
-xhead src_p hold_on_b vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 ad=5.7p as=6.8p pd=32.28u ps=40.96u  ; about 16 mV at the 161 uA of xm8 at ss_cold
-xkeep src_p hold_on_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xfoot src_n hold_on vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=18.72u  ; 24 mV below xm9 at ss_cold, 22 nA of leakage at ff_hot with out at 0.9 V
+* so each output device reaches out through a switch on its drain side. xm8's gate goes to vdd and
+* xkeep takes its drain to 0 V, which leaves xhead with its gate and its far side both well away from
+* out's side. xm9 stays biased and holds its drain at 0 V against xfoot, so xm9's source and vbn
+* never move. With the switches on the source side instead, xm9's source fell 0.6 V at the first
+* swap, its gate capacitance pulled vbn down and out took over 0.5 us to settle.
+xhead source hold_on_b out vdd sg13_lv_pmos w=30u l=0.13u ng=6 ad=5.7p as=6.8p pd=32.28u ps=40.96u  ; cascode on xm8 while driven, about 0.2 V below its drain at out = 0.3 V
+xkeep source hold_on_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xfoot sink hold_on out vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=18.72u  ; cascode on xm9 while driven, 22 nA of leakage at ff_hot with out at 0.9 V
 xgate_n stage1 hold_on gate_p vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=7.14u ps=14.04u  ; with xgate_p about 350 ohm into xm8's gate
 xgate_p stage1 hold_on_b gate_p vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=7.14u ps=14.04u
 xgate_off gate_p hold_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* MILLER CAPACITOR
+* Released, the Miller capacitor's plate leaves out and floats, so stage1's moves as pd rises and falls
+* (0.3 to 0.4 V) no longer kick out by some 140 mV. 0.4 kohm at tt and 1.2 kohm at ss_cold beside the
+* 6 kohm nulling resistor, l = 0.3u as the other output-side gates.
+xmiller miller out hold_on hold_on_b vdd vss gcdac_tgate wn=12u wp=24u l=0.3u
 
 * STAGE1 PARKED ON A REPLICA
 * Released, stage1 sits on the gate voltage of a 1/20 copy of the output stage, where xm8 carries what

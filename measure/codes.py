@@ -92,6 +92,10 @@ def main():
         print(f"error_lsb = {error_lsb(measured[c], c, corner.vrefh, corner.vrefl):.4f}")
     for a in agree:
         print(f"agree_lsb = {a:.4f}")
+    with open(os.path.join(corner.folder, "search.csv"), "w") as table:
+        table.write("trim,dnl_mid_lsb\n")
+        for trial, dnl in tried:
+            table.write(f"{trial},{dnl:.4f}\n")
     with open(os.path.join(corner.folder, "codes.csv"), "w") as table:
         table.write("code,out_v,error_lsb,model_out_v,agree_lsb\n")
         for c, m, a in zip(SIXTEEN, model_outputs, agree):

@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module gcdac_model #(
-  parameter int WAKE_CYCLES = 16       // passed to the sequencer
+  parameter int WAKE_CYCLES = 8        // passed to the sequencer
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -2,9 +2,9 @@
 // soft is a keyword from IEEE 1800-2012 on, so the file is read with the 2009 keywords.
 `begin_keywords "1800-2009"
 module gcdac_sequencer #(
-  // The bias and both op-amps settle at ss_cold with margin within this many cycles after pd is
-  // released. The wake-up budget allows at most 19.
-  parameter int WAKE_CYCLES = 16
+  // From Off the bias settles in 0.08 us and both op-amps in 0.56 us at ss_cold, so 8 cycles (1 us)
+  // leave nearly twice that. The wake-up budget allows at most 19.
+  parameter int WAKE_CYCLES = 8
 ) (
   input  logic       clk,
   input  logic       rst_n,

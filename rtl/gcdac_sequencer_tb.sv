@@ -7,7 +7,7 @@ module gcdac_sequencer_tb;
 
   localparam real PERIOD = 125.0;     // 8 MHz
   // The netlist of `make gate-test` is synthesised at the sequencer's default wake count.
-  localparam int  WAKE_CYCLES = 16;
+  localparam int  WAKE_CYCLES = 8;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;

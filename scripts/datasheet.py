@@ -91,6 +91,22 @@ def read_csv(path):
         return list(csv.DictReader(handle))
 
 
+def read_trials(path):
+    """Trim codes and midscale DNL of the codes bench's search, as (trim, dnl) pairs."""
+    trials = []
+    for row in read_csv(path):
+        try:
+            trim, dnl = int(row["trim"]), float(row["dnl_mid_lsb"])
+        except (KeyError, TypeError, ValueError):
+            raise SystemExit(f"garbled trial in {path}: {row}")
+        if not 0 <= trim <= 15:
+            raise SystemExit(f"trim code {trim} out of range in {path}")
+        trials.append((trim, dnl))
+    if not trials:
+        raise SystemExit(f"no trials in {path}")
+    return trials
+
+
 def read_columns(path, count):
     rows = []
     with open(path) as handle:
@@ -133,16 +149,19 @@ def plots(run):
     upper.set_title("Model after trim, block figures fitted to the extracted core at each corner", fontsize=9)
     save(figure, "model_error.png")
 
-    # midscale DNL against trim code
+    # midscale DNL against trim code, the model's line and the codes bench's transistor trials
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
         rows = read_csv(os.path.join(run, "spec", "model", corner, "model_trim.csv"))
-        axis.plot([int(r["trim"]) for r in rows], [float(r["dnl_mid_lsb"]) for r in rows], "o-", ms=3,
-                  lw=0.8, label=corner)
+        line, = axis.plot([int(r["trim"]) for r in rows], [float(r["dnl_mid_lsb"]) for r in rows], "-",
+                          lw=0.8, label=f"{corner}, model")
+        trials = read_trials(os.path.join(run, "spec", "codes", corner, "search.csv"))
+        axis.plot([t for t, _ in trials], [d for _, d in trials], "o", ms=4, color=line.get_color(),
+                  label=f"{corner}, transistors")
     axis.axhspan(-0.5, 0.5, color="0.9")
     axis.set_xlabel("trim code")
     axis.set_ylabel("midscale DNL (LSB)")
-    axis.set_title("Midscale DNL on out against trim code, model", fontsize=9)
+    axis.set_title("Midscale DNL on out against trim code, model and the codes bench's trials", fontsize=9)
     axis.legend(fontsize=8)
     save(figure, "dnl_vs_trim.png")
 
@@ -179,6 +198,23 @@ def plots(run):
     upper.legend(fontsize=8)
     upper.set_title("DAC op-amp loop gain at dac_out = 0.6 V, tt, extracted core", fontsize=9)
     save(figure, "loop_gain.png")
+
+    # wake-up at tt: pd, busy and out from the wake bench
+    rows = read_columns(os.path.join(run, "spec", "wake", "tt", "wake_wave.txt"), 8)
+    time_us = [r[0] * 1e6 for r in rows]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True,
+                                          gridspec_kw={"height_ratios": [1, 2.2]})
+    upper.plot(time_us, [r[1] for r in rows], lw=0.9, label="pd")
+    upper.plot(time_us, [r[3] for r in rows], lw=0.9, label="busy")
+    upper.set_ylabel("V")
+    upper.legend(fontsize=8, loc="center left")
+    lower.plot(time_us, [r[5] for r in rows], lw=0.9, label="out")
+    lower.plot(time_us, [r[7] for r in rows], lw=0.7, label="hsum")
+    lower.set_ylabel("V")
+    lower.set_xlabel("time (us)")
+    lower.legend(fontsize=8)
+    upper.set_title("Power-up in Off, load of 0x00 in Off, wake-up and first swap, tt", fontsize=9)
+    save(figure, "wake_tt.png")
 
     # conversion at tt
     from scripts import plot_conversion

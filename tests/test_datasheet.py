@@ -31,3 +31,28 @@ class Printed(unittest.TestCase):
             with open(log, "w") as handle:
                 handle.write("dnl_after_trim_lsb = -0.0123\ntrim_code = 9\ndnl_after_trim_lsb = 0.2\n")
             self.assertEqual(datasheet.printed(log, "dnl_after_trim_lsb"), [-0.0123, 0.2])
+
+
+class Trials(unittest.TestCase):
+    def write(self, folder, text):
+        path = os.path.join(folder, "search.csv")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_reads_trials_in_search_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, "trim,dnl_mid_lsb\n12,-1.2001\n10,-0.5\n9,-0.1432\n")
+            self.assertEqual(datasheet.read_trials(path), [(12, -1.2001), (10, -0.5), (9, -0.1432)])
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(SystemExit):
+                datasheet.read_trials(os.path.join(folder, "search.csv"))
+
+    def test_garbled_or_empty_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for text in ("trim,dnl_mid_lsb\n9,abc\n", "trim,dnl_mid_lsb\n", "trim,dnl\n9,0.1\n",
+                         "trim,dnl_mid_lsb\n16,0.1\n"):
+                with self.assertRaises(SystemExit):
+                    datasheet.read_trials(self.write(folder, text))
