@@ -15,12 +15,14 @@ rcm vcm_s vcm 200
 
 * CONTROLS THROUGH KIT DRIVERS
 * The sequencer's outputs as its RTL holds them in Off and in Waking: dbit, rst_cyc, track, soft and
-* drive low, sel kept (low here). clk rests low, so in Waking the core sits in phase 2 with its
-* op-amp on. pd is the only control that differs between the two states.
+* drive low, sel kept (low here). clk rests high, so in Waking the core sits in phase 1 with its
+* op-amp on and the latches of sel and drive are transparent, which gives them one operating point.
+* pd is the only control that differs between the two states.
 .param pdv=1
 vlow low_s 0 0
 vpd pd_s 0 {pdv*vdd}
-xclk_drv clk low_s vdd_drv 0 sg13g2_buf_4
+vhigh high_s 0 {vdd}
+xclk_drv clk high_s vdd_drv 0 sg13g2_buf_4
 xbit_drv dbit low_s vdd_drv 0 sg13g2_buf_1
 xrst_drv rst_cyc low_s vdd_drv 0 sg13g2_buf_1
 xtrack_drv track low_s vdd_drv 0 sg13g2_buf_1
@@ -41,9 +43,13 @@ xbias ib_dac ib_hold pd vdd 0 gcdac_bias
 vforce out 0 {vout}
 
 * OPERATING POINT
-* Nodes that every switch leaves floating (the hold caps, hsum's island, the core's plates) have no DC
-* path, and 1e12 ohm on every node lets the solver start. It adds 0.9 pA at most to out.
-.option rshunt=1e12
+* Nodes that every switch leaves floating (the hold caps, hsum's island, the core's plates, the
+* Miller capacitor's plate) have no DC path. 1e10 ohm on every node lets the solver find a point at
+* every corner (1e12 failed at tt and ss_cold), and it adds at most 0.09 nA to out.
+.option rshunt=1e10
+* The dbit latch closes in phase 1 and has two operating points. It is started at 0, which leaves
+* zero's switch closed, as the sequencer's dbit low gives it.
+.nodeset v(xdut.xclockgen.dbl)=0
 
 .control
 * Four operating points: Off and Waking, out forced to 0.3 V and to 0.9 V. leak_na is the size of the

@@ -74,7 +74,7 @@ rload out mid 100k
 save v(vdd) v(out) v(busy) v(pd) v(xdut.xchannel.xanalog.xhold.hsum) v(xdut.xchannel.xanalog.dac_out) i(vdd)
 let period = period_cs
 let lsb = (vrefh_cs - vrefl_cs)/256
-let tstop = tpd_cs + 3.4u
+let tstop = tpd_cs + 3.3u
 tran 2n $&tstop 0 2n uic
 wrdata wake_wave.txt v(pd) v(busy) v(out) v(xdut.xchannel.xanalog.xhold.hsum)
 
@@ -122,7 +122,7 @@ end
 
 * WAKE TIME
 * wake_us runs from pd falling to the last time out stands more than 0.5 LSB from 0x00's ideal level
-* before the end of the run, 0.8 us after the first swap. A run whose out is outside the band at its
+* before the end of the run, 0.95 us after the first swap. A run whose out is outside the band at its
 * end, or whose first swap did not come, gives 99.
 let ideal = vrefl_cs
 let band = abs(v(out) - ideal)/lsb
