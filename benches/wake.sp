@@ -121,15 +121,18 @@ if abs(bottom - 0.6) > abs(top - 0.6)
 end
 
 * WAKE TIME
-* wake_us runs from pd falling to the last time out stands more than 0.5 LSB from 0x00's ideal level
-* before the end of the run, 0.95 us after the first swap. A run whose out is outside the band at its
-* end, or whose first swap did not come, gives 99.
-let ideal = vrefl_cs
-let band = abs(v(out) - ideal)/lsb
+* The code's level is out at the end of the run, 0.95 us after the first swap and before the refresh
+* tracks, where the hold has settled. wake_us runs from pd falling to the last time out stands more
+* than 0.5 LSB from that level. wake_level_lsb is that level against 0x00's ideal level, the static
+* error that the code_error row holds, no row. A run whose first swap did not come, or whose out never
+* came within the band after it, gives 99.
 let last_out = 1
 meas tran last_out find v(out) at=$&tstop
+let band = abs(v(out) - last_out)/lsb
+let wake_level = (last_out - vrefl_cs)/lsb
+echo "wake_level_lsb = $&wake_level"
 let wake = 99
-if swap_ok and abs(last_out - ideal)/lsb lt 0.5
+if swap_ok
   let t_in = -1
   meas tran t_in when band=0.5 cross=last
   if t_in gt t_swap

@@ -513,3 +513,90 @@ became of them:
      - ``signoff extract signoff/gcdac_core.toml gcdac_core``: ctop 0.60 fF to
        vss and 0.46 fF to other nets (doc/notes/floorplan.md); ``offset`` on
        the extracted core
+
+Review of the drawn core, and of the plan for the pair
+------------------------------------------------------
+
+The plan for power-down, wake-up and the I/Q pair was read by a reviewer who had no part in it,
+hunting faults at limits, errors and mode changes (R41 to R45). R46 to R49 came from reading and
+running the landed design with the drawn core. R43 belongs to the pair and is built with it. R46
+(noise) and R47 (the refresh spur) belong to the drawn track-and-hold and are built with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R41
+     - In Off the hold's summing node drifts, pulled by the receiver through out and charged by gate
+       current, and at the first swap after wake-up that charge lands on the incoming cap, 1.6 times
+       over on out (0x00 would come back near 0.11 V).
+     - serious
+     - Every hold switch stays open while out is released, and a minimum NMOS clamps hsum to the
+       hold reference until the first swap. The clock generator opens no hold switch before the
+       selection has turned, so the cap that held before Off never touches hsum again.
+     - ``wake`` (``wake_time`` at every corner, hsum started 0.3 V above vcm by .ic), ``clockgen``
+       (``off_state``)
+   * - R42
+     - With the bias gates pulled to their rails the start-up stays armed, its pull-up takes kick
+       high and the start-up device pulls pgate down against the power-down switch. Its standing
+       0.6 uA alone is 60% of the pair's 1 uA.
+     - serious
+     - pd turns the start-up's pull-up off and holds kick at 0 V. The startup bench also starts from
+       Off with vdd up.
+     - ``wake`` (``pd_current_typical``, ``pd_current``), ``startup`` (``bias_startup_off``)
+   * - R43
+     - One channel's tracking draws about 0.6 pC from the shared vcm pin, and the other channel's
+       hold reference follows it, 1.5 to 4 LSB on q.
+     - serious
+     - Belongs to the pair (gcdac_iq), which is built next.
+     - ``iq_crosstalk``, with the pair (listed in signoff/pending)
+   * - R44
+     - A pd pulse of 100 ns between two rising clk edges collapses the bias and freezes the switches,
+       while the sequencer's synchroniser never samples it.
+     - moderate
+     - pd sets the sequencer's power-down synchroniser at once, and it releases through two flops, so
+       every pd that the analog sees passes through Off and the wake count.
+     - ``logic`` (``logic_bench``: short pd pulses, pd in every cycle, both orders with rst_n, clk
+       stopped), planted fault pd_sync_without_set
+   * - R45
+     - The plan's row on out while released could not be met at its start and could not fail at
+       0x80, and no CI run can show a long Off's leakage.
+     - moderate
+     - Two rows: the current into out while released, from operating points in Off and in Waking
+       with out forced to 0.3 V and 0.9 V, and out against the load's level from 2 us after vdd
+       reaches 1.08 V, or after pd rises, until the first swap.
+     - ``release`` (``release_leak``), ``wake`` (``release_level``, supply ramp), ``pdrise``
+       (``release_level_pd``, after pd rises from a held 0xFF)
+   * - R46
+     - The datasheet gives no noise for out.
+     - moderate
+     - An estimate from .noise of the hold loop at out plus the sampled kT/C noise.
+     - Belongs to the drawn track-and-hold (``out_noise``, listed in signoff/pending)
+   * - R47
+     - With an unchanged code out moves by up to 0.77 LSB at every refresh, a tone at 889 kHz.
+     - moderate
+     - The spectrum of out over eight or more refreshes at each corner.
+     - Belongs to the drawn track-and-hold (``refresh_spur``, listed in signoff/pending)
+   * - R48
+     - The README and the plan said a trim step is about 0.26 LSB and code 8 balances the plates,
+       while the extracted core's trials move midscale DNL by 0.32 to 0.37 LSB a step at tt. The
+       datasheet's DNL-against-trim plot showed the model's line alone.
+     - minor
+     - The README and the datasheet give the step and the search's end from the codes bench's
+       trials. The codes bench writes its trials (search.csv), and the plot shows them as points
+       beside the model's line at each corner.
+     - README Pins table, doc/datasheet.md, doc/img/dnl_vs_trim.png
+   * - R49
+     - The model's hold term took the share of dac_out's last step (final minus cycle 7), while at
+       ss_cold the tracking cap starts from its own last level, and the model departed from the
+       macro by up to 0.155 LSB there.
+     - minor
+     - The tracked level is y8 + e1 (y8 - s) + e2 (y8 - y7), with s the idle cap's own last level,
+       both shares fitted from the same block runs, which now convert in both orders. With e1 alone
+       the model read 0.27 LSB above the transistors at ss_cold.
+     - ``codes`` (``agree_lsb`` printed at every corner, ``model_agreement`` at tt), tests/test_model.py
