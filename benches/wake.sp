@@ -123,16 +123,17 @@ end
 * WAKE TIME
 * The code's level is out at the end of the run, 0.95 us after the first swap and before the refresh
 * tracks, where the hold has settled. wake_us runs from pd falling to the last time out stands more
-* than 0.5 LSB from that level. wake_level_lsb is that level against 0x00's ideal level, the static
-* error that the code_error row holds, no row. A run whose first swap did not come, or whose out never
-* came within the band after it, gives 99.
+* than 0.5 LSB from that level. wake_level_lsb is that level against 0x00's ideal level. A level more
+* than 1 LSB from ideal (the code_error limit) is no wake-up, because charge left on the hold island
+* would stay there for good, so it gives 99, as does a run whose first swap did not come or whose out
+* never came within the band after it.
 let last_out = 1
 meas tran last_out find v(out) at=$&tstop
 let band = abs(v(out) - last_out)/lsb
 let wake_level = (last_out - vrefl_cs)/lsb
 echo "wake_level_lsb = $&wake_level"
 let wake = 99
-if swap_ok
+if swap_ok and abs(wake_level) lt 1
   let t_in = -1
   meas tran t_in when band=0.5 cross=last
   if t_in gt t_swap
