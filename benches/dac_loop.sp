@@ -78,7 +78,7 @@ rsv sdrv sum 100meg
 
 .options rshunt=1e9
 .nodeset v(dac_out)={level} v(ox)={level-sr*(vcm-level)} v(sum)={vcm}
-+ v(xcore.xamp.stage1)={vdd-0.5} v(xcore.xamp.mirror)={vdd-0.5} v(xcore.xamp.fold_p)=0.25
++ v(xcore.amp_stage1)={vdd-0.5} v(xcore.xamp.mirror)={vdd-0.5} v(xcore.xamp.fold_p)=0.25
 + v(xcore.xamp.fold_n)=0.25 v(xcore.xamp.tail)={vcm+0.45}
 
 .control

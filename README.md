@@ -12,16 +12,19 @@ paper on a cyclic DAC with a capacitor-sharing technique for automatic test equi
 principle of a cyclic DAC).
 
 ```
-                  +--------------------------------- gcdac_analog ---------------------------------+
- clk ------------>| gcdac_clockgen  non-overlap, early phases, control latches, switch drivers     |
- rst_n, load,  +->|        |                  |                                                       |
- code[7:0] --->|  |        v                  v                                                       |
-  gcdac_       |  |  gcdac_core: gcdac_array (Cs, Cf, trim)   gcdac_trackhold: gcdac_holdarray       |
-  sequencer ---+  |     + gcdac_opamp  ---- dac_out ---->        + gcdac_opamp (own Miller cap) ------+--> out
- (sg13g2 cells)   |        ^                                         ^                               |
- busy <--------   |  gcdac_bias (beta multiplier) --- ib_dac ------- ib_hold                         |
- trim[3:0] ------>|  vrefh, vrefl, vcm                                                               |
-                  +-------------------------------------------------------------------------------+
+                   +------------------------------ gcdac_channel ----------------------------------+
+ clk ------------->| gcdac_clockgen  non-overlap, early phases, control latches, switch drivers,   |
+ pd -------------->|                 power-down and release of the hold                          |
+ rst_n, load,  +-->|        |                  |                                                    |
+ code[7:0] --->|   |        v                  v                                                    |
+  gcdac_       |   |  gcdac_core: gcdac_array (Cs, Cf, trim)   gcdac_trackhold: gcdac_holdarray    |
+  sequencer ---+   |     + gcdac_opamp  ---- dac_out ---->        + gcdac_opamp (own Miller cap) ---+--> out
+ (sg13g2 cells)    |        ^                                         ^                            |
+ busy <---------   |        ib_dac                                    ib_hold                      |
+ trim[3:0] ------->|  vrefh, vrefl, vcm                                                            |
+                   +-------------------------------------------------------------------------------+
+                        gcdac_bias (beta multiplier, pd) gives ib_dac and ib_hold; gcdac_top is the
+                        channel and its bias
 ```
 
 ## Results
@@ -136,17 +139,18 @@ failed is listed in signoff/pending, which CI prints.
 
 | Block | Cell | Content | Current at tt |
 |---|---|---|---|
-| Bias | gcdac_bias | Beta multiplier in weak inversion with start-up, rppd resistor, two 10 uA sinks | 41 uA (opamp bench at the landing before this one, schematic) |
-| Op-amp | gcdac_opamp | PMOS-input folded cascode, PMOS second stage, MIM Miller capacitor and rppd nulling resistor as instance parameters | 228 uA each (opamp bench at the landing before this one, schematic) |
+| Bias | gcdac_bias | Beta multiplier in weak inversion with start-up, rppd resistor, two 10 uA sinks, power-down that also disarms the start-up | 41 uA (opamp bench at the landing before this one, schematic) |
+| Op-amp | gcdac_opamp | PMOS-input folded cascode, PMOS second stage, MIM Miller capacitor and rppd nulling resistor as instance parameters, power-down switches on every bias gate | 228 uA each (opamp bench at the landing before this one, schematic) |
 | Switch | gcdac_tgate | Transmission gate, l = 0.3 um from the kit's threshold against length | |
 | Array | gcdac_array | Cs and Cf of four 250 fF MIM units each, 8 fixed units of 1.145 um on Cs and 15 switched trim units on Cf, phase and reset switches | |
 | Core | gcdac_core | gcdac_opamp and gcdac_array, drawn as one cell by layout/gcdac_core.py with a ring of dummy units (doc/notes/floorplan.md). Every bench that holds it simulates its extraction. | |
-| Clock generator | gcdac_clockgen | Non-overlap core sensing the switch gates, early phases, five control latches, 31 switch drivers, 276 transistors | 5 uA (clockgen bench, schematic) |
-| Hold array | gcdac_holdarray | Ch_a and Ch_b, their switches, the 14 kohm rppd soft path, 1.4 pF from hsum to the hold reference, and the switch and 4 pF that hold that reference while a cap tracks | |
-| Track-and-hold | gcdac_trackhold | Wiring level: the second gcdac_opamp with its own 1.6 pF Miller capacitor and 6 kohm nulling resistor beside gcdac_holdarray | |
-| Sequencer | gcdac_sequencer | SystemVerilog, 50 sg13g2_stdcell cells after Yosys | 4 uA (plain ngspice run of the cells) |
+| Clock generator | gcdac_clockgen | Non-overlap core sensing the switch gates, early phases, six control latches, 31 switch drivers, the op-amps' enables and the hold's release, 320 transistors. In Off every switch is open (doc/notes/powerdown.md) | 5 uA (clockgen bench, schematic) |
+| Hold array | gcdac_holdarray | Ch_a and Ch_b, their switches, the 14 kohm rppd soft path, 1.4 pF from hsum to the hold reference, the switch and 4 pF that hold that reference while a cap tracks, and the clamp that holds hsum while out is released | |
+| Track-and-hold | gcdac_trackhold | The second gcdac_opamp with its own 1.6 pF Miller capacitor and 6 kohm nulling resistor beside gcdac_holdarray, and the switches that release out (gcdac_holdamp) | |
+| Sequencer | gcdac_sequencer | SystemVerilog, 28 flip-flops and 51 other sg13g2_stdcell cells after Yosys, with the power-down synchroniser and the wake count | 4 uA (plain ngspice run of the cells) |
+| Channel | gcdac_channel | The clock generator, the core, the track-and-hold and the sequencer's cells, without a bias | |
 | Model | gcdac_model | Real-number SystemVerilog of the macro around the sequencer's RTL, block figures fitted at each corner (doc/notes/model.md) | |
-| Macro | gcdac_top | All of the above | 477 uA (macro bench in the CI run of doc/notes/cpu.md, extracted core, other blocks schematic) |
+| Macro | gcdac_top | gcdac_channel and gcdac_bias | 477 uA (macro bench in the CI run of doc/notes/cpu.md, extracted core, other blocks schematic) |
 
 The design notes in doc/notes give the sizing of each block and every failure met on the way,
 with its cause and fix.
@@ -212,12 +216,13 @@ $PDK_ROOT (default /opt/pdk), and OpenROAD with its stock flow under $FLOW_HOME 
 | vrefh, vrefl | in | 0.9 V and 0.3 V references switched onto Cs |
 | vcm | in | 0.3 V quiet reference for both op-amp inputs, the tracking top plate and the parked trim units |
 | clk | in | 8 MHz, 50% duty |
-| rst_n | in | asynchronous assert, released through a two-flop synchroniser; hold low 2 us after vdd reaches 1.08 V with clk running (doc/notes/startup_recovery.md) |
+| rst_n | in | asynchronous assert, released through a two-flop synchroniser, after which the wake count and a conversion of the cleared code follow; hold low 2 us after vdd reaches 1.08 V with clk running (doc/notes/startup_recovery.md) |
+| pd | in | power-down, active high: acts on the analog at once and sets the sequencer's power-down synchroniser asynchronously, which releases through two flops; clk may stop as soon as pd rises (doc/notes/powerdown.md) |
 | load | in | sampled on rising clk while busy is low or at the edge that ends cycle 8; held high, conversions repeat |
 | code[7:0] | in | latched when load is sampled |
-| trim[3:0] | in | static ratio trim, code 8 gives Cs = Cf, one step is about 0.26 LSB of midscale DNL |
-| out | out | held output into 2 pF in parallel with 100 kohm to 0.6 V, valid 250 ns after the first busy fall. 245 ns after a swap from 0x00 to 0xFF out is 0.074, 0.145 and 0.070 LSB above the ideal level at tt, ss_cold and ff_hot, and it moves by a further 0.27, 0.28 and 0.40 LSB before the next swap 1.1 us later. 245 ns after the swap back to 0x00 it is -0.017, -0.124 and +0.049 LSB from ideal (schematic, `make swap CORNER=C` at commit 672e03f). Before the first swap out holds no code. At tt it peaks at 0.88 V 30 ns after the 100 ns supply ramp and sits at 0.23 to 0.26 V from 550 ns until the first swap (schematic, waveform of `signoff sim signoff/gelcycledac.toml macro --corner tt --samples 0` at commit a87522b) |
-| busy | out | high from the load edge to the edge that ends cycle 8 |
+TRIM_ROW
+OUT_ROW
+| busy | out | high from the load edge to the edge that ends cycle 8, and from pd rising (or rst_n rising) to the first swap after the wake count |
 
 Without a load the sequencer reconverts the latched code with busy low, so the hold capacitors are
 refreshed. A load aborts such a refresh and starts cycle 0.

@@ -21,12 +21,13 @@ the other blocks' schematics, or the schematics alone.
 | vrefh, vrefl | in | 0.9 V and 0.3 V references, switched onto Cs |
 | vcm | in | 0.3 V quiet reference of both op-amps, the tracking plate and the parked trim units |
 | clk | in | 8 MHz, 50% duty |
-| rst_n | in | Asynchronous assert, released through a two-flop synchroniser. Hold it low 2 us after vdd reaches 1.08 V with clk running |
+| rst_n | in | Asynchronous assert, released through a two-flop synchroniser, after which the wake count and a conversion of the cleared code follow. Hold it low 2 us after vdd reaches 1.08 V with clk running |
 | load | in | Sampled on rising clk while busy is low or at the edge that ends cycle 8. Held high, conversions follow back to back |
 | code[7:0] | in | Latched at the edge that takes load |
 | trim[3:0] | in | Static ratio trim. Midscale DNL falls by 0.32 to 0.33 LSB a step (model, CI run of 21e956d). Without mismatch the search ends at code 9 at tt and ff_hot and 8 at ss_cold (codes bench) |
-| out | out | Held output, 0.3 V (code 0x00) to 0.8977 V (0xFF), 1 LSB = 2.344 mV, into 2 pF in parallel with 100 kohm to 0.6 V |
-| busy | out | High from the load edge to the edge that ends cycle 8 |
+| out | out | Held output, 0.3 V (code 0x00) to 0.8977 V (0xFF), 1 LSB = 2.344 mV, into 2 pF in parallel with 100 kohm to 0.6 V. Released (high impedance) in Off and Waking and from power-up until the first swap |
+| busy | out | High from the load edge to the edge that ends cycle 8, and from pd rising (or rst_n rising) to the first swap after the wake count |
+| pd | in | Power-down, active high. Acts on the analog at once and sets the sequencer's power-down synchroniser asynchronously, which releases through two flops. clk may stop as soon as pd rises |
 
 ## Operating conditions
 
@@ -57,7 +58,29 @@ Without a new load the sequencer converts the latched code again, so a refresh r
 cycles (1.125 us) and out moves by less than the refresh_step row at each swap. A load during busy
 is ignored, except at the edge that ends cycle 8, where it starts the next conversion at once. A
 load during a refresh cuts it short and starts a new conversion. rst_n low clears the latched code
-to 0x00 and holds every control low. Before the first swap after power-up out holds no code.
+to 0x00 and holds every control low. From power-up until the first swap out is released, and the
+receiver's load sets it.
+
+## Power-down and wake-up
+
+pd takes the macro through three states (doc/notes/powerdown.md).
+
+POWERDOWN_TABLE
+
+A wake-up runs as follows, with clk running from pd falling on:
+
+1. pd falls. The bias and both op-amps start at once, and the sequencer's synchroniser releases at
+   the second rising clk edge.
+2. The sequencer counts W = 8 cycles (1 us) with busy high while the op-amps settle. out stays
+   released and hsum stays clamped.
+3. It converts the latched code, the cleared code after rst_n, or the code of the last load taken in
+   Off or Waking.
+4. At the edge that ends that conversion's cycle 8 busy falls, the hold swaps and drive rises. out
+   leaves release and moves to the code's level. The swap comes 2.35 us after pd falls.
+
+WAKE_FIGURES
+
+![wake-up at tt](img/wake_tt.png)
 
 ## Trim
 
@@ -136,7 +159,8 @@ Error from ideal and INL of the model after its own trim search, over all 256 co
 
 ![model error against code](img/model_error.png)
 
-Midscale DNL against trim code, from the model at each corner.
+Midscale DNL against trim code at each corner, the model's line beside the trials of the codes
+bench's search on transistors (extracted core).
 
 ![midscale DNL against trim code](img/dnl_vs_trim.png)
 
@@ -155,7 +179,8 @@ The drawn core.
 
 ## Model
 
-rtl/gcdac_model.sv has the macro's ports (clk, rst_n, load, code, trim, busy, and vrefh, vrefl,
-vcm and out as reals) and holds the sequencer's RTL. Its block figures can be set by plusargs of
+rtl/gcdac_model.sv has the macro's ports (clk, rst_n, pd, load, code, trim, busy, and vrefh,
+vrefl, vcm and out as reals) and holds the sequencer's RTL with its wake count. A released out is
+shown as the real input vrelease, the level that the receiver's own bias sets. Its block figures can be set by plusargs of
 their names, and their defaults are the fit at tt. doc/notes/model.md gives its equations and the
 fit.

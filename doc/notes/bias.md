@@ -47,3 +47,11 @@ it, and on the slow ramp at tt. At ff_hot the loop starts from leakage alone, be
 weak-inversion beta multiplier with K = 4 has a loop gain above one at very low current, and there
 the bench cannot tell whether the branch works. We keep the branch because silicon leakage gives no
 such guarantee at every corner.
+
+## Power-down
+
+pd pulls pgate and degen to vdd and ngate to 0 V through minimum switches, turns the start-up's
+pull-up off and holds kick at 0 V, so in Off the cell draws leakage only and the start-up does not
+fight the power-down switch. The startup bench wakes the bias from Off with vdd up
+(bias_startup_off). A copy whose pgate pull-up stayed on read 99, the figure of a bias that never
+started. The whole of the power-down is in doc/notes/powerdown.md.

@@ -39,3 +39,14 @@ Each figure was shown to move in a plain ngspice run of the bench's tt deck with
 | clk input inverter (ckn) | 2.775 | 0.720 | 0.066 |
 | phase-1 latch clock inverter (l1) | 2.565 | 1.275 | 0.067 |
 | sofdn inverter | 2.537 | 0.721 | 0.604 |
+
+## Power-down and release
+
+The clock input stages are NOR2 with pd, so in Off ck and ckn both sit low, neither phase starts and
+every switch of the core and the hold is open. en and en_b drive the op-amps' power-down switches.
+drive from the sequencer passes a phase 1 latch beside sel's and two slow stages, and with en it
+gives hold_on, which every top, soft and full switch needs. The latch is reset by en, because clk
+may stop with pd. The bench runs pd through Off and a first swap after it and counts every output
+away from its open level and every closing of the cap that held before Off (off_errors, row
+off_state). Without the reset the count was 2. doc/notes/powerdown.md gives the choice of the Off
+state.

@@ -89,3 +89,11 @@ nulling_length is 18u in the cell and in the layout. The hold op-amp keeps its o
 change `signoff sim signoff/gelcycledac.toml dac_loop` on the redrawn core read 64.6 deg and
 63.2 MHz as the worst values at the three corners and both temperature ends. The crossing corners of
 doc/notes/crossings.md were not run again with this change.
+
+## Power-down and the split output stage
+
+en low pulls ibias and vcp to vdd and vbn and vcn to 0 V, and out_en pulls stage1 to vdd, so the
+op-amp draws no current in Off. The cell also brings out stage1, xm8's gate (gate_p), vbn, xm8's
+drain (out), xm9's drain (sink) and the Miller plate (miller), so that the hold can release its
+output (doc/notes/powerdown.md). The DAC op-amp joins them as before inside gcdac_core, and the
+drawn core only gained the five power-down switches. THLOOP_FIG
