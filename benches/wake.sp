@@ -74,7 +74,7 @@ rload out mid 100k
 save v(vdd) v(out) v(busy) v(pd) v(xdut.xchannel.xanalog.xhold.hsum) v(xdut.xchannel.xanalog.dac_out) i(vdd)
 let period = period_cs
 let lsb = (vrefh_cs - vrefl_cs)/256
-let tstop = tpd_cs + 3.3u
+let tstop = tpd_cs + 2.95u
 tran 2n $&tstop 0 2n uic
 wrdata wake_wave.txt v(pd) v(busy) v(out) v(xdut.xchannel.xanalog.xhold.hsum)
 
@@ -121,8 +121,8 @@ if abs(bottom - 0.6) > abs(top - 0.6)
 end
 
 * WAKE TIME
-* The code's level is out at the end of the run, 0.95 us after the first swap and before the refresh
-* tracks, where the hold has settled. wake_us runs from pd falling to the last time out stands more
+* The code's level is out at the end of the run, 0.6 us after the first swap, where the hold has
+* settled (the slowest tail, at ff_hot, has a time constant of about 150 ns). wake_us runs from pd falling to the last time out stands more
 * than 0.5 LSB from that level. wake_level_lsb is that level against 0x00's ideal level. A level more
 * than 1 LSB from ideal (the code_error limit) is no wake-up, because charge left on the hold island
 * would stay there for good, so it gives 99, as does a run whose first swap did not come or whose out
