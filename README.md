@@ -33,101 +33,115 @@ The DAC core is drawn (doc/notes/floorplan.md), and every bench that holds it si
 extraction beside the schematics of the bias, the clock generator, the hold and the sequencer's cells
 (transistors with junction areas and estimated wire loads). The last column of the table says which
 netlist each row's figure comes from. doc/datasheet.md gives every figure with its minimum, typical
-and maximum over the corners, the netlist and run that made it, the trim, the timing and the curves.
-scripts/results_table.py wrote the
-table from spec/values.csv and spec/table.md of the whole sign-off run in one `.ci/run` of commit
-21e956d in a clean clone with an empty HOME, the timed run of doc/notes/cpu.md, which ended SIGNOFF
-PASS for the macro and for the core alone, with all four planted faults caught. Each cell is the worst value at that corner,
-rows with `_ends` are the worst of -40 C and 85 C at that corner, and rows over mismatch give the
-range of their statistic. signoff's status words say "on the schematic" whenever any block of the
-bench is a schematic. A row that is not met stands in signoff/pending with its reason.
+and maximum over the corners, the netlist and run that made it, the trim, the timing, the states of
+power-down and the curves. scripts/results_table.py wrote the table from spec/values.csv and
+spec/table.md of the whole sign-off run in one `.ci/run` of commit 2729214 in a clean clone with an
+empty HOME, the timed run of doc/notes/cpu.md, which ended SIGNOFF PASS for the macro and for the
+core alone, with all five planted faults caught. Each cell is the worst value at that corner, rows
+with `_ends` are the worst of -40 C and 85 C at that corner, and rows over mismatch give the range of
+their statistic. signoff's status words say "on the schematic" whenever any block of the bench is a
+schematic. A row that is not met stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
-| dnl_mid | -0.5 to 0.5 LSB | -0.0826 | 0.009 | -0.057 | met on the schematic | extracted core, other blocks schematic |
+| dnl_mid | -0.5 to 0.5 LSB | -0.0717 | 0.0156 | -0.0596 | met on the schematic | extracted core, other blocks schematic |
 | trim_yield | at least 0.95  |  | 1 (mean of 100 samples) |  | met on the schematic | extracted core, other blocks schematic |
-| code_error | -1.0 to 1.0 LSB | 0.1154 | 0.1034 | 0.1428 | met on the schematic | extracted core, other blocks schematic |
-| inl_model | -0.75 to 0.75 LSB | -0.0561 | 0.0836 | -0.0404 | met on the schematic | model fitted to the extracted core |
-| inl_model_stretch | -0.5 to 0.5 LSB | -0.0561 | 0.0836 | -0.0404 | met on the schematic (stretch) | model fitted to the extracted core |
-| model_agreement | -0.5 to 0.5 LSB | -0.0642 |  |  | met on the schematic | model minus extracted core |
-| ugb_phase1 | at least 55 MHz | 131 | 94.76 | 140.7 | met on the schematic | extracted core, other blocks schematic |
-| ugb_phase2 | at least 55 MHz | 97.76 | 72.58 | 111.2 | met on the schematic | extracted core, other blocks schematic |
-| ugb_reset | at least 55 MHz | 128.8 | 93.56 | 138.4 | met on the schematic | extracted core, other blocks schematic |
-| pm_phase1 | at least 60 deg | 97.05 | 103.7 | 92.06 | met on the schematic | extracted core, other blocks schematic |
-| pm_phase2 | at least 60 deg | 84.42 | 94.62 | 77.53 | met on the schematic | extracted core, other blocks schematic |
-| pm_reset | at least 60 deg | 79.88 | 92.65 | 74.15 | met on the schematic | extracted core, other blocks schematic |
-| th_pm_hold | at least 60 deg | 73.79 | 65.55 | 73.73 | met on the schematic | schematic |
-| bias_startup | at most 2.0 us | 0.003437 | 0.008094 | 0.001032 | met on the schematic | schematic |
-| supply_current | at most 700 uA | 476.9 |  |  | met on the schematic | extracted core, other blocks schematic |
-| function_typical | -2.0 to 2.0 LSB | 0.276 |  |  | met on the schematic | extracted core, other blocks schematic |
-| function_corners | -2.0 to 2.0 LSB | 0.276 | 0.1713 | 0.2235 | met on the schematic | extracted core, other blocks schematic |
-| climb_ff | -1.0 to 1.0 LSB | -0.01495 |  |  | met on the schematic | extracted core, other blocks schematic |
-| first_cycle_01 | -2.0 to 2.0 LSB | 0.3174 |  |  | met on the schematic | extracted core, other blocks schematic |
-| final_01 | -0.5 to 0.5 LSB | -0.001259 |  |  | met on the schematic | extracted core, other blocks schematic |
-| offset_attenuation | 0.9 to 1.005  | 1.002 |  |  | met on the schematic | extracted core, other blocks schematic |
-| zero_error | -8 to 8 mV | -3.123 to 4.009 (3sigma of 100 samples) |  |  | met on the schematic (stretch) | extracted core, other blocks schematic |
+| code_error | -1.0 to 1.0 LSB | 0.1088 | 0.1006 | 0.1209 | met on the schematic | extracted core, other blocks schematic |
+| inl_model | -0.75 to 0.75 LSB | -0.0329 | 0.0674 | -0.0283 | met on the schematic | model fitted to the extracted core |
+| inl_model_stretch | -0.5 to 0.5 LSB | -0.0329 | 0.0674 | -0.0283 | met on the schematic (stretch) | model fitted to the extracted core |
+| model_agreement | -0.5 to 0.5 LSB | -0.0381 |  |  | met on the schematic | model minus extracted core |
+| ugb_phase1 | at least 55 MHz | 131.3 | 94.92 | 140.9 | met on the schematic | extracted core, other blocks schematic |
+| ugb_phase2 | at least 55 MHz | 97.84 | 72.58 | 111.2 | met on the schematic | extracted core, other blocks schematic |
+| ugb_reset | at least 55 MHz | 129.2 | 93.7 | 138.7 | met on the schematic | extracted core, other blocks schematic |
+| pm_phase1 | at least 60 deg | 97.05 | 103.7 | 92.04 | met on the schematic | extracted core, other blocks schematic |
+| pm_phase2 | at least 60 deg | 84.39 | 94.6 | 77.49 | met on the schematic | extracted core, other blocks schematic |
+| pm_reset | at least 60 deg | 79.79 | 92.63 | 74.04 | met on the schematic | extracted core, other blocks schematic |
+| th_pm_hold | at least 60 deg | 74.57 | 68.79 | 74.22 | met on the schematic | schematic |
+| bias_startup | at most 2.0 us | 0.003439 | 0.008102 | 0.001034 | met on the schematic | schematic |
+| supply_current | at most 700 uA | 411.1 |  |  | met on the schematic | extracted core, other blocks schematic |
+| function_typical | -2.0 to 2.0 LSB | -0.2124 |  |  | met on the schematic | extracted core, other blocks schematic |
+| function_corners | -2.0 to 2.0 LSB | -0.2124 | -0.09039 | -0.4297 | met on the schematic | extracted core, other blocks schematic |
+| climb_ff | -1.0 to 1.0 LSB | -0.01969 |  |  | met on the schematic | extracted core, other blocks schematic |
+| first_cycle_01 | -2.0 to 2.0 LSB | 0.3226 |  |  | met on the schematic | extracted core, other blocks schematic |
+| final_01 | -0.5 to 0.5 LSB | -0.005483 |  |  | met on the schematic | extracted core, other blocks schematic |
+| offset_attenuation | 0.9 to 1.005  | 1.003 |  |  | met on the schematic | extracted core, other blocks schematic |
+| zero_error | -8 to 8 mV | -4.159 to 4.182 (3sigma of 100 samples) |  |  | met on the schematic (stretch) | extracted core, other blocks schematic |
 | logic_bench | at most 0  | 0 |  |  | met | RTL and model in Icarus |
 | logic_unknown | at most 0  | 0 |  |  | met | RTL and model in Icarus |
-| flow_setup | at least 0 ns | 30.29 |  |  | met | routed sequencer, OpenROAD flow |
-| flow_hold | at least 0 ns | 0.1243 |  |  | met | routed sequencer, OpenROAD flow |
+| flow_setup | at least 0 ns | 30.22 |  |  | met | routed sequencer, OpenROAD flow |
+| flow_hold | at least 0 ns | 0.1239 |  |  | met | routed sequencer, OpenROAD flow |
 | flow_drc | at most 0  | 0 |  |  | met | routed sequencer, OpenROAD flow |
+| pd_current_typical | at most 0.5 uA | 0.08418 |  |  | met on the schematic | extracted core, other blocks schematic |
+| pd_current | at most 5 uA | 0.08418 | 0.00239 | 1.773 | met on the schematic | extracted core, other blocks schematic |
+| wake_time | at most 4 us | 2.516 | 2.509 | 2.545 | met on the schematic | extracted core, other blocks schematic |
+| release_level | -2 to 2 LSB | -0.01271 | -0.007936 | -1.343 | met on the schematic | extracted core, other blocks schematic |
+| release_leak | at most 47 nA | 1.363 | 0.6324 | 38.89 | met on the schematic | extracted core, other blocks schematic |
 | switch_resistance | at most 4 kohm | 0.8052 | 2.355 | 0.5079 | met on the schematic | schematic |
 | control_order | at most 0  | 0 | 0 | 0 | met on the schematic | schematic |
-| nonoverlap_gap | 1 to 4 ns | 2.217 | 2.561 | 2.049 | met on the schematic | schematic |
-| early_lead | at least 0.5 ns | 1.017 | 1.07 | 1.001 | met on the schematic | schematic |
-| gate_edge | at most 0.5 ns | 0.1444 | 0.2199 | 0.1102 | met on the schematic | schematic |
-| hold_excursion | at most 150 mV | 140.9 | 146.9 | 143 | met on the schematic | extracted core, other blocks schematic |
-| th_pm_hold_ends | at least 60 deg | 73.42 | 65.55 | 73.73 | met on the schematic | schematic |
-| pm_phase1_ends | at least 60 deg | 96.42 | 101.1 | 90.31 | met on the schematic | extracted core, other blocks schematic |
-| pm_phase2_ends | at least 60 deg | 83.99 | 91.43 | 74.75 | met on the schematic | extracted core, other blocks schematic |
-| pm_reset_ends | at least 60 deg | 77.76 | 90.65 | 64.61 | met on the schematic | extracted core, other blocks schematic |
-| ugb_phase1_ends | at least 55 MHz | 116.5 | 79.49 | 140.7 | met on the schematic | extracted core, other blocks schematic |
-| ugb_phase2_ends | at least 55 MHz | 89.65 | 63.2 | 111.2 | met on the schematic | extracted core, other blocks schematic |
-| ugb_reset_ends | at least 55 MHz | 114.6 | 78.66 | 138.4 | met on the schematic | extracted core, other blocks schematic |
-| refresh_step | -1.0 to 1.0 LSB | -0.6438 | -0.7726 | 0.7292 | met on the schematic | extracted core, other blocks schematic |
+| nonoverlap_gap | 1 to 4 ns | 2.217 | 2.56 | 2.049 | met on the schematic | schematic |
+| early_lead | at least 0.5 ns | 1.017 | 1.069 | 1 | met on the schematic | schematic |
+| gate_edge | at most 0.5 ns | 0.1446 | 0.2198 | 0.1164 | met on the schematic | schematic |
+| hold_excursion | at most 150 mV | 127.8 | 118.9 | 129.1 | met on the schematic | extracted core, other blocks schematic |
+| th_pm_hold_ends | at least 60 deg | 74.27 | 68.79 | 74.22 | met on the schematic | schematic |
+| pm_phase1_ends | at least 60 deg | 96.42 | 101.1 | 90.27 | met on the schematic | extracted core, other blocks schematic |
+| pm_phase2_ends | at least 60 deg | 83.96 | 91.42 | 74.69 | met on the schematic | extracted core, other blocks schematic |
+| pm_reset_ends | at least 60 deg | 77.62 | 90.63 | 64.36 | met on the schematic | extracted core, other blocks schematic |
+| ugb_phase1_ends | at least 55 MHz | 116.7 | 79.56 | 140.9 | met on the schematic | extracted core, other blocks schematic |
+| ugb_phase2_ends | at least 55 MHz | 89.7 | 63.19 | 111.2 | met on the schematic | extracted core, other blocks schematic |
+| ugb_reset_ends | at least 55 MHz | 114.9 | 78.73 | 138.7 | met on the schematic | extracted core, other blocks schematic |
+| refresh_step | -1.0 to 1.0 LSB | 0.6691 | -0.6725 | 0.8658 | met on the schematic | extracted core, other blocks schematic |
+| release_level_pd | -2 to 2 LSB | 0.2032 | 0.784 | -0.8398 | met on the schematic | extracted core, other blocks schematic |
+| bias_startup_off | at most 2.0 us | 0.06483 | 0.07755 | 0.05328 | met on the schematic | schematic |
+| off_state | at most 0  | 0 | 0 | 0 | met on the schematic | schematic |
 
 The technique's three checks hold on the whole macro at tt: 0xFF climbs to 255/256 of full scale
 (climb_ff), 0x01 gives half of full scale after its first cycle (first_cycle_01) and one LSB at the
-end (final_01). An offset injected by moving vcm by 10 mV reappears at the output 1.0024 times
+end (final_01). An offset injected by moving vcm by 10 mV reappears at the output 1.0035 times
 over (offset_attenuation). The offset bench runs two copies of the macro in one deck, at vcm 0.3 V
-and 0.31 V, so that the solver's error cancels in their difference, and a three times tighter
-tolerance moves the figure by 0.00017 on the extracted core (doc/notes/time_step.md). The held
-output is within 0.28 LSB of ideal at every corner (function_corners). The core alone keeps its
-op-amp's systematic offset at -0.026 to -0.034 mV over the three corners (core_offset, `signoff sim
-signoff/gcdac_core.toml core_offset` at commit a28f477, extracted layout).
+and 0.31 V, so that the solver's error cancels in their difference (doc/notes/time_step.md gives
+its convergence). The held output is within 0.43 LSB of ideal at every corner (function_corners),
+the worst being 0xFF two cycles after the first swap after reset at ff_hot.
+
+The macro has a power-down pin, pd (doc/notes/powerdown.md). In Off the bias and both op-amps draw
+no current, every switch is open and out is released to the receiver's load. pd falling starts the
+bias and the op-amps at once, the sequencer counts eight cycles and converts the latched code, and
+out is driven again from that conversion's swap. The supply in Off is 0.084 uA at tt and at most
+1.8 uA at ff_hot with clk stopped (pd_current), the wake-up takes 2.5 us from pd falling to out
+within 0.5 LSB of its level (wake_time), and while released out stays within 1.4 LSB of the load's
+level and draws at most 39 nA (release_level, release_level_pd, release_leak).
 
 The hold op-amp has its own compensation, and hsum carries 1.4 pF to the hold's reference, so the
-hold loop keeps 65.5 deg or more in both its hold and its soft state at the three corners and 61.9 deg
-or more at the crossings (doc/notes/crossings.md), and hsum stays within 147 mV of vcm through
-full-scale swaps. While the idle hold cap tracks, the
+hold loop keeps 68.8 deg or more in both its hold and its soft state at the three corners, and hsum
+stays within 130 mV of vcm through the swaps. The crossings of doc/notes/crossings.md were run
+before the hold's release switches went in and not again. While the idle hold cap tracks, the
 hold's reference is cut off from the vcm pin and held, so the tracking charge that the pin takes no
-longer reaches out, and the hold switches are small enough that a refresh of an unchanged code
-moves out by less than 1 LSB (refresh_step, doc/notes/hold_swap.md). The refresh bench runs 0x00
-and 0xFF, and the table gives the worst of the two at each corner. The settling of out at ss_cold
-two cycles after a full-scale swap is still open (signoff/pending, doc/notes/hold_loop.md).
-trim_yield rests on the ratio bench, whose prediction differs from the codes bench
-(doc/notes/ratio_vs_codes.md). At ss_cold out's midscale step is about 0.3 LSB smaller than
-dac_out's, because the tracking cap does not finish following the last cycle's step, and the trim
-reads out, the pin that a production trim measures (doc/notes/out_vs_dac_out.md). The crossings of the specification's ranges are in
-doc/notes/crossings.md.
+longer reaches out, and a refresh of an unchanged code moves out by less than 1 LSB (refresh_step,
+doc/notes/hold_swap.md). The settling of out at ss_cold two cycles after a full-scale swap is still
+open (signoff/pending, doc/notes/hold_loop.md). trim_yield rests on the ratio bench, whose
+prediction differs from the codes bench (doc/notes/ratio_vs_codes.md). At ss_cold out's midscale
+step is about 0.3 LSB smaller than dac_out's, because the tracking cap does not finish following the
+last cycle's step, and the trim reads out, the pin that a production trim measures
+(doc/notes/out_vs_dac_out.md).
 
 The real-number model (rtl/gcdac_model.sv, doc/notes/model.md) takes its capacitor ratio at both
 ends of the trim, both op-amps' gain and offset, the summing-node pedestals, the settling of each
-phase and the hold's offset, pedestal and last-step share from block runs on the extracted core at
-each corner. After its own trim search its INL over all 256 codes is within 0.084 LSB at every
-corner (inl_model), and at tt it lies within 0.064 LSB of the transistors at the sixteen codes of
-the codes bench (model_agreement). The logic bench runs the sequencer's RTL around the model with
-no failure and no unknown output after reset (doc/notes/sequencer.md), and the sequencer goes
-through the stock OpenROAD flow with 30.3 ns of setup slack, 0.12 ns of hold slack and no route
-violation (doc/notes/flow.md). signoff/pending still lists two of the project's own rows, the
-settling of out at ss_cold and the agreement of the ratio bench with the codes bench, each with its
-recorded attempts.
+phase and the hold's offset, pedestal and tracking shares from block runs on the extracted core at
+each corner, and it has pd, the wake count and the release of out. After its own trim search its
+INL over all 256 codes is within 0.068 LSB at every corner (inl_model), and at tt it lies within
+0.039 LSB of the transistors at the sixteen codes of the codes bench (model_agreement). The logic
+bench runs the sequencer's RTL around the model with no failure and no unknown output after reset,
+through power-down in every cycle, short pd pulses and stopped clocks (doc/notes/sequencer.md), and
+the sequencer goes through the stock OpenROAD flow with 30.2 ns of setup slack, 0.12 ns of hold
+slack and no route violation (doc/notes/flow.md). signoff/pending lists two of the project's own
+rows, the settling of out at ss_cold and the agreement of the ratio bench with the codes bench, each
+with its recorded attempts, and the pair, the noise of out and the refresh spur, which are not built
+yet.
 
-The plot below is dac_out, out and busy of the macro bench at tt in the CI run of 21e956d, drawn
+The plot below is dac_out, out and busy of the macro bench at tt in the CI run of 2729214, drawn
 by `make datasheet` with the plot script of `make conversion`, on the extracted core and the other
-blocks' schematics.
-The first swap takes out from its power-up level to 0xFF, and busy stays high across the two
-back-to-back conversions.
+blocks' schematics. After reset the sequencer counts its eight wake cycles with busy high and then
+converts 0xFF and 0x01 back to back. The first swap takes out from the receiver's level, where the
+released output sat, to 0xFF.
 
 ![conversion at tt](doc/img/conversion_tt.png)
 
@@ -150,7 +164,7 @@ failed is listed in signoff/pending, which CI prints.
 | Sequencer | gcdac_sequencer | SystemVerilog, 28 flip-flops and 51 other sg13g2_stdcell cells after Yosys, with the power-down synchroniser and the wake count | 4 uA (plain ngspice run of the cells) |
 | Channel | gcdac_channel | The clock generator, the core, the track-and-hold and the sequencer's cells, without a bias | |
 | Model | gcdac_model | Real-number SystemVerilog of the macro around the sequencer's RTL, block figures fitted at each corner (doc/notes/model.md) | |
-| Macro | gcdac_top | gcdac_channel and gcdac_bias | 477 uA (macro bench in the CI run of doc/notes/cpu.md, extracted core, other blocks schematic) |
+| Macro | gcdac_top | gcdac_channel and gcdac_bias | 411 uA, 0.084 uA in Off with clk stopped (macro and wake benches in the CI run of doc/notes/cpu.md, extracted core, other blocks schematic) |
 
 The design notes in doc/notes give the sizing of each block and every failure met on the way,
 with its cause and fix.
@@ -220,8 +234,8 @@ $PDK_ROOT (default /opt/pdk), and OpenROAD with its stock flow under $FLOW_HOME 
 | pd | in | power-down, active high: acts on the analog at once and sets the sequencer's power-down synchroniser asynchronously, which releases through two flops; clk may stop as soon as pd rises (doc/notes/powerdown.md) |
 | load | in | sampled on rising clk while busy is low or at the edge that ends cycle 8; held high, conversions repeat |
 | code[7:0] | in | latched when load is sampled |
-TRIM_ROW
-OUT_ROW
+| trim[3:0] | in | static ratio trim, eight nominal units on each plate at code 8. On the extracted core the codes bench's trials move midscale DNL by 0.31 to 0.35 LSB a step at tt (0.31 to 0.34 at ss_cold, 0.33 to 0.36 at ff_hot), and without mismatch the search ends at 9 at tt and ff_hot and at 8 at ss_cold (CI run of 2729214) |
+| out | out | held output into 2 pF in parallel with 100 kohm to 0.6 V, valid 250 ns after the first busy fall. Released (high impedance) in Off and Waking and from power-up until the first swap, when the load sets it: from 2 us after vdd reaches 1.08 V it is within 1.4 LSB of the load's level, and it rises to that level with the supply ramp without a peak at tt. At the first swap after release it jumps up for some 20 ns (to 0.93 V at ff_hot) and is within 0.5 LSB of the code's level 160 to 200 ns after the swap. Two cycles after the first swap after reset out is within 0.43 LSB of ideal (function_corners), and the level it holds for 0x00 is 0.35 to 0.66 LSB below ideal (wake bench). Settling after full-scale swaps in Running is in doc/notes/hold_loop.md (CI run of 2729214, extracted core and other blocks' schematics) |
 | busy | out | high from the load edge to the edge that ends cycle 8, and from pd rising (or rst_n rising) to the first swap after the wake count |
 
 Without a load the sequencer reconverts the latched code with busy low, so the hold capacitors are

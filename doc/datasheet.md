@@ -24,7 +24,7 @@ the other blocks' schematics, or the schematics alone.
 | rst_n | in | Asynchronous assert, released through a two-flop synchroniser, after which the wake count and a conversion of the cleared code follow. Hold it low 2 us after vdd reaches 1.08 V with clk running |
 | load | in | Sampled on rising clk while busy is low or at the edge that ends cycle 8. Held high, conversions follow back to back |
 | code[7:0] | in | Latched at the edge that takes load |
-| trim[3:0] | in | Static ratio trim. Midscale DNL falls by 0.32 to 0.33 LSB a step (model, CI run of 21e956d). Without mismatch the search ends at code 9 at tt and ff_hot and 8 at ss_cold (codes bench) |
+| trim[3:0] | in | Static ratio trim, eight nominal units on each plate at code 8. On the extracted core the codes bench's trials move midscale DNL by 0.31 to 0.35 LSB a step at tt, 0.31 to 0.34 at ss_cold and 0.33 to 0.36 at ff_hot. Without mismatch the search ends at code 9 at tt and ff_hot and 8 at ss_cold (CI run of 2729214) |
 | out | out | Held output, 0.3 V (code 0x00) to 0.8977 V (0xFF), 1 LSB = 2.344 mV, into 2 pF in parallel with 100 kohm to 0.6 V. Released (high impedance) in Off and Waking and from power-up until the first swap |
 | busy | out | High from the load edge to the edge that ends cycle 8, and from pd rising (or rst_n rising) to the first swap after the wake count |
 | pd | in | Power-down, active high. Acts on the analog at once and sets the sequencer's power-down synchroniser asynchronously, which releases through two flops. clk may stop as soon as pd rises |
@@ -65,7 +65,17 @@ receiver's load sets it.
 
 pd takes the macro through three states (doc/notes/powerdown.md).
 
-POWERDOWN_TABLE
+| State | Entered by | out | Supply at tt | Supply over the corners | Current into out |
+|---|---|---|---|---|---|
+| Off | pd high, at once | released | 0.084 uA with clk stopped, 3.8 uA with clk running | 0.0024 to 1.77 uA with clk stopped, 3.2 to 6.4 uA with clk running | 38.9 nA at most (ff_hot, out held at 0.9 V) |
+| Waking | pd low, at the second rising clk edge | released | not read apart | not read apart | 15.4 nA at most (ff_hot, out held at 0.9 V) |
+| Running | the first swap after Waking or after reset | driven | 411 uA over whole conversions | 267 uA (ss_cold) to 574 uA (ff_hot) | |
+
+The supply in Off is read 2 us into Off from a transient of the wake bench, gcdac_top with its
+sequencer as transistors. With clk running the sequencer's clock pins draw the difference, so a
+receiver that has no load to give in Off should stop clk. The current into out comes from operating
+points of the release bench, and the supply while Running from the macro bench. All are from the CI
+run of 2729214, on the extracted core and the other blocks' schematics.
 
 A wake-up runs as follows, with clk running from pd falling on:
 
@@ -78,7 +88,25 @@ A wake-up runs as follows, with clk running from pd falling on:
 4. At the edge that ends that conversion's cycle 8 busy falls, the hold swaps and drive rises. out
    leaves release and moves to the code's level. The swap comes 2.35 us after pd falls.
 
-WAKE_FIGURES
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pd falling to the first swap (us) | 2.35 | 2.35 | 2.35 |
+| pd falling to out within 0.5 LSB of the level it holds for 0x00, wake_time (us) | 2.52 | 2.51 | 2.55 |
+| That level against 0x00's ideal (LSB) | -0.45 | -0.35 | -0.66 |
+| Highest out after the first swap (V) | 0.718 | 0.603 | 0.927 |
+| hsum's largest distance from vcm after the first swap (mV) | 74 | 44 | 108 |
+| out against the load's level from 2 us after the supply ramp, release_level (LSB) | -0.013 | -0.008 | -1.34 |
+| out against the load's level from 2 us after pd rises from a held 0xFF, release_level_pd (LSB) | +0.20 | +0.78 | -0.84 |
+| Bias settled after pd falls, bias_startup_off (us) | 0.065 | 0.078 | 0.053 |
+
+The wake bench powers the macro up with pd high, takes a load of 0x00 in Off, stops clk for a
+while, and lets pd fall at 2.4 us with hsum started 0.3 V above vcm. At the first swap out leaves
+the receiver's level and is within 0.5 LSB of the code's level 160 to 200 ns later. On its way it
+first jumps up, to 0.93 V at ff_hot and 0.72 V at tt, for some 20 ns, because the Miller capacitor's
+plate rejoins out with the charge it kept through Off. From power-up until the first swap out follows the receiver's load, and it
+rises with the supply ramp to that level without a peak at tt. When pd rises out first moves by a
+few LSB and then decays to the load's level with a time constant of about 0.4 us. Figures from the
+CI run of 2729214 (wake, pdrise and startup benches, extracted core and other blocks' schematics).
 
 ![wake-up at tt](img/wake_tt.png)
 
@@ -103,47 +131,55 @@ settles during the ramp reads negative.
 <!-- figures: written by scripts/datasheet.py -->
 | Row | Figure | Limit | Min | Typ (tt) | Max | Unit | Corners | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| dnl_mid | Midscale DNL (0x7F to 0x80) after trim, transistors | -0.5 to 0.5 | -0.0826 | -0.0826 | 0.009 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| trim_yield | Share of mismatch samples inside the trim range with midscale DNL after trim within 0.5 LSB, one-cycle ratio bench at trim 0 and 15 | at least 0.95 | 1 | mean of 100 samples | 1 |  | ss_cold | extracted core, other blocks schematic | CI run of 21e956d |
-| code_error | Error from ideal at the end of conversion after trim, sixteen codes, no mismatch | -1.0 to 1.0 | -0.0858 | 0.1154 | 0.1428 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| inl_model | INL over all 256 codes after trim, model with block parameters from this corner | -0.75 to 0.75 | -0.0561 | -0.0561 | 0.0836 | LSB | tt, ss_cold, ff_hot | model fitted to the extracted core | CI run of 21e956d |
-| inl_model_stretch (stretch) | INL over all 256 codes after trim, model (stretch) | -0.5 to 0.5 | -0.0561 | -0.0561 | 0.0836 | LSB | tt, ss_cold, ff_hot | model fitted to the extracted core | CI run of 21e956d |
-| model_agreement | Model minus transistors at the sixteen codes | -0.5 to 0.5 | -0.0642 | -0.0642 | 0.024 | LSB | tt | model minus extracted core | CI run of 21e956d |
-| ugb_phase1 | DAC op-amp unity-gain frequency, phase 1 loads | at least 55 | 94.76 | 131 | 143.3 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| ugb_phase2 | DAC op-amp unity-gain frequency, phase 2 loads with the tracking hold capacitor | at least 55 | 72.58 | 97.76 | 112.8 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| ugb_reset | DAC op-amp unity-gain frequency, reset loads | at least 55 | 93.56 | 128.8 | 140.8 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| pm_phase1 | DAC op-amp phase margin, phase 1 loads | at least 60 | 92.06 | 97.05 | 104.5 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| pm_phase2 | DAC op-amp phase margin, phase 2 loads with the tracking hold capacitor | at least 60 | 77.53 | 84.42 | 98.62 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| pm_reset | DAC op-amp phase margin, reset loads | at least 60 | 74.15 | 79.88 | 94.57 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| th_pm_hold | Track-and-hold op-amp phase margin in hold, with the output load | at least 60 | 65.55 | 73.79 | 102.1 | deg | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
-| bias_startup | Bias reference settled to 1% after the supply ramp, from zero current | at most 2.0 | -24.85 | 0.003437 | 0.008094 | us | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
-| supply_current | Average supply current over whole conversions, macro with sequencer | at most 700 | 476.9 | 476.9 | 476.9 | uA | tt | extracted core, other blocks schematic | CI run of 21e956d |
-| function_typical | Held output minus ideal, codes 0xFF and 0x01, default trim, macro with sequencer | -2.0 to 2.0 | -0.01402 | 0.276 | 0.276 | LSB | tt | extracted core, other blocks schematic | CI run of 21e956d |
-| function_corners | Held output minus ideal, codes 0xFF and 0x01, default trim, macro with sequencer | -2.0 to 2.0 | -0.05929 | 0.276 | 0.276 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| climb_ff | Code 0xFF, end of conversion minus 255/256 of full scale | -1.0 to 1.0 | -0.01495 | -0.01495 | -0.01495 | LSB | tt | extracted core, other blocks schematic | CI run of 21e956d |
-| first_cycle_01 | Code 0x01, output after the first cycle minus half of full scale | -2.0 to 2.0 | 0.3174 | 0.3174 | 0.3174 | LSB | tt | extracted core, other blocks schematic | CI run of 21e956d |
-| final_01 | Code 0x01, end of conversion minus one LSB | -0.5 to 0.5 | -0.001259 | -0.001259 | -0.001259 | LSB | tt | extracted core, other blocks schematic | CI run of 21e956d |
-| offset_attenuation | Code 0x00 output shift over an injected 10 mV op-amp offset | 0.9 to 1.005 | 1.002 | 1.002 | 1.002 |  | tt | extracted core, other blocks schematic | CI run of 21e956d |
-| zero_error (stretch) | Zero-code error before trim, mean plus and minus three sigma over mismatch | -8 to 8 | -3.123 | 3sigma of 100 samples | 4.009 | mV | tt | extracted core, other blocks schematic | CI run of 21e956d |
-| logic_bench | Self-checking sequencer bench around the model, and the reset test with unknown outputs | at most 0 | 0 | 0 | 0 |  | tt | RTL and model in Icarus | CI run of 21e956d |
-| logic_unknown | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 | 0 | 0 |  | tt | RTL and model in Icarus | CI run of 21e956d |
-| flow_setup | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 30.29 | 30.29 | 30.29 | ns | tt | routed sequencer, OpenROAD flow | CI run of 21e956d |
-| flow_hold | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1243 | 0.1243 | 0.1243 | ns | tt | routed sequencer, OpenROAD flow | CI run of 21e956d |
-| flow_drc | Detailed-route violations of the routed sequencer | at most 0 | 0 | 0 | 0 |  | tt | routed sequencer, OpenROAD flow | CI run of 21e956d |
-| switch_resistance | Worst on-resistance of the output-side transmission gate over 0.3 to 0.9 V | at most 4 | 0.5079 | 0.8052 | 2.355 | kohm | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
-| control_order | Controls that change while the phase they gate is high | at most 0 | 0 | 0 | 0 |  | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
-| nonoverlap_gap | Smallest gap between phase 1 and phase 2 switch gates | 1 to 4 | 2.049 | 2.217 | 2.561 | ns | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
-| early_lead | Lead of the summing-node switches over the output-side switches of the same phase | at least 0.5 | 1.001 | 1.017 | 1.07 | ns | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
-| gate_edge | Slowest 10 to 90% switch gate edge | at most 0.5 | 0.1102 | 0.1444 | 0.2199 | ns | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
-| hold_excursion | Hold op-amp input away from vcm through the swaps from power-up to 0xFF and to 0x01 | at most 150 | 123.1 | 140.9 | 146.9 | mV | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| th_pm_hold_ends | Hold op-amp phase margin in the hold and the soft state, corners at -40 and 85 C | at least 60 | 65.55 | 73.42 | 105.6 | deg | tt, ss_cold, ff_hot | schematic | CI run of 21e956d |
-| pm_phase1_ends | DAC op-amp phase margin, phase 1 loads, corners at -40 and 85 C | at least 60 | 90.31 | 96.42 | 104.5 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| pm_phase2_ends | DAC op-amp phase margin, phase 2 loads, corners at -40 and 85 C | at least 60 | 74.75 | 83.99 | 98.62 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| pm_reset_ends | DAC op-amp phase margin, reset loads, corners at -40 and 85 C | at least 60 | 64.61 | 77.76 | 94.57 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| ugb_phase1_ends | DAC op-amp unity-gain frequency with its phase 1 loads, corners at -40 and 85 C | at least 55 | 79.49 | 116.5 | 203 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| ugb_phase2_ends | DAC op-amp unity-gain frequency with its phase 2 loads, corners at -40 and 85 C | at least 55 | 63.2 | 89.65 | 152.8 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| ugb_reset_ends | DAC op-amp unity-gain frequency with its reset loads, corners at -40 and 85 C | at least 55 | 78.66 | 114.6 | 199 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
-| refresh_step | Largest movement of out during a refresh of an unchanged code | -1.0 to 1.0 | -0.7726 | -0.6438 | 0.7292 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 21e956d |
+| dnl_mid | Midscale DNL (0x7F to 0x80) after trim, transistors | -0.5 to 0.5 | -0.0717 | -0.0717 | 0.0156 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| trim_yield | Share of mismatch samples inside the trim range with midscale DNL after trim within 0.5 LSB, one-cycle ratio bench at trim 0 and 15 | at least 0.95 | 1 | mean of 100 samples | 1 |  | ss_cold | extracted core, other blocks schematic | CI run of 2729214 |
+| code_error | Error from ideal at the end of conversion after trim, sixteen codes, no mismatch | -1.0 to 1.0 | -0.0979 | 0.1088 | 0.1209 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| inl_model | INL over all 256 codes after trim, model with block parameters from this corner | -0.75 to 0.75 | -0.0329 | -0.0329 | 0.0674 | LSB | tt, ss_cold, ff_hot | model fitted to the extracted core | CI run of 2729214 |
+| inl_model_stretch (stretch) | INL over all 256 codes after trim, model (stretch) | -0.5 to 0.5 | -0.0329 | -0.0329 | 0.0674 | LSB | tt, ss_cold, ff_hot | model fitted to the extracted core | CI run of 2729214 |
+| model_agreement | Model minus transistors at the sixteen codes | -0.5 to 0.5 | -0.0381 | -0.0381 | 0.0201 | LSB | tt | model minus extracted core | CI run of 2729214 |
+| ugb_phase1 | DAC op-amp unity-gain frequency, phase 1 loads | at least 55 | 94.92 | 131.3 | 143.6 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| ugb_phase2 | DAC op-amp unity-gain frequency, phase 2 loads with the tracking hold capacitor | at least 55 | 72.58 | 97.84 | 112.9 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| ugb_reset | DAC op-amp unity-gain frequency, reset loads | at least 55 | 93.7 | 129.2 | 141.1 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| pm_phase1 | DAC op-amp phase margin, phase 1 loads | at least 60 | 92.04 | 97.05 | 104.5 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| pm_phase2 | DAC op-amp phase margin, phase 2 loads with the tracking hold capacitor | at least 60 | 77.49 | 84.39 | 98.62 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| pm_reset | DAC op-amp phase margin, reset loads | at least 60 | 74.04 | 79.79 | 94.56 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| th_pm_hold | Track-and-hold op-amp phase margin in hold, with the output load | at least 60 | 68.79 | 74.57 | 102.6 | deg | tt, ss_cold, ff_hot | schematic | CI run of 2729214 |
+| bias_startup | Bias reference settled to 1% after the supply ramp, from zero current | at most 2.0 | -24.84 | 0.003439 | 0.008102 | us | tt, ss_cold, ff_hot | schematic | CI run of 2729214 |
+| supply_current | Average supply current over whole conversions, macro with sequencer | at most 700 | 411.1 | 411.1 | 411.1 | uA | tt | extracted core, other blocks schematic | CI run of 2729214 |
+| function_typical | Held output minus ideal, codes 0xFF and 0x01, default trim, macro with sequencer | -2.0 to 2.0 | -0.2124 | -0.2124 | -0.001216 | LSB | tt | extracted core, other blocks schematic | CI run of 2729214 |
+| function_corners | Held output minus ideal, codes 0xFF and 0x01, default trim, macro with sequencer | -2.0 to 2.0 | -0.4297 | -0.2124 | 0.07392 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| climb_ff | Code 0xFF, end of conversion minus 255/256 of full scale | -1.0 to 1.0 | -0.01969 | -0.01969 | -0.01969 | LSB | tt | extracted core, other blocks schematic | CI run of 2729214 |
+| first_cycle_01 | Code 0x01, output after the first cycle minus half of full scale | -2.0 to 2.0 | 0.3226 | 0.3226 | 0.3226 | LSB | tt | extracted core, other blocks schematic | CI run of 2729214 |
+| final_01 | Code 0x01, end of conversion minus one LSB | -0.5 to 0.5 | -0.005483 | -0.005483 | -0.005483 | LSB | tt | extracted core, other blocks schematic | CI run of 2729214 |
+| offset_attenuation | Code 0x00 output shift over an injected 10 mV op-amp offset | 0.9 to 1.005 | 1.003 | 1.003 | 1.003 |  | tt | extracted core, other blocks schematic | CI run of 2729214 |
+| zero_error (stretch) | Zero-code error before trim, mean plus and minus three sigma over mismatch | -8 to 8 | -4.159 | 3sigma of 100 samples | 4.182 | mV | tt | extracted core, other blocks schematic | CI run of 2729214 |
+| logic_bench | Self-checking sequencer bench around the model, and the reset test with unknown outputs | at most 0 | 0 | 0 | 0 |  | tt | RTL and model in Icarus | CI run of 2729214 |
+| logic_unknown | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 | 0 | 0 |  | tt | RTL and model in Icarus | CI run of 2729214 |
+| flow_setup | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 30.22 | 30.22 | 30.22 | ns | tt | routed sequencer, OpenROAD flow | CI run of 2729214 |
+| flow_hold | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1239 | 0.1239 | 0.1239 | ns | tt | routed sequencer, OpenROAD flow | CI run of 2729214 |
+| flow_drc | Detailed-route violations of the routed sequencer | at most 0 | 0 | 0 | 0 |  | tt | routed sequencer, OpenROAD flow | CI run of 2729214 |
+| pd_current_typical | Supply of gcdac_top in Off, 2 us into Off, clk stopped, from a transient | at most 0.5 | 0.08418 | 0.08418 | 0.08418 | uA | tt | extracted core, other blocks schematic | CI run of 2729214 |
+| pd_current | Supply of gcdac_top in Off, 2 us into Off, clk stopped, from a transient | at most 5 | 0.00239 | 0.08418 | 1.773 | uA | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| wake_time | pd falling to out within 0.5 LSB of the level it holds for 0x00, macro with its sequencer, hsum started 0.3 V from vcm | at most 4 | 2.509 | 2.516 | 2.545 | us | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| release_level | out against the load's level from 2 us after vdd reaches 1.08 V until the first swap, macro with its sequencer | -2 to 2 | -1.343 | -0.01271 | -0.007936 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| release_leak | Current into out while released, out forced to 0.3 V and 0.9 V, operating points in Off and in Waking (2 LSB across the 100 kohm load) | at most 47 | 0.2076 | 1.363 | 38.89 | nA | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| switch_resistance | Worst on-resistance of the output-side transmission gate over 0.3 to 0.9 V | at most 4 | 0.5079 | 0.8052 | 2.355 | kohm | tt, ss_cold, ff_hot | schematic | CI run of 2729214 |
+| control_order | Controls that change while the phase they gate is high | at most 0 | 0 | 0 | 0 |  | tt, ss_cold, ff_hot | schematic | CI run of 2729214 |
+| nonoverlap_gap | Smallest gap between phase 1 and phase 2 switch gates | 1 to 4 | 2.049 | 2.217 | 2.56 | ns | tt, ss_cold, ff_hot | schematic | CI run of 2729214 |
+| early_lead | Lead of the summing-node switches over the output-side switches of the same phase | at least 0.5 | 1 | 1.017 | 1.069 | ns | tt, ss_cold, ff_hot | schematic | CI run of 2729214 |
+| gate_edge | Slowest 10 to 90% switch gate edge | at most 0.5 | 0.1164 | 0.1446 | 0.2198 | ns | tt, ss_cold, ff_hot | schematic | CI run of 2729214 |
+| hold_excursion | Hold op-amp input away from vcm through the swaps from power-up to 0xFF and to 0x01 | at most 150 | 14.69 | 127.8 | 129.1 | mV | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| th_pm_hold_ends | Hold op-amp phase margin in the hold and the soft state, corners at -40 and 85 C | at least 60 | 68.79 | 74.27 | 106.1 | deg | tt, ss_cold, ff_hot | schematic | CI run of 2729214 |
+| pm_phase1_ends | DAC op-amp phase margin, phase 1 loads, corners at -40 and 85 C | at least 60 | 90.27 | 96.42 | 104.5 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| pm_phase2_ends | DAC op-amp phase margin, phase 2 loads, corners at -40 and 85 C | at least 60 | 74.69 | 83.96 | 98.62 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| pm_reset_ends | DAC op-amp phase margin, reset loads, corners at -40 and 85 C | at least 60 | 64.36 | 77.62 | 94.56 | deg | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| ugb_phase1_ends | DAC op-amp unity-gain frequency with its phase 1 loads, corners at -40 and 85 C | at least 55 | 79.56 | 116.7 | 203.8 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| ugb_phase2_ends | DAC op-amp unity-gain frequency with its phase 2 loads, corners at -40 and 85 C | at least 55 | 63.19 | 89.7 | 153.1 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| ugb_reset_ends | DAC op-amp unity-gain frequency with its reset loads, corners at -40 and 85 C | at least 55 | 78.73 | 114.9 | 199.8 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| refresh_step | Largest movement of out during a refresh of an unchanged code | -1.0 to 1.0 | -0.6725 | 0.6691 | 0.8658 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| release_level_pd | out against the load's level from 2 us after pd rises, after a held 0xFF, channel with its bias and controls from drivers | -2 to 2 | -0.8398 | 0.2032 | 0.784 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| bias_startup_off | Bias settled to 1% after pd falls with vdd already up | at most 2.0 | 0.05328 | 0.06483 | 0.07755 | us | tt, ss_cold, ff_hot | schematic | CI run of 2729214 |
+| off_state | Clock generator outputs away from their open level in Off, and closings of the cap that held before Off until the first swap | at most 0 | 0 | 0 | 0 |  | tt, ss_cold, ff_hot | schematic | CI run of 2729214 |
 <!-- end of figures -->
 
 The noise of the clocked circuit is not given: no .noise estimate was made.

@@ -8,27 +8,57 @@ clean clone with an empty HOME, with /usr/bin/time, on an 8-core machine.
 
 | Figure | Value |
 |---|---|
-| Commit | 21e956d |
-| User CPU | 7,360 s (122.7 minutes) |
-| System CPU | 58 s |
-| Wall time on 8 cores | 19 minutes 35 s |
-| Verdict | SIGNOFF PASS for signoff/gcdac_core.toml and for signoff/gelcycledac.toml, all planted faults caught, exit 0 |
+| Commit | 2729214 |
+| User CPU | 11,541 s (192.3 minutes) |
+| System CPU | 59 s |
+| Wall time on 8 cores | 26 minutes 57 s |
+| Verdict | SIGNOFF PASS for signoff/gcdac_core.toml and for signoff/gelcycledac.toml, all five planted faults caught, exit 0 |
 
-That is 124 CPU minutes against the 200 allowed with the model, the logic bench and the flow. The
-run of 4dfb767 below took 99 CPU minutes, and the model bench, the model's fit inside the codes
-bench, the flow, the logic bench and the two new planted faults make most of the difference. On a
-2-core machine the same work would need about an hour of wall time, within a CI run's 120
-minutes. The longest single runs are the offset bench (9.5 minutes, two copies of the macro), codes
-at one corner (6.5 minutes, two ngspice jobs at once), the macro bench (5.9 minutes) and the
-refresh bench (5.6 minutes), against 15 allowed (25 for offset). The flow ran in 1.2 minutes of
-wall time with NUM_CORES at 8.
+That is 193 CPU minutes against the 200 allowed with the power-down benches. The power-down work
+added the wake bench (three runs of gcdac_top with its sequencer, about 40 minutes of wall time in
+all), the pdrise, release and Off parts of the startup and clock generator benches, and eight wake
+cycles in each run of the macro and offset benches. On a 2-core machine the same work would need
+about 100 minutes of wall time, within a CI run's 120 minutes. The longest single runs are the
+offset bench (17.0 minutes, two copies of the macro), the wake bench (13.7 minutes at ff_hot) and
+the macro bench (9.5 minutes), against 15 allowed (25 for offset). These are wall times with every
+core busy, and codes and model start more than one ngspice job each, so each run's own CPU time is
+lower.
 
-Machines differ. The earlier runs below were timed on other 8-core machines of this workplace, and a
-review's clean-clone run of 7155b72 took 3,511 s of user CPU where the run of 2a35d7f below had taken
-7,622 s for nearly the same work, so figures from different sessions compare only roughly. The runs
-of 4dfb767 and 21e956d were made on a quiet machine, with no other simulation running beside them.
+The run before it, of b1a1ec6, took 11,287 s of user CPU and 31 minutes 37 s on the same machine
+(SIGNOFF PASS as well). Its wake runs started last, after refresh, and ended the run. In 2729214 the
+wake bench's rows come first among the project's own rows, so signoff starts it with the benches of
+the locked rows, and it ends 0.6 us after the first swap in place of 0.95 us.
 
 ## Per bench
+
+Each line sums the runs of one bench in the run of 2729214, from the time stamps of each run's
+files, so it is wall time per run with eight runs sharing eight cores. codes starts two ngspice jobs
+at once and model three, so they used more CPU than their wall time. The planted faults' runs
+(136 s of wall time in all) are not in the table.
+
+| Bench | Runs | Longest run | Sum of runs |
+|---|---|---|---|
+| wake | 3 | 13.7 min | 40.4 min |
+| macro | 3 | 9.5 min | 26.6 min |
+| ratio | 100 | 0.4 min | 20.7 min |
+| refresh | 3 | 6.5 min | 19.2 min |
+| codes | 3 | 6.1 min | 17.9 min |
+| zero | 100 | 0.2 min | 17.5 min |
+| offset | 1 | 17.0 min | 17.0 min |
+| pdrise | 3 | 2.3 min | 6.7 min |
+| model | 3 | 2.1 min | 6.2 min |
+| dac_loop | 9 | 0.8 min | 5.5 min |
+| clockgen | 3 | 1.7 min | 4.5 min |
+| startup | 3 | 0.8 min | 1.9 min |
+| flow | 1 | 1.0 min | 1.0 min |
+| release | 3 | 0.2 min | 0.7 min |
+| th_loop | 9 | 0.1 min | 0.3 min |
+| logic and tgate | 1 and 3 | 0.0 min | 0.0 min |
+
+## Run of 21e956d
+
+The run before power-down took 7,360 s of user CPU (122.7 minutes) and 58 s of system CPU in 19
+minutes 35 s on an 8-core machine, SIGNOFF PASS for both configurations.
 
 Each line sums the runs of one bench in the run of 21e956d, from the time stamps of each run's
 files, so it is wall time per run with eight runs sharing eight cores. codes starts two ngspice jobs

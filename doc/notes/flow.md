@@ -113,3 +113,6 @@ with 2" and the end of the flow's log.
 The benches simulate the sequencer from its own Yosys netlist (digital/synth.tcl, build/sequencer),
 not from this flow's netlist, and the flow's layout is not part of the macro's layout. The timing
 here is the flow's OpenSTA with its own extraction.
+
+The flow bench in the CI run of 2729214, with pd and drive in the sequencer, printed 30.22 ns of
+setup slack, 0.1239 ns of hold slack and no route violation.

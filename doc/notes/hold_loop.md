@@ -248,3 +248,12 @@ to 150 mV (333 mV at tt with the DAC's compensation, 395 mV with the hold's own 
 With 0.5 pF and 1 pF on hsum the slowest soft crossover is already 7.9 and 6.0 MHz, below the 8 MHz
 that 0.1 LSB needs. No variant in the table with a capacitor on hsum reached 8 MHz, so the settling
 stays open.
+
+## With the release switches
+
+The hold op-amp now reaches out through drain-side switches, and its Miller capacitor through a
+transmission gate (doc/notes/powerdown.md). `signoff sim benches/design.toml swap` at commit 2729214
+(schematic) reads out against dac_out 245 ns after the swap to 0xFF at +0.076, +0.046 and +0.085 LSB
+at tt, ss_cold and ff_hot, and at -0.110, -0.109 and -0.239 LSB just before the next swap, so out
+still moves by 0.19, 0.16 and 0.32 LSB after 245 ns. After the swap back to 0x00 it reads +0.016,
+-0.028 and +0.053 LSB at 245 ns. hsum stays within 130 mV of vcm. The settling row stays open.

@@ -174,3 +174,10 @@ the window, and the errors it made were linear in the level, which the end-point
   parameters for subcircuit type gcdac_bias" (and gcdac_core, gcdac_holdamp). Its deck now ties pd
   low and powers the core and the hold op-amp up. Before 2b544f6 the model bench could not run at
   all, because the core's schematic had gained en and en_b before its layout labelled them.
+
+## CI run of 2729214
+
+With the two tracking shares, pd and the release in the model, the CI run of 2729214 (doc/notes/cpu.md)
+printed inl_lsb -0.033, +0.067 and -0.028 at tt, ss_cold and ff_hot (model bench), and the codes
+bench's agree_lsb spanned -0.038 to +0.020 at tt, -0.046 to +0.105 at ss_cold and -0.041 to +0.017
+at ff_hot. model_agreement is judged at tt.

@@ -96,4 +96,5 @@ en low pulls ibias and vcp to vdd and vbn and vcn to 0 V, and out_en pulls stage
 op-amp draws no current in Off. The cell also brings out stage1, xm8's gate (gate_p), vbn, xm8's
 drain (out), xm9's drain (sink) and the Miller plate (miller), so that the hold can release its
 output (doc/notes/powerdown.md). The DAC op-amp joins them as before inside gcdac_core, and the
-drawn core only gained the five power-down switches. THLOOP_FIG
+drawn core only gained the five power-down switches. th_loop, with the hold's release switches in the loop, reads 68.8 deg at ss_cold, 74.6 deg at tt
+and 74.2 deg at ff_hot over the soft and hold states (CI run of 2729214, schematic).

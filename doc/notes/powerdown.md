@@ -84,7 +84,30 @@ W = 8 cycles (1 us) leaves nearly twice that. The first swap then comes 2.35 us 
 
 ## Figures
 
-RESULTS
+The CI run of 2729214 (doc/notes/cpu.md) gave these, on the extracted core and the other blocks'
+schematics, or the schematics alone where the bench holds no core.
+
+| Row | Bench | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| pd_current, pd_current_typical (uA, clk stopped) | wake | 0.084 | 0.0024 | 1.77 | 0.5 at tt, 5 |
+| supply in Off with clk running (uA, no row) | wake | 3.77 | 3.23 | 6.39 | |
+| wake_time (us) | wake | 2.52 | 2.51 | 2.55 | 4 |
+| release_level (LSB) | wake | -0.013 | -0.008 | -1.34 | 2 |
+| release_level_pd (LSB) | pdrise | +0.20 | +0.78 | -0.84 | 2 |
+| release_leak (nA) | release | 1.36 | 0.63 | 38.9 | 47 |
+| bias_startup_off (us) | startup | 0.065 | 0.078 | 0.053 | 2 |
+| off_state | clockgen | 0 | 0 | 0 | 0 |
+
+The worst release_leak is in Off with out held at 0.9 V at ff_hot, where dac_out has fallen to
+about 0 V through the DAC op-amp's leakage and the off full, soft and tracking switches stand
+between them. In Waking it is 15.4 nA.
+
+Each bench was seen to fail once. The release bench read 1.25 uA in Off and 236 uA in Waking on a
+copy with the hold's output stage on the rails. A copy of the wake deck at tt with the hsum clamp's
+gate on vss and the start-up left armed read 236 uA in Off and a level 30 LSB below 0x00's ideal,
+more than the 1 LSB that wake_time allows, so the bench's rule turns it into 99 (the deck of that
+copy predates the rule, which we applied to its printed level). The startup bench read 99 with the pgate pull-up stuck on, and the
+clock generator bench counted 2 before its drive latch had its reset.
 
 ## Failures met
 
