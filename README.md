@@ -98,8 +98,8 @@ The technique's three checks hold on the whole macro at tt: 0xFF climbs to 255/2
 (climb_ff), 0x01 gives half of full scale after its first cycle (first_cycle_01) and one LSB at the
 end (final_01). An offset injected by moving vcm by 10 mV reappears at the output 1.0035 times
 over (offset_attenuation). The offset bench runs two copies of the macro in one deck, at vcm 0.3 V
-and 0.31 V, so that the solver's error cancels in their difference (doc/notes/time_step.md gives
-its convergence). The held output is within 0.43 LSB of ideal at every corner (function_corners),
+and 0.31 V, so that the solver's error cancels in their difference, and a three times tighter tolerance moves
+the figure by 0.00008 on the extracted core (doc/notes/time_step.md). The held output is within 0.43 LSB of ideal at every corner (function_corners),
 the worst being 0xFF two cycles after the first swap after reset at ff_hot.
 
 The macro has a power-down pin, pd (doc/notes/powerdown.md). In Off the bias and both op-amps draw
@@ -175,7 +175,7 @@ Two commands do the whole set-up on a fresh machine with the tools listed below:
 
 | Command | What it does |
 |---|---|
-| `make conversion` | Synthesises the sequencer, draws the core, runs the macro bench at tt (gcdac_top with its sequencer as transistors, codes 0xFF then 0x01), prints its figures and writes build/conversion_tt.png with dac_out, out and busy. It draws the plot whatever a row does, and stops only when the simulation leaves no waveform. The whole target took 5 minutes 38 s in a fresh clone of be8750f with an empty HOME, and the first call also installs matplotlib. |
+| `make conversion` | Synthesises the sequencer, draws the core, runs the macro bench at tt (gcdac_top with its sequencer as transistors, the wake count after reset, then codes 0xFF and 0x01), prints its figures and writes build/conversion_tt.png with dac_out, out and busy. It draws the plot whatever a row does, and stops only when the simulation leaves no waveform. The whole target took 9 minutes 7 s in a fresh clone of 2729214 with an empty HOME, with two other simulations running beside it, and the first call also installs matplotlib. |
 | `make test` | Builds everything from source (the sequencer's netlist and the core's GDS), runs the unit tests of the measurement code and the sequencer's Icarus bench, then `signoff run` on every configuration in signoff/, and prints signoff/pending. |
 
 `make test` is what CI runs (.ci/run installs its packages first). Its CPU time and wall time are in

@@ -175,3 +175,11 @@ Three times tighter moves ratio by 0.00017 and three times looser by 0.00012, so
 converged at the bench's setting. It reads 0.0003 below the schematic's 1.00274. The drawn ctop
 carries about 0.26 fF more wiring than the schematic estimated but less drain diffusion, and Cs
 itself is 36 fF larger (doc/notes/floorplan.md). The run took 11.1 minutes of one core, against 25.
+
+## Offset ratio with power-down
+
+With the power-down devices, the wake count and the hold's release switches, the offset bench in
+the CI run of 2729214 read 1.00346 at reltol=3e-4. The same deck at reltol=1e-4, run by hand in that
+run's folder, read 1.00354 (22 CPU minutes), a move of 0.00008 against 0.00154 of margin to 1.005,
+so the bench stays at 3e-4. The reading rose from 1.0024 before the change. We did not trace which
+of the new devices on the hold or the core adds the 0.001.
