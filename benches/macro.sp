@@ -132,7 +132,7 @@ echo "out_error_lsb = $&e2"
 
 * HOLD SUMMING NODE THROUGH THE SWAPS
 * Largest distance of hsum from vcm, above and below, in mV, through both swaps. The first swap
-* takes out from its power-up level (about 0.23 V) to 0xFF, the largest step the hold ever makes,
+* takes out from the receiver's level (0.6 V), where the released output sat, to 0xFF,
 * and the second from 0xFF to 0x01.
 let from = start2 - 1n
 meas tran hsum_max max v(xdut.xchannel.xanalog.xhold.hsum) from=$&from to=$&tstop

@@ -122,8 +122,8 @@ end
 
 * WAKE TIME
 * The code's level is out at the end of the run, 0.6 us after the first swap, where the hold has
-* settled (the slowest tail, at ff_hot, has a time constant of about 150 ns). wake_us runs from pd falling to the last time out stands more
-* than 0.5 LSB from that level. wake_level_lsb is that level against 0x00's ideal level. A level more
+* settled (its slowest tail, at ff_hot, decays with about 150 ns). wake_us runs from pd falling to
+* the last time out stands more than 0.5 LSB from that level. wake_level_lsb is that level against 0x00's ideal level. A level more
 * than 1 LSB from ideal (the code_error limit) is no wake-up, because charge left on the hold island
 * would stay there for good, so it gives 99, as does a run whose first swap did not come or whose out
 * never came within the band after it.

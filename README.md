@@ -161,7 +161,7 @@ failed is listed in signoff/pending, which CI prints.
 | Clock generator | gcdac_clockgen | Non-overlap core sensing the switch gates, early phases, six control latches, 31 switch drivers, the op-amps' enables and the hold's release, 320 transistors. In Off every switch is open (doc/notes/powerdown.md) | 5 uA (clockgen bench, schematic) |
 | Hold array | gcdac_holdarray | Ch_a and Ch_b, their switches, the 14 kohm rppd soft path, 1.4 pF from hsum to the hold reference, the switch and 4 pF that hold that reference while a cap tracks, and the clamp that holds hsum while out is released | |
 | Track-and-hold | gcdac_trackhold | The second gcdac_opamp with its own 1.6 pF Miller capacitor and 6 kohm nulling resistor beside gcdac_holdarray, and the switches that release out (gcdac_holdamp) | |
-| Sequencer | gcdac_sequencer | SystemVerilog, 28 flip-flops and 51 other sg13g2_stdcell cells after Yosys, with the power-down synchroniser and the wake count | 4 uA (plain ngspice run of the cells) |
+| Sequencer | gcdac_sequencer | SystemVerilog, 28 flip-flops and 47 other sg13g2_stdcell cells after Yosys, with the power-down synchroniser and the wake count | 4 uA (plain ngspice run of the cells) |
 | Channel | gcdac_channel | The clock generator, the core, the track-and-hold and the sequencer's cells, without a bias | |
 | Model | gcdac_model | Real-number SystemVerilog of the macro around the sequencer's RTL, block figures fitted at each corner (doc/notes/model.md) | |
 | Macro | gcdac_top | gcdac_channel and gcdac_bias | 411 uA, 0.084 uA in Off with clk stopped (macro and wake benches in the CI run of doc/notes/cpu.md, extracted core, other blocks schematic) |
@@ -235,7 +235,7 @@ $PDK_ROOT (default /opt/pdk), and OpenROAD with its stock flow under $FLOW_HOME 
 | load | in | sampled on rising clk while busy is low or at the edge that ends cycle 8; held high, conversions repeat |
 | code[7:0] | in | latched when load is sampled |
 | trim[3:0] | in | static ratio trim, eight nominal units on each plate at code 8. On the extracted core the codes bench's trials move midscale DNL by 0.31 to 0.35 LSB a step at tt (0.31 to 0.34 at ss_cold, 0.33 to 0.36 at ff_hot), and without mismatch the search ends at 9 at tt and ff_hot and at 8 at ss_cold (CI run of 2729214) |
-| out | out | held output into 2 pF in parallel with 100 kohm to 0.6 V, valid 250 ns after the first busy fall. Released (high impedance) in Off and Waking and from power-up until the first swap, when the load sets it: from 2 us after vdd reaches 1.08 V it is within 1.4 LSB of the load's level, and it rises to that level with the supply ramp without a peak at tt. At the first swap after release it jumps up for some 20 ns (to 0.93 V at ff_hot) and is within 0.5 LSB of the code's level 160 to 200 ns after the swap. Two cycles after the first swap after reset out is within 0.43 LSB of ideal (function_corners), and the level it holds for 0x00 is 0.35 to 0.66 LSB below ideal (wake bench). Settling after full-scale swaps in Running is in doc/notes/hold_loop.md (CI run of 2729214, extracted core and other blocks' schematics) |
+| out | out | held output into 2 pF in parallel with 100 kohm to 0.6 V, valid 250 ns after the first busy fall. Released (high impedance) in Off and Waking and from power-up until the first swap, when the load sets it: from 2 us after vdd reaches 1.08 V it is within 1.4 LSB of the load's level, and it rises to that level with the supply ramp without a peak at tt. At the first swap after release it jumps up above the receiver's level for 6 to 11 ns (to 0.93 V at ff_hot) and is within 0.5 LSB of the code's level 160 to 200 ns after the swap. Two cycles after the first swap after reset out is within 0.43 LSB of ideal (function_corners), and the level it holds for 0x00 is 0.35 to 0.66 LSB below ideal (wake bench). Settling after full-scale swaps in Running is in doc/notes/hold_loop.md (CI run of 2729214, extracted core and other blocks' schematics) |
 | busy | out | high from the load edge to the edge that ends cycle 8, and from pd rising (or rst_n rising) to the first swap after the wake count |
 
 Without a load the sequencer reconverts the latched code with busy low, so the hold capacitors are

@@ -102,10 +102,11 @@ A wake-up runs as follows, with clk running from pd falling on:
 The wake bench powers the macro up with pd high, takes a load of 0x00 in Off, stops clk for a
 while, and lets pd fall at 2.4 us with hsum started 0.3 V above vcm. At the first swap out leaves
 the receiver's level and is within 0.5 LSB of the code's level 160 to 200 ns later. On its way it
-first jumps up, to 0.93 V at ff_hot and 0.72 V at tt, for some 20 ns, because the Miller capacitor's
-plate rejoins out with the charge it kept through Off. From power-up until the first swap out follows the receiver's load, and it
-rises with the supply ramp to that level without a peak at tt. When pd rises out first moves by a
-few LSB and then decays to the load's level with a time constant of about 0.4 us. Figures from the
+first jumps up, to 0.93 V at ff_hot and 0.72 V at tt, and stands above the receiver's level for 6
+to 11 ns, because the Miller capacitor's plate rejoins out with the charge it kept through Off. From power-up until the first swap out follows the receiver's load, and it
+rises with the supply ramp to that level without a peak at tt. When pd rises from a held 0xFF out
+first rises by about 12 LSB, to 0.925 V, and then decays to the load's level with a time constant of
+0.19 to 0.25 us. Figures from the
 CI run of 2729214 (wake, pdrise and startup benches, extracted core and other blocks' schematics).
 
 ![wake-up at tt](img/wake_tt.png)

@@ -98,12 +98,17 @@ schematics, or the schematics alone where the bench holds no core.
 | bias_startup_off (us) | startup | 0.065 | 0.078 | 0.053 | 2 |
 | off_state | clockgen | 0 | 0 | 0 | 0 |
 
-The worst release_leak is in Off with out held at 0.9 V at ff_hot, where dac_out has fallen to
-about 0 V through the DAC op-amp's leakage and the off full, soft and tracking switches stand
-between them. In Waking it is 15.4 nA.
+The worst release_leak is in Off with out held at 0.9 V at ff_hot. There dac_out sits at 5 mV and
+the hold caps' bottom plates at 19 to 27 mV (the same operating point read by hand with those nodes
+printed), so the off full and soft switches see nearly 0.9 V. In Waking the point reads 15.4 nA, but
+with clk at rest the DAC op-amp has no DC feedback and dac_out sits at 1.31 V, above its range. In a
+real Waking dac_out stays within 0.3 to 0.9 V, so those switches see less than in the Off point,
+which bounds them.
 
 Each bench was seen to fail once. The release bench read 1.25 uA in Off and 236 uA in Waking on a
-copy with the hold's output stage on the rails. A copy of the wake deck at tt with the hsum clamp's
+copy with the hold's output stage on the rails (commit fc30d3b). The pdrise deck of the CI run of
+2729214 at ff_hot, run by hand with xhead and xfoot held on and xkeep off, read -42.8 LSB for
+release_lsb against -0.84 LSB unchanged. A copy of the wake deck at tt with the hsum clamp's
 gate on vss and the start-up left armed read 236 uA in Off and a level 30 LSB below 0x00's ideal,
 more than the 1 LSB that wake_time allows, so the bench's rule turns it into 99 (the deck of that
 copy predates the rule, which we applied to its printed level). The startup bench read 99 with the pgate pull-up stuck on, and the
@@ -111,12 +116,12 @@ clock generator bench counted 2 before its drive latch had its reset.
 
 ## Failures met
 
-- **Long NMOS leak more in this kit.** A 10/0.5 um sg13_lv_nmos leaks 5.7 nA at tt and 21 nA per um
-  at ff_hot at Vds = 0.9 V against 0.5 nA and 2.8 nA per um at l = 0.13 um (plain ngspice operating
-  points), because of the kit's reverse short-channel threshold. The hold op-amp's xm9 (88/2 um) alone
+- **Long NMOS leak more in this kit.** A 10/0.5 um sg13_lv_nmos leaks 0.57 nA per um at tt and 21 nA
+  per um at ff_hot at Vds = 0.9 V, against 0.05 nA and 2.8 nA per um at l = 0.13 um (plain ngspice
+  operating points), because of the kit's reverse short-channel threshold. The hold op-amp's xm9 (88/2 um) alone
   leaks 1.29 uA at ff_hot with its gate at 0 V. A gate pulled off is therefore no release. The
-  release bench run on a copy with the output stage on the rails read 1.25 uA in Off and 236 uA in
-  Waking at ff_hot.
+  release bench run at commit fc30d3b on a copy with the output stage on the rails read 1.25 uA in
+  Off and 236 uA in Waking at ff_hot.
 - **drive kept high into Waking.** pd stops ck, so the drive latch never saw drive fall when pd rose
   inside phase 1, and hold_on came back with en when pd fell. The clock generator bench counted 2
   (top_a and full_a closed after Off). The latch is now reset by en.
@@ -129,8 +134,8 @@ clock generator bench counted 2 before its drive latch had its reset.
 - **Slow tail after the first swap.** With the cut devices on the sources, xm9's source fell about
   0.6 V as the footer closed, and its 1.2 pF of gate capacitance pulled vbn 55 mV down. vbn recovers
   through its 1.7 uA diode, so out was still 1.1 LSB low 280 ns after the swap at ff_hot. With the
-  switches on the drain side xm9's source never moves, and out is within 0.5 LSB 35 ns after the
-  swap.
+  switches on the drain side (commit 464b72c) xm9's source never moves, and in a pdrise run at ff_hot out is
+  within 1 LSB of 0xFF 35 ns after the swap and within 0.5 LSB 125 ns after it.
 - **out kicked by the Miller capacitor.** stage1 moves 0.3 to 0.4 V as pd rises and falls, and the
   Miller capacitor put that on the released out, -140 mV when pd fell at tt (wake bench), outside the
   2 LSB of release_level. Leaving stage1 free instead let it drift through the replica and moved out
