@@ -121,12 +121,14 @@ if abs(bottom - 0.6) > abs(top - 0.6)
 end
 
 * WAKE TIME
-* The code's level is out at the end of the run, 0.6 us after the first swap, where the hold has
-* settled (its slowest tail, at ff_hot, decays with about 150 ns). wake_us runs from pd falling to
-* the last time out stands more than 0.5 LSB from that level. wake_level_lsb is that level against 0x00's ideal level. A level more
-* than 1 LSB from ideal (the code_error limit) is no wake-up, because charge left on the hold island
-* would stay there for good, so it gives 99, as does a run whose first swap did not come or whose out
-* never came within the band after it.
+* The level read against is out at the end of the run, 0.6 us after the first swap. out is still
+* falling there, because the first value held after a release falls through its hold period, and
+* only the first refresh, 3.475 us after pd falls, brings it within 0.5 LSB of the level it then
+* keeps. wake_us runs from pd falling to the last time out stands more than 0.5 LSB from the level
+* read. wake_level_lsb is that read level against 0x00's ideal level, not the level out keeps. A
+* read level more than 1 LSB from ideal (the code_error limit) is no wake-up, because charge left on
+* the hold island would stay there for good, so it gives 99, as does a run whose first swap did not
+* come or whose out never came within the band after it.
 let last_out = 1
 meas tran last_out find v(out) at=$&tstop
 let band = abs(v(out) - last_out)/lsb

@@ -600,3 +600,9 @@ running the landed design with the drawn core. R43 belongs to the pair and is bu
        both shares fitted from the same block runs, which now convert in both orders. With e1 alone
        the model read 0.27 LSB above the transistors at ss_cold.
      - ``codes`` (``agree_lsb`` printed at every corner, ``model_agreement`` at tt), tests/test_model.py
+   * - R50
+     - After a release the first held value falls through its hold period, so the first refresh
+       moves out over 1 LSB at ff_hot, and wake_time reads a falling level.
+     - moderate
+     - Documents state both.
+     - signoff/pending (``refresh_step_after_release``)

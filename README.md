@@ -40,7 +40,9 @@ empty HOME, the timed run of doc/notes/cpu.md, which ended SIGNOFF PASS for the 
 core alone, with all five planted faults caught. Each cell is the worst value at that corner, rows
 with `_ends` are the worst of -40 C and 85 C at that corner, and rows over mismatch give the range of
 their statistic. signoff's status words say "on the schematic" whenever any block of the bench is a
-schematic. A row that is not met stands in signoff/pending with its reason.
+schematic. A row that is not met stands in signoff/pending with its reason. One status is not the
+script's: refresh_step is met for refreshes in Running, which its bench runs, and fails for the
+first refresh after a release, which no bench runs (see below).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -89,7 +91,7 @@ schematic. A row that is not met stands in signoff/pending with its reason.
 | ugb_phase1_ends | at least 55 MHz | 116.7 | 79.56 | 140.9 | met on the schematic | extracted core, other blocks schematic |
 | ugb_phase2_ends | at least 55 MHz | 89.7 | 63.19 | 111.2 | met on the schematic | extracted core, other blocks schematic |
 | ugb_reset_ends | at least 55 MHz | 114.9 | 78.73 | 138.7 | met on the schematic | extracted core, other blocks schematic |
-| refresh_step | -1.0 to 1.0 LSB | 0.6691 | -0.6725 | 0.8658 | met on the schematic | extracted core, other blocks schematic |
+| refresh_step | -1.0 to 1.0 LSB | 0.6691 | -0.6725 | 0.8658 | met on the schematic in Running; fails for the first refresh after a release (signoff/pending) | extracted core, other blocks schematic |
 | release_level_pd | -2 to 2 LSB | 0.2032 | 0.784 | -0.8398 | met on the schematic | extracted core, other blocks schematic |
 | bias_startup_off | at most 2.0 us | 0.06483 | 0.07755 | 0.05328 | met on the schematic | schematic |
 | off_state | at most 0  | 0 | 0 | 0 | met on the schematic | schematic |
@@ -106,18 +108,25 @@ The macro has a power-down pin, pd (doc/notes/powerdown.md). In Off the bias and
 no current, every switch is open and out is released to the receiver's load. pd falling starts the
 bias and the op-amps at once, the sequencer counts eight cycles and converts the latched code, and
 out is driven again from that conversion's swap. The supply in Off is 0.084 uA at tt and at most
-1.8 uA at ff_hot with clk stopped (pd_current), the wake-up takes 2.5 us from pd falling to out
-within 0.5 LSB of its level (wake_time), and while released out stays within 1.4 LSB of the load's
-level and draws at most 39 nA (release_level, release_level_pd, release_leak).
+1.8 uA at ff_hot with clk stopped (pd_current), and while released out stays within 1.4 LSB of the
+load's level and draws at most 39 nA (release_level, release_level_pd, release_leak). wake_time
+reads 2.5 us from pd falling to out within 0.5 LSB of its level 0.6 us after the first swap, where
+out is still falling. out comes within 0.5 LSB of the level that it then keeps only after the first
+refresh, 3.475 us after pd falls. supply_current (411 uA at tt) averages the wake conversion, while
+out is released and the hold's output stage is off, together with one conversion in Running. The
+supply in Running alone is higher and is not given.
 
 The hold op-amp has its own compensation, and hsum carries 1.4 pF to the hold's reference, so the
 hold loop keeps 68.8 deg or more in both its hold and its soft state at the three corners, and hsum
 stays within 130 mV of vcm through the swaps. The crossings of doc/notes/crossings.md were run
 before the hold's release switches went in and not again. While the idle hold cap tracks, the
 hold's reference is cut off from the vcm pin and held, so the tracking charge that the pin takes no
-longer reaches out, and a refresh of an unchanged code moves out by less than 1 LSB (refresh_step,
-doc/notes/hold_swap.md). The settling of out at ss_cold two cycles after a full-scale swap is still
-open (signoff/pending, doc/notes/hold_loop.md). trim_yield rests on the ratio bench, whose
+longer reaches out, and in Running a refresh of an unchanged code moves out by less than 1 LSB
+(refresh_step, doc/notes/hold_swap.md). The first value held after a release (rst_n rising or pd
+falling) falls through its hold period, and the first refresh then moves out by more than 1 LSB at
+ff_hot, so refresh_step fails for that refresh (signoff/pending). The refresh bench drives the hold
+from power-up and does not run it. The settling of out at ss_cold two cycles after a full-scale
+swap is still open (signoff/pending, doc/notes/hold_loop.md). trim_yield rests on the ratio bench, whose
 prediction differs from the codes bench (doc/notes/ratio_vs_codes.md). At ss_cold out's midscale
 step is about 0.3 LSB smaller than dac_out's, because the tracking cap does not finish following the
 last cycle's step, and the trim reads out, the pin that a production trim measures
@@ -132,10 +141,10 @@ INL over all 256 codes is within 0.068 LSB at every corner (inl_model), and at t
 bench runs the sequencer's RTL around the model with no failure and no unknown output after reset,
 through power-down in every cycle, short pd pulses and stopped clocks (doc/notes/sequencer.md), and
 the sequencer goes through the stock OpenROAD flow with 30.2 ns of setup slack, 0.12 ns of hold
-slack and no route violation (doc/notes/flow.md). signoff/pending lists two of the project's own
-rows, the settling of out at ss_cold and the agreement of the ratio bench with the codes bench, each
-with its recorded attempts, and the pair, the noise of out and the refresh spur, which are not built
-yet.
+slack and no route violation (doc/notes/flow.md). signoff/pending lists three of the project's own
+rows: the settling of out at ss_cold and the agreement of the ratio bench with the codes bench, each
+with its recorded attempts, and the first refresh after a release, which no bench runs yet. It also
+lists the pair, the noise of out and the refresh spur, which are not built yet.
 
 The plot below is dac_out, out and busy of the macro bench at tt in the CI run of 2729214, drawn
 by `make datasheet` with the plot script of `make conversion`, on the extracted core and the other
@@ -164,7 +173,7 @@ failed is listed in signoff/pending, which CI prints.
 | Sequencer | gcdac_sequencer | SystemVerilog, 28 flip-flops and 47 other sg13g2_stdcell cells after Yosys, with the power-down synchroniser and the wake count | 4 uA (plain ngspice run of the cells) |
 | Channel | gcdac_channel | The clock generator, the core, the track-and-hold and the sequencer's cells, without a bias | |
 | Model | gcdac_model | Real-number SystemVerilog of the macro around the sequencer's RTL, block figures fitted at each corner (doc/notes/model.md) | |
-| Macro | gcdac_top | gcdac_channel and gcdac_bias | 411 uA, 0.084 uA in Off with clk stopped (macro and wake benches in the CI run of doc/notes/cpu.md, extracted core, other blocks schematic) |
+| Macro | gcdac_top | gcdac_channel and gcdac_bias | 411 uA averaged over the wake conversion (out released) and one conversion in Running, 0.084 uA in Off with clk stopped (macro and wake benches in the CI run of doc/notes/cpu.md, extracted core, other blocks schematic) |
 
 The design notes in doc/notes give the sizing of each block and every failure met on the way,
 with its cause and fix.
@@ -235,7 +244,7 @@ $PDK_ROOT (default /opt/pdk), and OpenROAD with its stock flow under $FLOW_HOME 
 | load | in | sampled on rising clk while busy is low or at the edge that ends cycle 8; held high, conversions repeat |
 | code[7:0] | in | latched when load is sampled |
 | trim[3:0] | in | static ratio trim, eight nominal units on each plate at code 8. On the extracted core the codes bench's trials move midscale DNL by 0.31 to 0.35 LSB a step at tt (0.31 to 0.34 at ss_cold, 0.33 to 0.36 at ff_hot), and without mismatch the search ends at 9 at tt and ff_hot and at 8 at ss_cold (CI run of 2729214) |
-| out | out | held output into 2 pF in parallel with 100 kohm to 0.6 V, valid 250 ns after the first busy fall. Released (high impedance) in Off and Waking and from power-up until the first swap, when the load sets it: from 2 us after vdd reaches 1.08 V it is within 1.4 LSB of the load's level, and it rises to that level with the supply ramp without a peak at tt. At the first swap after release it jumps up above the receiver's level for 6 to 11 ns (to 0.93 V at ff_hot) and is within 0.5 LSB of the code's level 160 to 200 ns after the swap. Two cycles after the first swap after reset out is within 0.43 LSB of ideal (function_corners), and the level it holds for 0x00 is 0.35 to 0.66 LSB below ideal (wake bench). Settling after full-scale swaps in Running is in doc/notes/hold_loop.md (CI run of 2729214, extracted core and other blocks' schematics) |
+| out | out | held output into 2 pF in parallel with 100 kohm to 0.6 V, valid 250 ns after the first busy fall. Released (high impedance) in Off and Waking and from power-up until the first swap, when the load sets it: from 2 us after vdd reaches 1.08 V it is within 1.4 LSB of the load's level, and it rises to that level with the supply ramp without a peak at tt. At the first swap after release it jumps up above the receiver's level for 6 to 11 ns (to 0.93 V at ff_hot) and is within 0.5 LSB of its level 0.6 us after the swap 160 to 200 ns after the swap. The first value held after a release falls through its hold period, and out comes within 0.5 LSB of the level that it keeps only after the first refresh, 1.125 us after the first swap. Two cycles after the first swap after reset out is within 0.43 LSB of ideal (function_corners), and 0.6 us after the first swap out stands 0.35 to 0.66 LSB below 0x00's ideal (wake bench), while still falling, which is not the level that it keeps. Settling after full-scale swaps in Running is in doc/notes/hold_loop.md (CI run of 2729214, extracted core and other blocks' schematics) |
 | busy | out | high from the load edge to the edge that ends cycle 8, and from pd rising (or rst_n rising) to the first swap after the wake count |
 
 Without a load the sequencer reconverts the latched code with busy low, so the hold capacitors are

@@ -55,7 +55,11 @@ holds later 245 ns after a full-scale swap (swap bench, schematic, doc/notes/hol
 signoff/pending lists as open.
 
 Without a new load the sequencer converts the latched code again, so a refresh runs every nine
-cycles (1.125 us) and out moves by less than the refresh_step row at each swap. A load during busy
+cycles (1.125 us). In Running out moves by less than the refresh_step row at each refresh's swap.
+After a release (rst_n rising or pd falling) this does not hold for the first refresh. The first
+value held after a release falls through its whole hold period, and the first refresh then moves out
+by more than 1 LSB at ff_hot, so refresh_step fails there (signoff/pending). The refresh bench
+drives the hold from power-up and does not run that case. A load during busy
 is ignored, except at the edge that ends cycle 8, where it starts the next conversion at once. A
 load during a refresh cuts it short and starts a new conversion. rst_n low clears the latched code
 to 0x00 and holds every control low. From power-up until the first swap out is released, and the
@@ -69,13 +73,16 @@ pd takes the macro through three states (doc/notes/powerdown.md).
 |---|---|---|---|---|---|
 | Off | pd high, at once | released | 0.084 uA with clk stopped, 3.8 uA with clk running | 0.0024 to 1.77 uA with clk stopped, 3.2 to 6.4 uA with clk running | 38.9 nA at most (ff_hot, out held at 0.9 V) |
 | Waking | pd low, at the second rising clk edge | released | not read apart | not read apart | 15.4 nA at most (ff_hot, out held at 0.9 V) |
-| Running | the first swap after Waking or after reset | driven | 411 uA over whole conversions | 267 uA (ss_cold) to 574 uA (ff_hot) | |
+| Running | the first swap after Waking or after reset | driven | not given alone | not given alone | |
 
 The supply in Off is read 2 us into Off from a transient of the wake bench, gcdac_top with its
 sequencer as transistors. With clk running the sequencer's clock pins draw the difference, so a
 receiver that has no load to give in Off should stop clk. The current into out comes from operating
-points of the release bench, and the supply while Running from the macro bench. All are from the CI
-run of 2729214, on the extracted core and the other blocks' schematics.
+points of the release bench. The macro bench's supply, 411 uA at tt and 267 uA (ss_cold) to 574 uA
+(ff_hot) over the corners (supply_current), averages the wake conversion, while out is released and
+the hold's output stage is off, together with one conversion in Running. The supply in Running alone
+is higher and is not given. All are from the CI run of 2729214, on the extracted core and the other
+blocks' schematics.
 
 A wake-up runs as follows, with clk running from pd falling on:
 
@@ -86,13 +93,16 @@ A wake-up runs as follows, with clk running from pd falling on:
 3. It converts the latched code, the cleared code after rst_n, or the code of the last load taken in
    Off or Waking.
 4. At the edge that ends that conversion's cycle 8 busy falls, the hold swaps and drive rises. out
-   leaves release and moves to the code's level. The swap comes 2.35 us after pd falls.
+   leaves release and moves toward the code's level. The swap comes 2.35 us after pd falls.
+5. The first refresh swaps 3.475 us after pd falls. Only from there is out within 0.5 LSB of the
+   level that it then keeps, because the first value held after a release falls through its hold
+   period.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | pd falling to the first swap (us) | 2.35 | 2.35 | 2.35 |
-| pd falling to out within 0.5 LSB of the level it holds for 0x00, wake_time (us) | 2.52 | 2.51 | 2.55 |
-| That level against 0x00's ideal (LSB) | -0.45 | -0.35 | -0.66 |
+| pd falling to out within 0.5 LSB of its level 0.6 us after the first swap, 0x00, wake_time (us) | 2.52 | 2.51 | 2.55 |
+| out 0.6 us after the first swap against 0x00's ideal, still falling there (LSB) | -0.45 | -0.35 | -0.66 |
 | Highest out after the first swap (V) | 0.718 | 0.603 | 0.927 |
 | hsum's largest distance from vcm after the first swap (mV) | 74 | 44 | 108 |
 | out against the load's level from 2 us after the supply ramp, release_level (LSB) | -0.013 | -0.008 | -1.34 |
@@ -100,8 +110,11 @@ A wake-up runs as follows, with clk running from pd falling on:
 | Bias settled after pd falls, bias_startup_off (us) | 0.065 | 0.078 | 0.053 |
 
 The wake bench powers the macro up with pd high, takes a load of 0x00 in Off, stops clk for a
-while, and lets pd fall at 2.4 us with hsum started 0.3 V above vcm. At the first swap out leaves
-the receiver's level and is within 0.5 LSB of the code's level 160 to 200 ns later. On its way it
+while, and lets pd fall at 2.4 us with hsum started 0.3 V above vcm. It ends 0.6 us after the first
+swap, and wake_time is read against out there, where out is still falling. The -0.35 to -0.66 LSB
+above are out at that read point, not the level that out keeps, which it comes within 0.5 LSB of
+only after the first refresh. At the first swap out leaves the receiver's level and is within
+0.5 LSB of its level at the read point 160 to 200 ns later. On its way it
 first jumps up, to 0.93 V at ff_hot and 0.72 V at tt, and stands above the receiver's level for 6
 to 11 ns, because the Miller capacitor's plate rejoins out with the charge it kept through Off. From power-up until the first swap out follows the receiver's load, and it
 rises with the supply ramp to that level without a peak at tt. When pd rises from a held 0xFF out
@@ -161,7 +174,7 @@ settles during the ramp reads negative.
 | flow_drc | Detailed-route violations of the routed sequencer | at most 0 | 0 | 0 | 0 |  | tt | routed sequencer, OpenROAD flow | CI run of 2729214 |
 | pd_current_typical | Supply of gcdac_top in Off, 2 us into Off, clk stopped, from a transient | at most 0.5 | 0.08418 | 0.08418 | 0.08418 | uA | tt | extracted core, other blocks schematic | CI run of 2729214 |
 | pd_current | Supply of gcdac_top in Off, 2 us into Off, clk stopped, from a transient | at most 5 | 0.00239 | 0.08418 | 1.773 | uA | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
-| wake_time | pd falling to out within 0.5 LSB of the level it holds for 0x00, macro with its sequencer, hsum started 0.3 V from vcm | at most 4 | 2.509 | 2.516 | 2.545 | us | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| wake_time | pd falling to out within 0.5 LSB of its level 0.6 us after the first swap (still falling there), 0x00, macro with its sequencer, hsum started 0.3 V from vcm | at most 4 | 2.509 | 2.516 | 2.545 | us | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
 | release_level | out against the load's level from 2 us after vdd reaches 1.08 V until the first swap, macro with its sequencer | -2 to 2 | -1.343 | -0.01271 | -0.007936 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
 | release_leak | Current into out while released, out forced to 0.3 V and 0.9 V, operating points in Off and in Waking (2 LSB across the 100 kohm load) | at most 47 | 0.2076 | 1.363 | 38.89 | nA | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
 | switch_resistance | Worst on-resistance of the output-side transmission gate over 0.3 to 0.9 V | at most 4 | 0.5079 | 0.8052 | 2.355 | kohm | tt, ss_cold, ff_hot | schematic | CI run of 2729214 |
@@ -177,7 +190,7 @@ settles during the ramp reads negative.
 | ugb_phase1_ends | DAC op-amp unity-gain frequency with its phase 1 loads, corners at -40 and 85 C | at least 55 | 79.56 | 116.7 | 203.8 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
 | ugb_phase2_ends | DAC op-amp unity-gain frequency with its phase 2 loads, corners at -40 and 85 C | at least 55 | 63.19 | 89.7 | 153.1 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
 | ugb_reset_ends | DAC op-amp unity-gain frequency with its reset loads, corners at -40 and 85 C | at least 55 | 78.73 | 114.9 | 199.8 | MHz | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
-| refresh_step | Largest movement of out during a refresh of an unchanged code | -1.0 to 1.0 | -0.6725 | 0.6691 | 0.8658 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
+| refresh_step | Largest movement of out during a refresh of an unchanged code in Running, hold driven from power-up | -1.0 to 1.0 | -0.6725 | 0.6691 | 0.8658 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
 | release_level_pd | out against the load's level from 2 us after pd rises, after a held 0xFF, channel with its bias and controls from drivers | -2 to 2 | -0.8398 | 0.2032 | 0.784 | LSB | tt, ss_cold, ff_hot | extracted core, other blocks schematic | CI run of 2729214 |
 | bias_startup_off | Bias settled to 1% after pd falls with vdd already up | at most 2.0 | 0.05328 | 0.06483 | 0.07755 | us | tt, ss_cold, ff_hot | schematic | CI run of 2729214 |
 | off_state | Clock generator outputs away from their open level in Off, and closings of the cap that held before Off until the first swap | at most 0 | 0 | 0 | 0 |  | tt, ss_cold, ff_hot | schematic | CI run of 2729214 |

@@ -95,7 +95,9 @@ Without a load the sequencer converts the latched code again, and the swap at th
 these refreshes must leave out where it was. benches/refresh.sp runs gcdac_analog with the
 sequencer's controls from kit buffers, two conversions of one code at trim 8, and prints the
 largest departure of out from its value at the swap edge over the two cycles that follow
-(refresh_step_lsb). The row refresh_step asks for at most 1 LSB either way.
+(refresh_step_lsb). The row refresh_step asks for at most 1 LSB either way. The deck ties drive
+high from t = 0, so the hold is never released and the row covers refreshes in Running. The first
+refresh after a release is not run here (signoff/pending).
 
 ## Failure
 

@@ -82,6 +82,19 @@ From Off the bias settles in 0.08 us and both op-amps in 0.56 us at ss_cold (sta
 W = 8 cycles (1 us) leaves nearly twice that. The first swap then comes 2.35 us after pd falls
 (two synchroniser edges, eight cycles and the nine cycles of the conversion).
 
+## First hold after a release
+
+The first value that the hold drives after a release (rst_n rising or pd falling) falls through its
+whole hold period, and the first refresh, 1.125 us after the first swap (3.475 us after pd falls),
+puts it back with an overshoot. At ff_hot that refresh moves out by more than 1 LSB, so
+refresh_step fails for it (signoff/pending). The refresh bench drives the hold from power-up and
+never releases it, so it does not run this case.
+
+The wake bench ends 0.6 us after the first swap, where out is still falling, and wake_time is read
+against out there. wake_level_lsb, which the datasheet gives, is out at that read point against
+0x00's ideal, not the level that out keeps. out comes within 0.5 LSB of the level that it then keeps
+only after the first refresh.
+
 ## Figures
 
 The CI run of 2729214 (doc/notes/cpu.md) gave these, on the extracted core and the other blocks'
@@ -91,7 +104,7 @@ schematics, or the schematics alone where the bench holds no core.
 |---|---|---|---|---|---|
 | pd_current, pd_current_typical (uA, clk stopped) | wake | 0.084 | 0.0024 | 1.77 | 0.5 at tt, 5 |
 | supply in Off with clk running (uA, no row) | wake | 3.77 | 3.23 | 6.39 | |
-| wake_time (us) | wake | 2.52 | 2.51 | 2.55 | 4 |
+| wake_time (us, against out 0.6 us after the first swap) | wake | 2.52 | 2.51 | 2.55 | 4 |
 | release_level (LSB) | wake | -0.013 | -0.008 | -1.34 | 2 |
 | release_level_pd (LSB) | pdrise | +0.20 | +0.78 | -0.84 | 2 |
 | release_leak (nA) | release | 1.36 | 0.63 | 38.9 | 47 |

@@ -30,7 +30,7 @@ The reset synchroniser (sync) is cleared by rst_n and gives run_n. The power-dow
 | Waking | the edge that releases ready | high | low | low | kept, a load is taken |
 | Running | the edge that starts cycle 0 of the wake conversion | as before | high from the first swap | as before | as before |
 
-The wake count is WAKE_CYCLES clk cycles (16, a parameter of the RTL with its reason beside it) from the edge that releases ready to the edge that starts cycle 0 of the wake conversion. With clk running, rst_cyc therefore rises at the 18th rising edge after pd falls or after rst_n rises. The wake conversion converts the latched code, which is 0x00 after a reset unless a load came after it. At the edge that ends its cycle 8 the hold swaps, busy falls and drive rises. busy is the AND of run_n and the running busy flop, which ready sets, so busy is high from pd rising to the first swap and low in reset at once. The flow's timing includes the recovery and removal checks of the flops that ready clears.
+The wake count is WAKE_CYCLES clk cycles (8, a parameter of the RTL with its reason beside it) from the edge that releases ready to the edge that starts cycle 0 of the wake conversion. With clk running, rst_cyc therefore rises at the 10th rising edge after pd falls or after rst_n rises. The wake conversion converts the latched code, which is 0x00 after a reset unless a load came after it. At the edge that ends its cycle 8 the hold swaps, busy falls and drive rises. busy is the AND of run_n and the running busy flop, which ready sets, so busy is high from pd rising to the first swap and low in reset at once. The flow's timing includes the recovery and removal checks of the flops that ready clears.
 
 ## Bench of the sequencer
 
