@@ -244,7 +244,7 @@ $PDK_ROOT (default /opt/pdk), and OpenROAD with its stock flow under $FLOW_HOME 
 | load | in | sampled on rising clk while busy is low or at the edge that ends cycle 8; held high, conversions repeat |
 | code[7:0] | in | latched when load is sampled |
 | trim[3:0] | in | static ratio trim, eight nominal units on each plate at code 8. On the extracted core the codes bench's trials move midscale DNL by 0.31 to 0.35 LSB a step at tt (0.31 to 0.34 at ss_cold, 0.33 to 0.36 at ff_hot), and without mismatch the search ends at 9 at tt and ff_hot and at 8 at ss_cold (CI run of 2729214) |
-| out | out | held output into 2 pF in parallel with 100 kohm to 0.6 V, valid 250 ns after the first busy fall. Released (high impedance) in Off and Waking and from power-up until the first swap, when the load sets it: from 2 us after vdd reaches 1.08 V it is within 1.4 LSB of the load's level, and it rises to that level with the supply ramp without a peak at tt. At the first swap after release it jumps up above the receiver's level for 6 to 11 ns (to 0.93 V at ff_hot) and is within 0.5 LSB of its level 0.6 us after the swap 160 to 200 ns after the swap. The first value held after a release falls through its hold period, and out comes within 0.5 LSB of the level that it keeps only after the first refresh, 1.125 us after the first swap. Two cycles after the first swap after reset out is within 0.43 LSB of ideal (function_corners), and 0.6 us after the first swap out stands 0.35 to 0.66 LSB below 0x00's ideal (wake bench), while still falling, which is not the level that it keeps. Settling after full-scale swaps in Running is in doc/notes/hold_loop.md (CI run of 2729214, extracted core and other blocks' schematics) |
+| out | out | held output into 2 pF in parallel with 100 kohm to 0.6 V, valid 250 ns after the first busy fall. Released (high impedance) in Off and Waking and from power-up until the first swap, when the load sets it: from 2 us after vdd reaches 1.08 V it is within 1.4 LSB of the load's level, and it rises to that level with the supply ramp without a peak at tt. At the first swap after release it jumps up above the receiver's level for 6 to 11 ns (to 0.93 V at ff_hot) and 160 to 200 ns after the swap it is within 0.5 LSB of where it stands 0.6 us after the swap. The first value held after a release falls through its hold period, and out comes within 0.5 LSB of the level that it keeps only after the first refresh, 1.125 us after the first swap. Two cycles after the first swap after reset out is within 0.43 LSB of ideal (function_corners), and 0.6 us after the first swap out stands 0.35 to 0.66 LSB below 0x00's ideal (wake bench), while still falling, which is not the level that it keeps. Settling after full-scale swaps in Running is in doc/notes/hold_loop.md (CI run of 2729214, extracted core and other blocks' schematics) |
 | busy | out | high from the load edge to the edge that ends cycle 8, and from pd rising (or rst_n rising) to the first swap after the wake count |
 
 Without a load the sequencer reconverts the latched code with busy low, so the hold capacitors are

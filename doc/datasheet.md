@@ -113,8 +113,8 @@ The wake bench powers the macro up with pd high, takes a load of 0x00 in Off, st
 while, and lets pd fall at 2.4 us with hsum started 0.3 V above vcm. It ends 0.6 us after the first
 swap, and wake_time is read against out there, where out is still falling. The -0.35 to -0.66 LSB
 above are out at that read point, not the level that out keeps, which it comes within 0.5 LSB of
-only after the first refresh. At the first swap out leaves the receiver's level and is within
-0.5 LSB of its level at the read point 160 to 200 ns later. On its way it
+only after the first refresh. At the first swap out leaves the receiver's level, and 160 to 200 ns
+later it is within 0.5 LSB of its level at the read point. On its way it
 first jumps up, to 0.93 V at ff_hot and 0.72 V at tt, and stands above the receiver's level for 6
 to 11 ns, because the Miller capacitor's plate rejoins out with the charge it kept through Off. From power-up until the first swap out follows the receiver's load, and it
 rises with the supply ramp to that level without a peak at tt. When pd rises from a held 0xFF out
