@@ -91,7 +91,7 @@ first refresh after a release, which no bench runs (see below).
 | ugb_phase1_ends | at least 55 MHz | 116.7 | 79.56 | 140.9 | met on the schematic | extracted core, other blocks schematic |
 | ugb_phase2_ends | at least 55 MHz | 89.7 | 63.19 | 111.2 | met on the schematic | extracted core, other blocks schematic |
 | ugb_reset_ends | at least 55 MHz | 114.9 | 78.73 | 138.7 | met on the schematic | extracted core, other blocks schematic |
-| refresh_step | -1.0 to 1.0 LSB | 0.6691 | -0.6725 | 0.8658 | met on the schematic in Running; fails for the first refresh after a release (signoff/pending) | extracted core, other blocks schematic |
+| refresh_step | -1.0 to 1.0 LSB | 0.6691 | -0.6725 | 0.8658 | met on the schematic in Running, fails for the first refresh after a release (signoff/pending) | extracted core, other blocks schematic |
 | release_level_pd | -2 to 2 LSB | 0.2032 | 0.784 | -0.8398 | met on the schematic | extracted core, other blocks schematic |
 | bias_startup_off | at most 2.0 us | 0.06483 | 0.07755 | 0.05328 | met on the schematic | schematic |
 | off_state | at most 0  | 0 | 0 | 0 | met on the schematic | schematic |
