@@ -715,20 +715,33 @@ def plate_via(drawing, x, y, hole_layer_region):
         drawing.box(LEVELS[level - 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def ring_vias(drawing, box):
-    """TopVia1s every micron along a top metal ring side, down to the plate below."""
+TV1_ENCLOSURE = 0.1  # TV1.c: Metal5 beyond a TopVia1 on every side
+
+
+def ring_vias(drawing, box, plate):
+    """TopVia1s every micron along a top metal ring side, down to the plate below. A via is drawn
+    only where the plate's Metal5 encloses it by TV1.c; where the ring reaches past the plate, as
+    at the open side of a Cf block, that part of the ring has no via."""
     x1, y1, x2, y2 = box
+    px1, py1, px2, py2 = plate
+    reach = 0.21 + TV1_ENCLOSURE
+
+    def on_plate(x, y):
+        return px1 + reach <= x <= px2 - reach and py1 + reach <= y <= py2 - reach
+
     if x2 - x1 >= y2 - y1:
         cy = (y1 + y2) / 2
         x = x1 + 0.65
         while x + 0.65 <= x2:
-            drawing.box(TOPVIA1, x - 0.21, cy - 0.21, x + 0.21, cy + 0.21)
+            if on_plate(x, cy):
+                drawing.box(TOPVIA1, x - 0.21, cy - 0.21, x + 0.21, cy + 0.21)
             x += 1.0
     else:
         cx = (x1 + x2) / 2
         y = y1 + 0.65
         while y + 0.65 <= y2:
-            drawing.box(TOPVIA1, cx - 0.21, y - 0.21, cx + 0.21, y + 0.21)
+            if on_plate(cx, y):
+                drawing.box(TOPVIA1, cx - 0.21, y - 0.21, cx + 0.21, y + 0.21)
             y += 1.0
 
 
@@ -758,10 +771,11 @@ def draw_sampling_block(drawing):
     outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
     sides = [(outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
              (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]
+    plate_box = (outer[0] - 0.3, outer[1] - 0.3, outer[2] + 0.3, outer[3] + 0.3)
     for side in sides:
         drawing.box(TOPMETAL1, *side)
-        ring_vias(drawing, side)
-    bottom_plate(drawing, (outer[0] - 0.3, outer[1] - 0.3, outer[2] + 0.3, outer[3] + 0.3), holes)
+        ring_vias(drawing, side, plate_box)
+    bottom_plate(drawing, plate_box, holes)
     return dict(ctop=(0.0, VIA_Y), plate=outer)
 
 
@@ -830,7 +844,7 @@ def draw_feedback_block(drawing, side):
         plate_box = (outer[0] - 0.3, outer[1] - 0.3, left + UNIT + MIM_SPACE, outer[3] + 0.3)
     for box in sides:
         drawing.box(TOPMETAL1, *box)
-        ring_vias(drawing, box)
+        ring_vias(drawing, box, plate_box)
     bottom_plate(drawing, plate_box, holes)
     return dict(trims=pads, sum=(sum_x, VIA_Y), plate=plate_box)
 

@@ -61,7 +61,9 @@ core also brings out its summing node (sum), unconnected above.
   Metal3, shielded by that plate, to the drain that p1e and p2e share.
 - Cf. Its blocks have the same kind of ring on dac_out on their three closed sides, so that both
   plates gain a similar wiring capacitance between their own plates. The open side lets the trim
-  islands out to their vias.
+  islands out to their vias. A ring's TopVia1s stand only where its bottom plate's Metal5
+  encloses them by the 0.1 um of TV1.c, so the two ends of each Cf ring that reach past the plate
+  at the open side have none.
 - Trim units. Each island extends outward to a TopVia1 pad outside the Cf bottom plate, and its
   Metal3 column runs down the side of the array to its track. The tracks put vcm between dac_out
   and the trim tracks, because trim-to-dac_out coupling counts as part of Cf only while that group
