@@ -720,8 +720,9 @@ TV1_ENCLOSURE = 0.1  # TV1.c: Metal5 beyond a TopVia1 on every side
 
 def ring_vias(drawing, box, plate):
     """TopVia1s every micron along a top metal ring side, down to the plate below. A via is drawn
-    only where the plate's Metal5 encloses it by TV1.c; where the ring reaches past the plate, as
-    at the open side of a Cf block, that part of the ring has no via."""
+    only where the plate's box encloses it by TV1.c; where the ring reaches past the plate, as at
+    the open side of a Cf block, that part of the ring has no via. The box is the plate without
+    its holes, which lie under the top plate, more than 1.7 um inside the ring."""
     x1, y1, x2, y2 = box
     px1, py1, px2, py2 = plate
     reach = 0.21 + TV1_ENCLOSURE
